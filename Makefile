@@ -1,0 +1,53 @@
+# abbacap build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow_hot slow_cold fast_cold
+RANGE ?= fine
+SIM := signoff sim signoff/abbacap.toml
+
+.PHONY: all rtl typical corners test pytest signoff layout extract model logic datasheet clean
+
+all: rtl
+
+# compile the control logic for d_cosim
+rtl: build/rtl/abbacap_cosim.vvp
+
+build/rtl/abbacap_cosim.vvp: rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
+	@mkdir -p build/rtl
+	@echo "building $@"
+	iverilog -g2012 -s abbacap_cosim -o $@ rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
+
+# run both sweeps at typical and print every point
+typical: rtl
+	@for range in fine coarse; do \
+	  echo "sweep_$$range at tt"; \
+	  $(SIM) sweep_$$range --corner tt || exit 1; \
+	  $(PYTHON) -m abbacap.sweep report $$range build/signoff/abbacap.sim.sweep_$$range/spec/sweep_$$range/tt || exit 1; \
+	done
+
+# run one range's sweep at every corner
+corners: rtl
+	@for corner in $(CORNERS); do \
+	  echo "sweep_$(RANGE) at $$corner"; \
+	  $(SIM) sweep_$(RANGE) --corner $$corner || exit 1; \
+	  $(PYTHON) -m abbacap.sweep report $(RANGE) build/signoff/abbacap.sim.sweep_$(RANGE)/spec/sweep_$(RANGE)/$$corner || exit 1; \
+	done
+
+pytest: rtl
+	$(PYTHON) -m pytest -v tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# build everything, then the unit tests, then sign-off
+test: rtl pytest signoff
+
+layout extract model logic datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

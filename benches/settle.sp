@@ -1,0 +1,78 @@
+Charge amplifier settling after a full-scale stator step
+
+* supply, references and bias current
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vcms vcms 0 0.62
+Rcm vcms vcm 50
+Vexhs exhs 0 1.05
+Rexh exhs exh 50
+Vexls exls 0 0.15
+Rexl exls exl 50
+Ibias 0 ibias 10u
+Rbias ibias 0 100meg
+
+* controls through kit buffers, one conversion of 4 us after a warm-up conversion
+Vrsts rsts 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
+Vexcs excs 0 pulse(0 {vdd} 624.5n 1n 1n 3374n 4u)
+Vpres pres 0 pwl(0 {vdd} 499n {vdd} 500n 0)
+Erngs rngs 0 vdd 0 0
+Xbrst rst rsts vdd 0 sg13g2_buf_2
+Xbexc exc excs vdd 0 sg13g2_buf_2
+Xbpre pre pres vdd 0 sg13g2_buf_2
+Xbrng rng rngs vdd 0 sg13g2_buf_2
+
+* device under test
+Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vdd 0 bias
+Xexc exc exh exl ext exb dt db vdd 0 exc_driver
+Xamp pm dt db outp outn vcm rst rng pre vbn vbnc vbp vbpc vctl vdd 0 ca_core
+
+* sensor
+Ctop ext pm 11p
+Cbot exb pm 9p
+
+* sampling load, held on from the start to be conservative
+XSP outp 0 cap_cmim w=41.31u l=41.31u
+XSN outn 0 cap_cmim w=41.31u l=41.31u
+
+.options method=gear reltol=1e-4
+.save v(outp) v(outn) v(xamp.xota.tail)
+
+.control
+let errors = vector(4)
+let tails = vector(4)
+let index = 0
+foreach range 0 1
+  alter erngs gain = $range
+  foreach sign 1 -1
+    * set the sensor for full scale of this range and sign
+    if $range = 0
+      let dc = 1p * $sign
+    else
+      let dc = 4p * $sign
+    end
+    alter ctop = 10p + dc
+    alter cbot = 10p - dc
+    echo running range $range sign $sign
+    tran 1n 6.4u
+    linearize v(outp) v(outn) v(xamp.xota.tail)
+    let vdiff = v(outp) - v(outn)
+    let early = vdiff[floor(4.875u / 1n + 0.5)]
+    let late = vdiff[floor(6.375u / 1n + 0.5)]
+    let errors[index] = abs(early - late)
+    let tails[index] = v(xamp.xota.tail)[floor(4.875u / 1n + 0.5)]
+    echo vdiff early $&early late $&late
+    let index = index + 1
+    setplot tran1
+  end
+end
+let error_fine = 1000 * max(errors[0], errors[1])
+let error_coarse = 1000 * max(errors[2], errors[3])
+let tail_fine = 1000 * tails[1]
+let tail_coarse = 1000 * tails[3]
+echo "error_fine_mv = $&error_fine"
+echo "error_coarse_mv = $&error_coarse"
+echo "tail_vds_fine_mv = $&tail_fine"
+echo "tail_vds_coarse_mv = $&tail_coarse"
+.endc
+.end

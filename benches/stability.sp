@@ -1,0 +1,193 @@
+Charge amplifier loop stability
+
+* supply, references and bias current
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vcms vcms 0 0.62
+Rcm vcms vcm 50
+Vexhs exhs 0 1.05
+Rexh exhs exh 50
+Vexls exls 0 0.15
+Rexl exls exl 50
+Ibias 0 ibias 10u
+Rbias ibias 0 100meg
+
+* precharge level, swept by the control section
+Vctls vctls 0 0.29
+Rctl vctls vctl 100
+
+* controls through kit buffers, each a static level plus a conversion pulse
+Vrstp rstp 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
+Vpres prep 0 pwl(0 {vdd} 499n {vdd} 500n 0)
+Erstdc rsta 0 vdd 0 1
+Erstp rsts rsta rstp 0 0
+Epredc prea 0 vdd 0 1
+Eprep pres prea prep 0 0
+Erngs rngs 0 vdd 0 0
+Vexcs excs 0 0
+Xbrst rst rsts vdd 0 sg13g2_buf_2
+Xbpre pre pres vdd 0 sg13g2_buf_2
+Xbrng rng rngs vdd 0 sg13g2_buf_2
+Xbexc exc excs vdd 0 sg13g2_buf_2
+
+* ca_core opened at the OTA outputs for the loop probes
+Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vdd 0 bias
+Xexc exc exh exl ext exb dt db vdd 0 exc_driver
+Xota pm inx ap an cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
+Xnet pm inx outp outn cmfb dt db vcm rst rng pre vctl vdd 0 ca_network
+
+* loop probes, voltage in series and current into the OTA side
+Vprobep outp ap dc 0 ac 1
+Vproben outn an dc 0 ac 1 180
+Iprobep 0 ap dc 0 ac 0
+Iproben 0 an dc 0 ac 0 180
+
+* DC paths across the feedback capacitors, so the amplify operating point exists
+Rdcp pm outn 10meg
+Rdcn inx outp 10meg
+
+* charge step into the CMFB node for the common-mode transient
+Istep 0 cmfb pulse(0 20u 5u 0.2n 0.2n 1n 1)
+
+* sensor
+Ctop ext pm 10p
+Cbot exb pm 10p
+
+* sampling load
+XSP outp 0 cap_cmim w=41.31u l=41.31u
+XSN outn 0 cap_cmim w=41.31u l=41.31u
+
+.options method=gear reltol=1e-4
+
+.control
+let vcm_target = 0.62
+let rst_list = vector(4) * 0
+let rng_list = vector(4) * 0
+let rst_list[0] = 1
+let rst_list[1] = 1
+let rng_list[1] = 1
+let rng_list[3] = 1
+let margin = vector(4) * 0
+let cm_out = vector(4) * 0
+let cm_in = vector(4) * 0
+set tv_suffix = .tv
+let config = 0
+
+* differential margins with the CMFB node held by the precharge switch
+while config < 4
+  let rst_now = rst_list[config]
+  let rng_now = rng_list[config]
+  alter erstdc gain = $&rst_now
+  alter erngs gain = $&rng_now
+  echo configuration reset $&rst_now coarse $&rng_now
+
+  * bisect the precharge level until the output common mode sits at VCM
+  let low = 0.1
+  let high = 0.6
+  let step = 0
+  let err = 1
+  while step < 30
+    let level = (low + high) / 2
+    alter vctls dc = $&level
+    op
+    let err = (v(outp) + v(outn)) / 2 - vcm_target
+    if err > 0
+      let low = level
+    else
+      let high = level
+    end
+    if abs(err) < 0.002
+      break
+    end
+    let step = step + 1
+  end
+  let out_now = (v(outp) + v(outn)) / 2
+  let in_now = (v(pm) + v(inx)) / 2
+  let cm_out[config] = out_now
+  let cm_in[config] = in_now
+  echo precharge level $&level output cm $&out_now input cm $&in_now
+
+  * voltage injection
+  alter vprobep acmag = 1
+  alter vproben acmag = 1
+  alter iprobep acmag = 0
+  alter iproben acmag = 0
+  ac dec 20 10k 2g
+  let tv = -(v(ap) - v(an)) / (v(outp) - v(outn))
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+  alter iprobep acmag = 1
+  alter iproben acmag = 1
+  ac dec 20 10k 2g
+  let idm = -(i(vprobep) - i(vproben)) / 2
+  let ti = (1 - idm) / idm
+
+  * loop gain and its crossing
+  set tv_name = "$voltage_plot$tv_suffix"
+  let tv = $tv_name
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let mag = abs(loop)
+  let phase = cph(loop) * 180 / pi
+  let n = 1
+  let found = 0
+  while n < length(mag)
+    if mag[n] < 1
+      let x = ln(mag[n - 1]) / (ln(mag[n - 1]) - ln(mag[n]))
+      let crossing = phase[n - 1] + x * (phase[n] - phase[n - 1])
+      let ugf = frequency[n - 1] * exp(x * ln(frequency[n] / frequency[n - 1]))
+      let found = 1
+      break
+    end
+    let n = n + 1
+  end
+  if found = 1
+    let margin[config] = 180 + crossing
+  else
+    let margin[config] = 0
+  end
+  let dc_gain = mag[0]
+  let margin_now = margin[config]
+  echo unity gain $&ugf Hz, dc gain $&dc_gain, margin $&margin_now deg
+  alter vprobep acmag = 1
+  alter vproben acmag = 1
+  alter iprobep acmag = 0
+  alter iproben acmag = 0
+  let config = config + 1
+end
+
+* report, voided when the operating point missed VCM
+let cm_bad = 0
+let k = 0
+while k < 4
+  if abs(cm_out[k] - vcm_target) > 0.02
+    let cm_bad = 1
+  end
+  let k = k + 1
+end
+if cm_bad = 1
+  echo ERROR output common mode more than 20 mV from VCM, margins not reported
+else
+  let pm_reset = min(margin[0], margin[1])
+  let pm_fine = margin[2]
+  let pm_coarse = margin[3]
+  let cm_reset_in = cm_in[1]
+  let cm_reset_out = cm_out[1]
+  let cm_fine_in = cm_in[2]
+  let cm_fine_out = cm_out[2]
+  let cm_coarse_in = cm_in[3]
+  let cm_coarse_out = cm_out[3]
+  echo "pm_reset_deg = $&pm_reset"
+  echo "reset_input_cm_v = $&cm_reset_in"
+  echo "reset_output_cm_v = $&cm_reset_out"
+  echo "pm_fine_deg = $&pm_fine"
+  echo "fine_input_cm_v = $&cm_fine_in"
+  echo "fine_output_cm_v = $&cm_fine_out"
+  echo "pm_coarse_deg = $&pm_coarse"
+  echo "coarse_input_cm_v = $&cm_coarse_in"
+  echo "coarse_output_cm_v = $&cm_coarse_out"
+end
+.endc
+.end

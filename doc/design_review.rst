@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed, and again later from the
+specification and the plan alone. Each finding below is a concrete case that
+broke the plan, the fix that was taken, and the test or run that now covers it.
+Severity is serious where a binding row would fail, moderate where a bench or a
+fault would give a wrong answer, and a note otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim from single coarse codes. At tt with +1 mV untrimmed offset the old
+       trim points (±0.75 pF) both land on one exponent-2 code, so the trim sees
+       no offset and -0.1 pF ends 1.16 finest steps off.
+     - serious
+     - Trim points in the finest segment (±0.2 pF fine, ±0.8 pF coarse), each
+       the mean of four conversions staggered by -3/8, -1/8, +1/8 and +3/8 of
+       the finest step.
+     - ``tests/test_decoder.py`` trims an ideal quantiser with +1 mV offset and
+       holds every judged point within one step. Rows transfer_fine and
+       transfer_coarse.
+   * - R2
+     - The input common mode follows the signal, because the charge reaches
+       one input only. At slow_cold and -4 pF coarse both inputs fall by about
+       0.10 V, the tail leaves saturation and settling misses 0.5 mV.
+     - serious
+     - VCM raised to 0.62 V, the input pair in weak inversion, the tail held in
+       saturation down to 0.52 V of input common mode.
+     - settling_coarse at slow_cold with the -FS step; the settle bench prints
+       the tail Vds beside it.
+   * - R3
+     - The noise frozen on the input node at the end of reset was missing. At
+       slow_hot it reaches the output multiplied by C_in/Cf.
+     - serious
+     - The budget carries the reset term and a noise factor of 3. The noise
+       bench adds a .noise of the reset configuration scaled by C_in/Cf.
+     - noise_fine at tt and slow_hot; ``tests/test_noise.py`` checks the sum
+       against known terms and fails on a doubled or lost term.
+   * - R4
+     - At fast_cold and cap bcs the ±0.9 pF points exceed the DAC's reach
+       with a 0.5 V reference.
+     - serious
+     - Vref 0.6 V (REFP 0.92 V, REFN 0.32 V), top-plate parasitic budget
+       0.15 pF against 2.56 pF.
+     - transfer_fine and transfer_coarse at fast_cold.
+   * - R5
+     - With a switched-capacitor CMFB the .op has no defined common mode, so
+       Tian's loop gain and .noise are taken at a railed output.
+     - moderate
+     - The precharge switch holds the CMFB node in the linear benches, and the
+       bench sets the precharge level until the output common mode sits at
+       VCM.
+     - The stability and noise benches print the operating point's common
+       modes and refuse an output common mode more than 20 mV from VCM.
+   * - R6
+     - The reset switch target came from a pole that does not exist, because
+       Cf bridges the switch.
+     - moderate
+     - The switch is sized to empty 14.4 pF within the reset (Ron under
+       4 kOhm at slow_cold). Each judged point follows a conversion of the
+       other sign.
+     - The sweep order in ``benches/sweep_fine.sp`` and
+       ``benches/sweep_coarse.sp``; the cmfb_polarity fault.
+   * - R7
+     - A planted cascode-bias fault moved the settle figure by microvolts only.
+     - moderate
+     - Replaced by tail_mirror_ratio, the OTA at a quarter of its current.
+     - Not built yet (listed in ``signoff/pending``).
+   * - R8
+     - A range change just before a conversion made the word decode with the
+       wrong gain.
+     - moderate
+     - CODE[10] holds the range of the reported conversion.
+     - ``tests/test_ctrl.py`` (range change in the Icarus testbench) and
+       ``tests/test_decoder.py`` (range bit).
+   * - R9
+     - VALID pulsed only on a change, so equal words at rest were lost.
+     - moderate
+     - VALID pulses once per conversion.
+     - ``tests/test_ctrl.py`` counts one pulse every 16 clocks.
+   * - R10
+     - A 10 pF cap_cmim exceeds the kit's largest single device.
+     - note
+     - The dummy sensor is built from 5 pF units, the same in schematic and
+       layout.
+     - ``analog/ca_core.spice``.
+   * - S1
+     - In the margin and noise benches the CMFB node is held, so a 2% source
+       mismatch can rail the outputs and give a high margin and low noise.
+     - serious
+     - Both benches set the precharge level until the output common mode is at
+       VCM and fail beyond 20 mV.
+     - stability and noise benches; ``tests/test_noise.py`` refuses a log with
+       a common-mode error over 20 mV.
+   * - S2
+     - A signed start-up figure passes when the common-mode loop latches low.
+     - serious
+     - cm_error_mv is the absolute difference from VCM.
+     - ``benches/startup.sp``; the cmfb_polarity fault.
