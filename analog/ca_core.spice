@@ -88,19 +88,19 @@ XRONP RN SHORT_B OUTP VDD sg13_lv_pmos w=2u l=0.13u
 * CMFB sense and refresh capacitors
 XCCP CMFB OUTP cap_cmim w=11.55u l=11.55u ; 0.2 pF, holds the level during the reset
 XCSP SBP SAP cap_cmim w=28.28u l=28.28u ; 1.2 pF, six times the sense cap so start-up converges in two cycles
-XSOPN SAP RST_B OUTP VSS sg13_lv_nmos w=1u l=0.13u
-XSOPP SAP RST OUTP VDD sg13_lv_pmos w=2u l=0.13u
+XSOPN SAP RST_B OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; in the CM loop, keeps its RC pole near 100 MHz
+XSOPP SAP RST OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XSVPN SAP RST VCM VSS sg13_lv_nmos w=1u l=0.13u
 XSVPP SAP RST_B VCM VDD sg13_lv_pmos w=2u l=0.13u
-XSCP SBP RST_B CMFB VSS sg13_lv_nmos w=1u l=0.13u ; near 0.3 V, NMOS alone
+XSCP SBP RST_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; near 0.3 V, NMOS alone
 XSRP SBP RST VCTL VSS sg13_lv_nmos w=1u l=0.13u
 XCCN CMFB OUTN cap_cmim w=11.55u l=11.55u ; 0.2 pF, holds the level during the reset
 XCSN SBN SAN cap_cmim w=28.28u l=28.28u ; 1.2 pF, six times the sense cap so start-up converges in two cycles
-XSONN SAN RST_B OUTN VSS sg13_lv_nmos w=1u l=0.13u
-XSONP SAN RST OUTN VDD sg13_lv_pmos w=2u l=0.13u
+XSONN SAN RST_B OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; in the CM loop, keeps its RC pole near 100 MHz
+XSONP SAN RST OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XSVNN SAN RST VCM VSS sg13_lv_nmos w=1u l=0.13u
 XSVNP SAN RST_B VCM VDD sg13_lv_pmos w=2u l=0.13u
-XSCN SBN RST_B CMFB VSS sg13_lv_nmos w=1u l=0.13u ; near 0.3 V, NMOS alone
+XSCN SBN RST_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; near 0.3 V, NMOS alone
 XSRN SBN RST VCTL VSS sg13_lv_nmos w=1u l=0.13u
 
 * start-up precharge

@@ -51,6 +51,11 @@ Csensor_bottom EXB PM 9p
 Esensor sensor_drive 0 VOL='v(dcap)/2*(v(EXT)-v(EXB))'
 Csensor_delta sensor_drive PM 2p
 
+* Start the transient from these board levels with every node of the macro at
+* 0 V (uic). The d_cosim outputs are 0 at an operating point, which leaves the
+* charge amplifier's inputs and the DAC top plates floating, so no .op exists.
+.ic v(supply_pin)={vdd} v(refp_pin)=0.92 v(refn_pin)=0.32 v(exh_pin)=1.05 v(exl_pin)=0.15
+
 * macro
 Xabbacap VDD 0 CLK RST_N RANGE
 + CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID

@@ -27,7 +27,7 @@ Xbuffer_pre PRE VDD VDD 0 sg13g2_buf_2
 Xbuffer_exc EXC VDD VDD 0 sg13g2_buf_2
 Xbuffer_smp SMP VDD VDD 0 sg13g2_buf_2
 Xbuffer_sel2 SEL2 VDD VDD 0 sg13g2_buf_2
-Xbuffer_low LOW 0 VDD 0 sg13g2_buf_2
+Xbuffer_low TIED_LOW 0 VDD 0 sg13g2_buf_2
 
 * charge amplifier, excited, with its sampling load
 Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD 0 bias
@@ -36,9 +36,14 @@ Xexcite EXC EXH EXL EXT EXB DT DB VDD 0 exc_driver
 Xamplifier PM DT DB OUTP OUTN VCM RST RNG PRE VBN VBNC VBP VBPC LEVEL VDD 0 ca_core
 Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch
-Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 LOW LOW
-+ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW 0 0 cdac
-Xcomparator TOPP TOPN LOW COMPARE VBCMP VDD 0 comparator
+Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
++ TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
+Xcomparator TOPP TOPN TIED_LOW COMPARE VBCMP VDD 0 comparator
+
+* Noiseless 1 Gohm paths across the feedback capacitors give the amplify
+* configuration an operating point. Their pole sits near 40 Hz.
+Rdc_p PM OUTN 1g noisy=0
+Rdc_n xamplifier.inx OUTP 1g noisy=0
 
 * sensor at rest, and a 10 fF probe that measures the charge gain
 Csensor_top EXT PM 10p
@@ -48,38 +53,38 @@ Cprobe probe PM 10f
 
 * comparator alone, inputs at VCM, for its preamplifier noise
 Vpreamp preamp_in VCM dc 0 ac 1
-Xpreamp preamp_in VCM LOW PREAMP_OUT VBCMP VDD 0 comparator
+Xpreamp preamp_in VCM TIED_LOW PREAMP_OUT VBCMP VDD 0 comparator
 
 * DAC alone, top plate driven, for its sampling capacitance
 Vtop dac_top VCM dc 0 ac 1
-Xdac_alone dac_top VCM VCM REFP REFN T6 T2 T5 T3 SEL2 LOW LOW
-+ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW 0 0 cdac
+Xdac_alone dac_top VCM VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
++ TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
 
 .options sparse gmin=1e-15
 
 .control
-let vcm = 0.62
+let target_cm = 0.62
 
 * set the precharge level until the output common mode sits at VCM
-let low = 0.05
-let high = 0.7
+let level_low = 0.05
+let level_high = 0.7
 let step = 0
 while step < 30
-  let level = (low + high) / 2
+  let level = (level_low + level_high) / 2
   alter vlevel dc = $&level
   op
-  let error = (v(outp) + v(outn)) / 2 - vcm
-  if error > 0
-    let low = level
+  let cm_error = (v(outp) + v(outn)) / 2 - target_cm
+  if cm_error > 0
+    let level_low = level
   else
-    let high = level
+    let level_high = level
   end
-  if abs(error) < 0.002
+  if abs(cm_error) < 0.002
     break
   end
   let step = step + 1
 end
-let amplify_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - vcm)
+let amplify_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 let amplify_input_cm = (v(pm) + v(xamplifier.inx)) / 2
 let amplify_output_cm = (v(outp) + v(outn)) / 2
 echo "amplify_output_cm_v = $&amplify_output_cm"
@@ -92,50 +97,47 @@ let gain = abs(v(outp) - v(outn))
 let feedback_pf = 10e-3 / gain
 echo "feedback_pf = $&feedback_pf"
 noise v(outp, outn) vprobe dec 20 10k 10g
-setplot noise2
 let ota_output_v = onoise_total
 echo "noise_ota_output_v = $&ota_output_v"
 
 * preamplifier noise referred to its input
-setplot const
 ac lin 1 10k 10k
 let preamp_gain = abs(v(xpreamp.op) - v(xpreamp.on))
 echo "preamp_gain = $&preamp_gain"
+
+set preamp_gain = "$&preamp_gain"
 noise v(xpreamp.op, xpreamp.on) vpreamp dec 20 10k 10g
-setplot noise4
-let preamp_input_v = onoise_total / preamp_gain
+let preamp_input_v = onoise_total / $preamp_gain
 echo "noise_preamp_input_v = $&preamp_input_v"
 
 * DAC sampling capacitance at 1 MHz
-setplot const
 ac lin 1 1meg 1meg
 let dac_pf = 1e12 * abs(i(vtop)) / (2 * pi * 1e6)
 echo "dac_capacitance_pf = $&dac_pf"
 
 * reset noise held on the input nodes
 alter ereset gain = 1
-let low = 0.05
-let high = 0.7
+let level_low = 0.05
+let level_high = 0.7
 let step = 0
 while step < 30
-  let level = (low + high) / 2
+  let level = (level_low + level_high) / 2
   alter vlevel dc = $&level
   op
-  let error = (v(outp) + v(outn)) / 2 - vcm
-  if error > 0
-    let low = level
+  let cm_error = (v(outp) + v(outn)) / 2 - target_cm
+  if cm_error > 0
+    let level_low = level
   else
-    let high = level
+    let level_high = level
   end
-  if abs(error) < 0.002
+  if abs(cm_error) < 0.002
     break
   end
   let step = step + 1
 end
-let reset_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - vcm)
+let reset_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 echo "reset_cm_error_mv = $&reset_cm_error_mv"
 noise v(pm, xamplifier.inx) vprobe dec 20 10k 10g
-setplot noise6
 let reset_input_v = onoise_total
 echo "noise_reset_input_v = $&reset_input_v"
 .endc

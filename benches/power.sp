@@ -12,7 +12,7 @@ Vdcap dcap 0 0.5
 
 .save v(VDD) v(REFP) v(REFN) v(EXH) v(EXL) v(IBIAS) i(vmeter_vdd) i(vmeter_refp)
 + i(vmeter_refn) i(vmeter_exh) i(vmeter_exl) i(vmeter_ibias)
-.tran 10n {tstop}
+.tran 10n {tstop} uic
 
 .control
 run

@@ -13,14 +13,17 @@ Ibias 0 ibias 10u
 Rbias ibias 0 100meg
 
 * controls through kit buffers, one conversion of 4 us after a warm-up conversion
+* SMP tracks from the end of the reset, so the DAC loads the outputs at the stator edge.
 Vrsts rsts 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
 Vexcs excs 0 pulse(0 {vdd} 624.5n 1n 1n 3374n 4u)
 Vpres pres 0 pwl(0 {vdd} 499n {vdd} 500n 0)
+Vsmps smps 0 pulse(0 {vdd} 499n 1n 1n 999n 4u)
 Erngs rngs 0 vdd 0 0
 Xbrst rst rsts vdd 0 sg13g2_buf_2
 Xbexc exc excs vdd 0 sg13g2_buf_2
 Xbpre pre pres vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
+Xbsmp smp smps vdd 0 sg13g2_buf_2
 
 * device under test
 Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vdd 0 bias
@@ -31,9 +34,22 @@ Xamp pm dt db outp outn vcm rst rng pre vbn vbnc vbp vbpc vctl vdd 0 ca_core
 Ctop ext pm 11p
 Cbot exb pm 9p
 
-* sampling load, held on from the start to be conservative
-XSP outp 0 cap_cmim w=41.31u l=41.31u
-XSN outn 0 cap_cmim w=41.31u l=41.31u
+* sampling network, bottom plates held at VCM
+Vrefps refps 0 0.92
+Rrefp refps refp 50
+Vrefns refns 0 0.32
+Rrefn refns refn 50
+Vt6s t6s 0 0.77
+Rt6 t6s t6 50
+Vt5s t5s 0 0.695
+Rt5 t5s t5 50
+Vt3s t3s 0 0.545
+Rt3 t3s t3 50
+Vt2s t2s 0 0.47
+Rt2 t2s t2 50
+Xsample_p outp topp smp vdd 0 boot_switch
+Xsample_n outn topn smp vdd 0 boot_switch
+Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(xamp.xota.tail)

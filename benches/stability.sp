@@ -16,19 +16,24 @@ Rbias ibias 0 100meg
 Vctls vctls 0 0.29
 Rctl vctls vctl 100
 
-* controls through kit buffers, each a static level plus a conversion pulse
-Vrstp rstp 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
-Vpres prep 0 pwl(0 {vdd} 499n {vdd} 500n 0)
-Erstdc rsta 0 vdd 0 1
-Erstp rsts rsta rstp 0 0
-Epredc prea 0 vdd 0 1
-Eprep pres prea prep 0 0
+* static controls through kit buffers for the opened copy
+Erstdc rsts 0 vdd 0 1
+Epredc pres 0 vdd 0 1
 Erngs rngs 0 vdd 0 0
 Vexcs excs 0 0
 Xbrst rst rsts vdd 0 sg13g2_buf_2
 Xbpre pre pres vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
 Xbexc exc excs vdd 0 sg13g2_buf_2
+
+* conversion controls for the whole ca_core, fine range
+* PRE is pulsed for 2 ns in the amplify phase while VCTL sits 50 mV high,
+* which puts a charge step on the CMFB node.
+Vrstt rstts 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
+Vpret pretts 0 pwl(0 {vdd} 499n {vdd} 500n 0 5u 0 5.001u {vdd} 5.003u {vdd} 5.004u 0)
+Vctlt vctlt vctl pulse(0 0.05 4.9u 1n 1n 1u 8u)
+Xbrstt rstt rstts vdd 0 sg13g2_buf_2
+Xbpret pret pretts vdd 0 sg13g2_buf_2
 
 * ca_core opened at the OTA outputs for the loop probes
 Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vdd 0 bias
@@ -42,20 +47,40 @@ Vproben outn an dc 0 ac 1 180
 Iprobep 0 ap dc 0 ac 0
 Iproben 0 an dc 0 ac 0 180
 
+* whole ca_core for the common-mode step
+Xamp pm2 dt db outp2 outn2 vcm rstt 0 pret vbn vbnc vbp vbpc vctlt vdd 0 ca_core
+Ctop2 ext pm2 10p
+Cbot2 exb pm2 10p
+Xsample_p2 outp2 topp2 smp vdd 0 boot_switch
+Xsample_n2 outn2 topn2 smp vdd 0 boot_switch
+Xdac2 topp2 topn2 vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
+
 * DC paths across the feedback capacitors, so the amplify operating point exists
 Rdcp pm outn 10meg
 Rdcn inx outp 10meg
-
-* charge step into the CMFB node for the common-mode transient
-Istep 0 cmfb pulse(0 20u 5u 0.2n 0.2n 1n 1)
 
 * sensor
 Ctop ext pm 10p
 Cbot exb pm 10p
 
-* sampling load
-XSP outp 0 cap_cmim w=41.31u l=41.31u
-XSN outn 0 cap_cmim w=41.31u l=41.31u
+* sampling network, tracking throughout and bottom plates held at VCM
+Vrefps refps 0 0.92
+Rrefp refps refp 50
+Vrefns refns 0 0.32
+Rrefn refns refn 50
+Vt6s t6s 0 0.77
+Rt6 t6s t6 50
+Vt5s t5s 0 0.695
+Rt5 t5s t5 50
+Vt3s t3s 0 0.545
+Rt3 t3s t3 50
+Vt2s t2s 0 0.47
+Rt2 t2s t2 50
+Xsample_p outp topp smp vdd 0 boot_switch
+Xsample_n outn topn smp vdd 0 boot_switch
+Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
+Vsmps smps 0 {vdd}
+Xbsmp smp smps vdd 0 sg13g2_buf_2
 
 .options method=gear reltol=1e-4
 
@@ -158,6 +183,37 @@ while config < 4
   let config = config + 1
 end
 
+* common-mode step in the fine range after a real reset and refresh
+* The PRE pulse moves the charge stored on the CMFB node, so the output
+* common mode answers with the closed-loop step response. Its overshoot Mp
+* gives zeta = -ln(Mp) / sqrt(pi^2 + ln(Mp)^2), and the margin follows from
+* the two-pole relation PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+* A response without overshoot is reported as zeta = 1, PM = 76.3 deg.
+alter vprobep acmag = 0
+alter vproben acmag = 0
+echo running common-mode step
+tran 0.5n 5.5u
+linearize v(outp2) v(outn2)
+let cm = (v(outp2) + v(outn2)) / 2
+let before = cm[floor(4.99u / 0.5n + 0.5)]
+let after = cm[floor(5.45u / 0.5n + 0.5)]
+let window = cm[floor(5u / 0.5n + 0.5), floor(5.45u / 0.5n + 0.5)]
+if after < before
+  let peak = vecmin(window)
+  let overshoot = (after - peak) / (before - after)
+else
+  let peak = vecmax(window)
+  let overshoot = (peak - after) / (after - before)
+end
+let step_mv = 1000 * (after - before)
+echo common-mode step $&step_mv mV, overshoot $&overshoot
+if overshoot > 1e-3
+  let zeta = -ln(overshoot) / sqrt(pi^2 + ln(overshoot)^2)
+else
+  let zeta = 1
+end
+let pm_cm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+
 * report, voided when the operating point missed VCM
 let cm_bad = 0
 let k = 0
@@ -188,6 +244,8 @@ else
   echo "pm_coarse_deg = $&pm_coarse"
   echo "coarse_input_cm_v = $&cm_coarse_in"
   echo "coarse_output_cm_v = $&cm_coarse_out"
+  echo "pm_cm_deg = $&pm_cm"
+  echo "cm_step_mv = $&step_mv"
 end
 .endc
 .end

@@ -30,7 +30,7 @@ Vdcap dcap 0 PWL(0 -3.6
 
 .save v(dcap) v(VALID) v(CODE10) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5)
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-.tran 10n {tstop}
+.tran 10n {tstop} uic
 
 .control
 run
