@@ -2,8 +2,9 @@
 
 import math
 import os
-import re
 import sys
+
+from .figures import read_figures
 
 BOLTZMANN = 1.380649e-23
 EXCITATION_V = 1.8
@@ -53,25 +54,9 @@ SENSOR_PF = 20.0
 INPUT_PARASITIC_PF = 1.0
 
 
-def read_figures(log_path, names=LOG_FIGURES):
-    """Read the last value of each named figure from an ngspice log."""
-    with open(log_path) as handle:
-        text = handle.read()
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
-        if not found:
-            raise ValueError(f"{log_path}: no figure {name}")
-        try:
-            figures[name] = float(found[-1])
-        except ValueError:
-            raise ValueError(f"{log_path}: figure {name} is not a number: {found[-1]!r}") from None
-    return figures
-
-
 def from_log(log_path, temperature_c):
     """Check the operating points, then sum the terms that the noise deck printed."""
-    figures = read_figures(log_path)
+    figures = read_figures(log_path, LOG_FIGURES)
     for name in ("amplify_cm_error_mv", "reset_cm_error_mv"):
         if not figures[name] <= CM_LIMIT_MV:
             raise ValueError(f"{name} is {figures[name]:.1f} mV, over {CM_LIMIT_MV} mV: "

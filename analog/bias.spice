@@ -6,7 +6,7 @@ XMREF IBIAS VBCMP VSS VSS sg13_lv_nmos w=2u l=1u ; comparator tail reference, 10
 XRISO IBIAS VBCMP VSS rppd w=0.5u l=2u b=0 ; gate isolation from the pin, carries no current
 
 * PMOS reference
-XMN1 VBP VBCMP VSS VSS sg13_lv_nmos w=1u l=1u ; half the input diode, 5 uA
+XMN1 VBP VBCMP VSS VSS sg13_lv_nmos w=0.95u l=1u ; 5 uA with 0.36 V more Vds than the input diode
 XMPR VBP VBPC PR VDD sg13_lv_pmos w=20u l=0.3u ; unit of the OTA cascode, holds PR at the OTA level
 XMPRS PR VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; unit of the OTA folding source
 

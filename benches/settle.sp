@@ -13,11 +13,12 @@ Ibias 0 ibias 10u
 Rbias ibias 0 100meg
 
 * controls through kit buffers, one conversion of 4 us after a warm-up conversion
-* SMP tracks from the end of the reset, so the DAC loads the outputs at the stator edge.
+* SMP is high at the operating point, recharges the boot capacitors during the
+* reset and then tracks to the next reset, so the DAC loads the outputs throughout.
 Vrsts rsts 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
 Vexcs excs 0 pulse(0 {vdd} 624.5n 1n 1n 3374n 4u)
 Vpres pres 0 pwl(0 {vdd} 499n {vdd} 500n 0)
-Vsmps smps 0 pulse(0 {vdd} 499n 1n 1n 999n 4u)
+Vsmps smps 0 pulse({vdd} 0 49n 1n 1n 449n 4u)
 Erngs rngs 0 vdd 0 0
 Xbrst rst rsts vdd 0 sg13g2_buf_2
 Xbexc exc excs vdd 0 sg13g2_buf_2
@@ -51,6 +52,9 @@ Xsample_p outp topp smp vdd 0 boot_switch
 Xsample_n outn topn smp vdd 0 boot_switch
 Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
 
+* boosted gates of the tracking switches, which hold no DC level of their own
+.nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
+
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(xamp.xota.tail)
 
@@ -79,7 +83,6 @@ foreach range 0 1
     let tails[index] = v(xamp.xota.tail)[floor(4.875u / 1n + 0.5)]
     echo vdiff early $&early late $&late
     let index = index + 1
-    setplot tran1
   end
 end
 let error_fine = 1000 * max(errors[0], errors[1])

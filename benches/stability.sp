@@ -82,6 +82,10 @@ Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 Vsmps smps 0 {vdd}
 Xbsmp smp smps vdd 0 sg13g2_buf_2
 
+* boosted gates of the tracking switches, which hold no DC level of their own
+.nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
+.nodeset v(xsample_p2.bt)=1.8 v(xsample_p2.g)=1.8 v(xsample_n2.bt)=1.8 v(xsample_n2.g)=1.8
+
 .options method=gear reltol=1e-4
 
 .control
@@ -96,6 +100,7 @@ let margin = vector(4) * 0
 let cm_out = vector(4) * 0
 let cm_in = vector(4) * 0
 set tv_suffix = .tv
+let search = vector(4) * 0
 let config = 0
 
 * differential margins with the CMFB node held by the precharge switch
@@ -106,25 +111,34 @@ while config < 4
   alter erngs gain = $&rng_now
   echo configuration reset $&rst_now coarse $&rng_now
 
-  * bisect the precharge level until the output common mode sits at VCM
-  let low = 0.1
-  let high = 0.6
-  let step = 0
-  let err = 1
-  while step < 30
-    let level = (low + high) / 2
+  * secant search on the precharge level until the output common mode sits at VCM
+  * The search state is kept in vectors of the constant plot, which outlive each op.
+  let search[0] = 0.28
+  let level = search[0]
+  alter vctls dc = $&level
+  op
+  let search[1] = (v(outp) + v(outn)) / 2 - vcm_target
+  let search[2] = 0.29
+  let search[3] = 0
+  while search[3] < 10
+    let level = search[2]
     alter vctls dc = $&level
     op
     let err = (v(outp) + v(outn)) / 2 - vcm_target
-    if err > 0
-      let low = level
-    else
-      let high = level
-    end
     if abs(err) < 0.002
       break
     end
-    let step = step + 1
+    let slope = (err - search[1]) / (search[2] - search[0])
+    let search[0] = search[2]
+    let search[1] = err
+    let search[2] = search[2] - err / slope
+    if search[2] < 0.2
+      let search[2] = 0.2
+    end
+    if search[2] > 0.38
+      let search[2] = 0.38
+    end
+    let search[3] = search[3] + 1
   end
   let out_now = (v(outp) + v(outn)) / 2
   let in_now = (v(pm) + v(inx)) / 2

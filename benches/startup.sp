@@ -56,8 +56,11 @@ Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 .control
 echo running power-up and two conversions
 tran 1n 15.5u
-let cm_end = (v(outp)[length(time) - 1] + v(outn)[length(time) - 1]) / 2
-let error = 1000 * abs(cm_end - 0.62)
-echo "cm_error_mv = $&error"
+let outp_end = v(outp)[length(time) - 1]
+let outn_end = v(outn)[length(time) - 1]
+let vcm_end = v(vcm)[length(time) - 1]
+echo "outp_end_v = $&outp_end"
+echo "outn_end_v = $&outn_end"
+echo "vcm_end_v = $&vcm_end"
 .endc
 .end
