@@ -63,3 +63,81 @@ control variable shares a name with a node (`level_low`, `target_cm`).
 with VDD tied to 0, which forward-biased the PMOS switch wells from REFP and
 pulled VCM to 0.81 V. Fix: the instance takes VDD, and the bench prints the
 operating point's common modes so such a shift shows.
+
+## Charge amplifier
+
+**Idle 10.8 pF on VCM in fine amplify.** Parking the idle range capacitor on
+VCM for the whole fine conversion, as first planned, raised the effective load
+to 17 pF, and the fine settling error was 18.5 mV. Fix: the capacitor is parked
+on VCM during the fine reset only, and both of its plates are shorted to the
+output while amplifying, which gives the planned 10 pF.
+
+**Slow CMFB refresh switches.** Minimum-size refresh switches put an RC pole
+near 16 MHz in the common-mode loop, for 18% overshoot and 50 degrees. Fix:
+4/8 um switches, now 73 degrees at tt.
+
+**Reset gate too weak at slow_cold.** A 4/8 um transmission gate measured
+8.8 kohm at 0.6 V at slow_cold. Fix: 10/20 um, now 2.0 kohm at 0.62 V. It still
+exceeds 4 kohm between 0.53 and 0.58 V at slow_cold.
+
+**Offset of the switched-capacitor CMFB.** The output common mode settles at VCM
+plus the difference between the sink gate voltage that the OTA needs and VCTL.
+The bias replica was 4 mV off, so the start-up error was 8.7 mV. Fix: the
+replica sink is 13% wider than one unit, for 1.2 mV at tt. This is a tt trim
+and the weak point across corners.
+
+**OTA current 402 uA.** The reference mirror ran 0.36 V more Vds than its diode.
+Fix: XMN1 at 0.95 um, now 380.6 uA (0.457 mW).
+
+**Sampling switch tracking from t = 0.** A bootstrapped switch that tracks from
+the start never charges its boost capacitor, and the fine settling error was
+1.08 mV. In the charge-amplifier benches SMP is therefore high at the operating
+point, falls during the reset, and then tracks.
+
+## Runs at the corners
+
+**R2, settling at slow_cold.** `signoff sim signoff/abbacap.toml settle
+--corner slow_cold` gave 2.38 mV (fine) and 2.16 mV (coarse) against 0.5 mV.
+The tail Vds at -FS stays at 262 mV (fine) and 198 mV (coarse), so the tail is
+saturated and the headroom case of R2 is not the cause. The error is a slow
+tail between 250 ns and 1.75 us of about 2 mV in both directions, not slewing.
+Both rows stay pending.
+
+**R4, fine sweep at fast_cold.** The whole `signoff run` of the schematic put the
+±0.9 pF points at words 0x367 and 0x168 (exponent 2, mantissa 103 and 104,
+decoded -0.970 and +0.980 pF), well inside the DAC's reach of mantissa 127, so
+nothing clips. Their trimmed errors are 1.23 and 0.43 steps.
+
+**Transfer error at the other corners.** The same run gave 11.8 steps at
+slow_cold for the fine range, mostly in exponent 0 (-0.1 pF read as
+-0.132 pF), 1.23 steps at slow_hot and 1.23 at fast_cold. The coarse range missed
+at slow_cold only (8.7 steps). The suspected cause is the DAC's single-device
+switches to the (T5, T3) pair, which sit near mid-rail.
+
+**R1, trim of an ideal quantiser.** With +1 mV of untrimmed offset on the fine
+range, the staggered trim leaves a worst judged point of 0.375 step, against
+0.499 step from single codes (`tests/test_decoder.py`). Over ±20 mV of offset and
+gains of 0.9 to 1.1 in both ranges the worst case is 0.712 step.
+
+## DAC at slow_cold
+
+**Bottom plates to the (T5, T3) pair did not settle.** At slow_cold, passing
+0.545 V (T3) costs about 300 kohm um in an NMOS, so the plate going to VL crept
+down and only 65% of the BL6 step arrived 120 ns after the move (21.4 finest
+steps of error). The idle bits' VCM switches were slow too, because at 0.62 V
+only their PMOS conducts. The short DAC bench (ladder, held top plates,
+comparator load) showed this before any change.
+
+| Attempt | Change | Worst error 120 ns after a step, slow_cold |
+|---|---|---|
+| 1 | none (single NMOS to VL, single PMOS to VH) | 21.4 steps (SEL0), 5.7 steps (SEL1 to SEL0), 1 to 2 steps (SEL2, SEL1) |
+| 2 | a PMOS beside every VL NMOS, a 16 um PMOS on the SEL0 selector, every switch PMOS well on the VH bus, VCM PMOS doubled | under 0.04 steps on SEL0 and SEL2, 0.13 to 0.18 on SEL1 |
+| 3 | attempt 2, the SEL1 selector NMOS at 8 um, the VL NMOS of bits 6 to 3 doubled | 0.014 steps (0.027 at fast_cold, 0.011 at tt) |
+
+The switch PMOS wells sit on VH, which is never below a bottom plate or VL, so
+no junction is forward biased, and the PMOS is 4.5 times stronger at T3. The
+layout will need a separate well on VH. The top-plate parasitic is 131 fF at
+slow_cold and 116 fF at tt and fast_cold. With attempt 3 the fine sweep at
+slow_cold improved from 11.8 to 2.33 steps. The remaining miss is the +0.1 pF
+point that directly follows the -0.9 pF warm-up, which the DAC bench does not
+reproduce, so the charge amplifier's reset at slow_cold is the next suspect.
