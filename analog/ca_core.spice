@@ -16,6 +16,14 @@ XRNGBP RNG_B RNG VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPREBN PRE_B PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPREBP PRE_B PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 
+* gate the coarse part of the reset switch
+XRSCN1 RSTC_B RST RSTCM VSS sg13_lv_nmos w=1u l=0.13u ; NAND of RST and RNG
+XRSCN2 RSTCM RNG VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRSCP1 RSTC_B RST VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRSCP2 RSTC_B RNG VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRSCBN RSTC RSTC_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRSCBP RSTC RSTC_B VDD VDD sg13_lv_pmos w=1u l=0.13u
+
 * park the idle capacitors on VCM during a fine reset
 XPARKN1 PARK RST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; NOR of RST_B and RNG
 XPARKN2 PARK RNG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -67,10 +75,16 @@ XCRN8 RN OUTP cap_cmim w=28.28u l=28.28u
 XCRN9 RN OUTP cap_cmim w=28.28u l=28.28u
 
 * reset into unity gain
-XRSPN PM RST OUTN VSS sg13_lv_nmos w=10u l=0.13u ng=4 ; 2 kOhm at 0.62 V and slow_cold, empties 14.4 pF in 30 ns
-XRSPP PM RST_B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=8
-XRSNN INX RST OUTP VSS sg13_lv_nmos w=10u l=0.13u ng=4
-XRSNP INX RST_B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=8
+* The fine reset uses a quarter of the gate, which still empties 3.6 pF within the reset.
+* Its resistance with the 21 pF input node narrows the band of OTA noise held on Cf.
+XRSPN PM RST OUTN VSS sg13_lv_nmos w=2.5u l=0.13u
+XRSPP PM RST_B OUTN VDD sg13_lv_pmos w=5u l=0.13u ng=2
+XRSNN INX RST OUTP VSS sg13_lv_nmos w=2.5u l=0.13u
+XRSNP INX RST_B OUTP VDD sg13_lv_pmos w=5u l=0.13u ng=2
+XRSPCN PM RSTC OUTN VSS sg13_lv_nmos w=7.5u l=0.13u ng=3 ; whole gate 2 kOhm at 0.62 V and slow_cold, empties 14.4 pF in 30 ns
+XRSPCP PM RSTC_B OUTN VDD sg13_lv_pmos w=15u l=0.13u ng=6
+XRSNCN INX RSTC OUTP VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
+XRSNCP INX RSTC_B OUTP VDD sg13_lv_pmos w=15u l=0.13u ng=6
 
 * switch the range
 XRCPN RP RNG PM VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; in the coarse loop, pole above 100 MHz

@@ -18,14 +18,22 @@ Ribias VDD IBIAS 10meg
 Vlevel level_source 0 0.3
 Rlevel level_source LEVEL 100
 
-* controls through kit buffers, reset and range set by the control section
+* PRE is low as after start-up, and a noiseless 1 Gohm path gives the CMFB node its DC
+* level. Holding the node through the precharge switch would open the common-mode loop,
+* and at the cap corners the sensor and dummy mismatch turns that common-mode noise into
+* a differential error.
+Rcmfb_hold xamplifier.cmfb LEVEL 1g noisy=0
+
+* controls through kit buffers, reset, range, excitation and sampling set by the control section
 Ereset reset_in 0 VDD 0 0
 Erange range_in 0 VDD 0 0
+Eexcite excite_in 0 VDD 0 1
+Esample sample_in 0 VDD 0 1
 Xbuffer_reset RST reset_in VDD 0 sg13g2_buf_2
 Xbuffer_range RNG range_in VDD 0 sg13g2_buf_2
-Xbuffer_pre PRE VDD VDD 0 sg13g2_buf_2
-Xbuffer_exc EXC VDD VDD 0 sg13g2_buf_2
-Xbuffer_smp SMP VDD VDD 0 sg13g2_buf_2
+Xbuffer_pre PRE 0 VDD 0 sg13g2_buf_2
+Xbuffer_exc EXC excite_in VDD 0 sg13g2_buf_2
+Xbuffer_smp SMP sample_in VDD 0 sg13g2_buf_2
 Xbuffer_sel2 SEL2 VDD VDD 0 sg13g2_buf_2
 Xbuffer_low TIED_LOW 0 VDD 0 sg13g2_buf_2
 
@@ -45,6 +53,10 @@ Xcomparator TOPP TOPN TIED_LOW COMPARE VBCMP VDD 0 comparator
 Rdc_p PM OUTN 1g noisy=0
 Rdc_n xamplifier.inx OUTP 1g noisy=0
 
+* Noiseless 1 Gohm paths hold the DAC top plates, which float while SMP is low.
+Rhold_p TOPP VCM 1g noisy=0
+Rhold_n TOPN VCM 1g noisy=0
+
 * sensor at rest, and a 10 fF probe that measures the charge gain
 Csensor_top EXT PM 10p
 Csensor_bottom EXB PM 10p
@@ -59,6 +71,24 @@ Xpreamp preamp_in VCM TIED_LOW PREAMP_OUT VBCMP VDD 0 comparator
 Vtop dac_top VCM dc 0 ac 1
 Xdac_alone dac_top VCM VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
 + TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
+
+* one 5 pF dummy unit alone, for the corner's cap_cmim value
+Vunit unit_top 0 dc 0 ac 1
+Xunit unit_top 0 cap_cmim w=57.74u l=57.74u
+
+* charge held on each input node, over C_in
+* The input node voltage also carries stator and output noise that reaches it through
+* the sensor and Cf far above the loop bandwidth. That part moves no charge through the
+* reset switches, so the held charge is summed from the plate voltages instead.
+* The control section sets the gains from the measured Cf and dummy unit.
+Eheld_p1 held_p1 0 PM 0 1
+Eheld_p2 held_p2 held_p1 OUTN 0 0
+Eheld_p3 held_p3 held_p2 EXT 0 0
+Eheld_p4 held_p held_p3 EXB 0 0
+Eheld_n1 held_n1 0 xamplifier.inx 0 1
+Eheld_n2 held_n2 held_n1 OUTP 0 0
+Eheld_n3 held_n3 held_n2 DT 0 0
+Eheld_n4 held_n held_n3 DB 0 0
 
 .options sparse gmin=1e-15
 
@@ -96,6 +126,7 @@ ac lin 1 10k 10k
 let gain = abs(v(outp) - v(outn))
 let feedback_pf = 10e-3 / gain
 echo "feedback_pf = $&feedback_pf"
+set feedback_pf = "$&feedback_pf"
 noise v(outp, outn) vprobe dec 20 10k 10g
 let ota_output_v = onoise_total
 echo "noise_ota_output_v = $&ota_output_v"
@@ -114,9 +145,30 @@ echo "noise_preamp_input_v = $&preamp_input_v"
 ac lin 1 1meg 1meg
 let dac_pf = 1e12 * abs(i(vtop)) / (2 * pi * 1e6)
 echo "dac_capacitance_pf = $&dac_pf"
+let dummy_pf = 2e12 * abs(i(vunit)) / (2 * pi * 1e6)
+echo "dummy_plate_pf = $&dummy_pf"
 
-* reset noise held on the input nodes
+* set the held-charge sums
+let input_pf = 21
+let sensor_pf = 10
+let node_gain = 1 + $feedback_pf / input_pf
+let output_gain = -$feedback_pf / input_pf
+let sensor_gain = -sensor_pf / input_pf
+let dummy_gain = -dummy_pf / input_pf
+let dummy_node_gain = node_gain + (2 * dummy_pf - 2 * sensor_pf) / input_pf
+alter eheld_p1 gain = $&node_gain
+alter eheld_p2 gain = $&output_gain
+alter eheld_p3 gain = $&sensor_gain
+alter eheld_p4 gain = $&sensor_gain
+alter eheld_n1 gain = $&dummy_node_gain
+alter eheld_n2 gain = $&output_gain
+alter eheld_n3 gain = $&dummy_gain
+alter eheld_n4 gain = $&dummy_gain
+
+* reset noise held on the input nodes, in the state at the end of the reset
 alter ereset gain = 1
+alter eexcite gain = 0
+alter esample gain = 0
 let level_low = 0.05
 let level_high = 0.7
 let step = 0
@@ -137,7 +189,7 @@ while step < 30
 end
 let reset_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 echo "reset_cm_error_mv = $&reset_cm_error_mv"
-noise v(pm, xamplifier.inx) vprobe dec 20 10k 10g
+noise v(held_p, held_n) vprobe dec 20 10k 10g
 let reset_input_v = onoise_total
 echo "noise_reset_input_v = $&reset_input_v"
 .endc

@@ -141,3 +141,38 @@ slow_cold and 116 fF at tt and fast_cold. With attempt 3 the fine sweep at
 slow_cold improved from 11.8 to 2.33 steps. The remaining miss is the +0.1 pF
 point that directly follows the -0.9 pF warm-up, which the DAC bench does not
 reproduce, so the charge amplifier's reset at slow_cold is the next suspect.
+
+## Noise
+
+**The reset term was measured wrong.** The first noise bench multiplied the
+integrated noise of v(PM, INX) in reset by C_in/Cf. That voltage also carries
+noise that reaches the input nodes through the sensor and Cf far above the loop
+bandwidth, mostly from the excitation driver's output devices (78% of the
+figure), and such noise moves no charge through the reset switches, so none of
+it is held. Fix: the bench sums the held charge from the plate voltages with
+noiseless controlled sources weighted by the measured Cf and the corner's dummy
+unit. An exact integration of the reset-switch currents in a scratch deck gave
+181 uV at the output at tt, and the bench gives 187 uV.
+
+**Reset run in the wrong state.** SMP and EXC were high in the reset run, and
+PRE held the CMFB node, which opened the common-mode loop. At slow_hot the dummy
+(22 pF) against the sensor (20 pF) turned common-mode noise into 418 uV of
+differential noise. Fix: SMP, EXC and PRE are low as at the end of a reset, and
+a noiseless 1 Gohm path gives the CMFB node its DC level.
+
+With the corrected bench the original circuit read 0.513 fF at tt and 0.613 fF
+at slow_hot. The reset term is set by gm1 over about 24 pF and by the reset
+switch pole (460 ohm with 21 pF), both near 17 MHz. The parked 10.8 pF sits
+behind its 5 kohm park switch and does not load the output above 3 MHz.
+
+| Attempt | Change | Noise tt / slow_hot | Settle slow_cold fine / coarse | Kept |
+|---|---|---|---|---|
+| 0 | park switch four times wider | reset term -3.7% | not run | no |
+| 1 | a quarter of the reset gate alone in the fine reset, the rest joins in the coarse reset | 0.471 / 0.556 fF | 0.366 / 0.710 mV | yes |
+| 2 | attempt 1, tail 38 to 44 units, sinks and NMOS cascodes 19 to 16 units, so the pair carries 118 uA a side | 0.445 / 0.532 fF | 0.176 / 0.499 mV | yes |
+| 3 | attempt 2, output load 2.4 to 4.8 pF | 0.423 / 0.507 fF | 0.603 / 0.421 mV | no, fine settling fails |
+
+At slow_hot the preamplifier term is 80 uV against its 60 uV budget because its
+gain falls from 7.3 to 3.7. The bench adds the low-frequency noise of the reset
+and amplify runs, which cancels in practice, so the figure is about 35 uV
+pessimistic below 160 kHz.
