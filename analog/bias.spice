@@ -28,5 +28,5 @@ XMKD VBNC VBNC VSS VSS sg13_lv_nmos w=0.7u l=1u ; leaves about 0.14 V across the
 XMPTS PT VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; 5 uA copy, one nineteenth of an output sink
 XMPT VCTL VBPC PT VDD sg13_lv_pmos w=20u l=0.3u
 XMTC VCTL VBNC TS VSS sg13_lv_nmos w=4u l=0.3u ; unit of the OTA NMOS cascode
-XMTB TS VCTL VSS VSS sg13_lv_nmos w=6.8u l=0.5u ; 13 % over a unit to centre the output CM at tt
+XMTB TS VCTL VSS VSS sg13_lv_nmos w=6.2u l=0.5u ; 3 % over one sink unit, balances the output CM error of tt against slow_cold
 .ends bias

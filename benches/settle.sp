@@ -55,7 +55,9 @@ Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 * boosted gates of the tracking switches, which hold no DC level of their own
 .nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
 
-.options method=gear reltol=1e-4
+* Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
+* the operating point near singular at slow_cold, where gmin stepping then fails.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(xamp.xota.tail)
 
 .control

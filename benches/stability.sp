@@ -86,7 +86,9 @@ Xbsmp smp smps vdd 0 sg13g2_buf_2
 .nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
 .nodeset v(xsample_p2.bt)=1.8 v(xsample_p2.g)=1.8 v(xsample_n2.bt)=1.8 v(xsample_n2.g)=1.8
 
-.options method=gear reltol=1e-4
+* Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
+* the operating point near singular at slow_cold, where gmin stepping then fails.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 let vcm_target = 0.62
@@ -100,7 +102,6 @@ let margin = vector(4) * 0
 let cm_out = vector(4) * 0
 let cm_in = vector(4) * 0
 set tv_suffix = .tv
-let search = vector(4) * 0
 let config = 0
 
 * differential margins with the CMFB node held by the precharge switch
@@ -111,34 +112,24 @@ while config < 4
   alter erngs gain = $&rng_now
   echo configuration reset $&rst_now coarse $&rng_now
 
-  * secant search on the precharge level until the output common mode sits at VCM
-  * The search state is kept in vectors of the constant plot, which outlive each op.
-  let search[0] = 0.28
-  let level = search[0]
-  alter vctls dc = $&level
-  op
-  let search[1] = (v(outp) + v(outn)) / 2 - vcm_target
-  let search[2] = 0.29
-  let search[3] = 0
-  while search[3] < 10
-    let level = search[2]
+  * bisect the precharge level until the output common mode sits at VCM
+  let level_low = 0.1
+  let level_high = 0.7
+  let search_step = 0
+  while search_step < 24
+    let level = (level_low + level_high) / 2
     alter vctls dc = $&level
     op
-    let err = (v(outp) + v(outn)) / 2 - vcm_target
-    if abs(err) < 0.002
+    let cm_error = (v(outp) + v(outn)) / 2 - vcm_target
+    if cm_error > 0
+      let level_low = level
+    else
+      let level_high = level
+    end
+    if abs(cm_error) < 0.002
       break
     end
-    let slope = (err - search[1]) / (search[2] - search[0])
-    let search[0] = search[2]
-    let search[1] = err
-    let search[2] = search[2] - err / slope
-    if search[2] < 0.2
-      let search[2] = 0.2
-    end
-    if search[2] > 0.38
-      let search[2] = 0.38
-    end
-    let search[3] = search[3] + 1
+    let search_step = search_step + 1
   end
   let out_now = (v(outp) + v(outn)) / 2
   let in_now = (v(pm) + v(inx)) / 2

@@ -50,7 +50,9 @@ Xsample_p outp topp smp vdd 0 boot_switch
 Xsample_n outn topn smp vdd 0 boot_switch
 Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
 
-.options method=gear reltol=1e-4
+* Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
+* the operating point near singular at slow_cold, where gmin stepping then fails.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
 
 .control

@@ -41,7 +41,9 @@ fault would give a wrong answer, and a note otherwise.
        slow_hot it reaches the output multiplied by C_in/Cf.
      - serious
      - The budget carries the reset term and a noise factor of 3. The noise
-       bench adds a .noise of the reset configuration scaled by C_in/Cf.
+       bench adds a .noise of the reset configuration, in the state at the end
+       of the reset, of the charge held on each input node over C_in, scaled
+       by C_in/Cf.
      - noise_fine at tt and slow_hot; ``tests/test_noise.py`` checks the sum
        against known terms and fails on a doubled or lost term.
    * - R4

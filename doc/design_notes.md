@@ -97,11 +97,13 @@ point, falls during the reset, and then tracks.
 ## Runs at the corners
 
 **R2, settling at slow_cold.** `signoff sim signoff/abbacap.toml settle
---corner slow_cold` gave 2.38 mV (fine) and 2.16 mV (coarse) against 0.5 mV.
-The tail Vds at -FS stays at 262 mV (fine) and 198 mV (coarse), so the tail is
-saturated and the headroom case of R2 is not the cause. The error is a slow
-tail between 250 ns and 1.75 us of about 2 mV in both directions, not slewing.
-Both rows stay pending.
+--corner slow_cold` first gave 2.38 mV (fine) and 2.16 mV (coarse) against
+0.5 mV, with the tail Vds at -FS at 262 mV (fine) and 198 mV (coarse). The tail
+stayed saturated, so the headroom case of R2 was not the cause. The error was a
+slow tail of about 2 mV between 250 ns and 1.75 us, which the DAC's slow VCM
+switches (see below) put on the sampling load. With the DAC mended the same run
+gave 0.366 and 0.710 mV, and with the OTA current moved into the pair (see
+Noise) 0.176 and 0.499 mV.
 
 **R4, fine sweep at fast_cold.** The whole `signoff run` of the schematic put the
 ±0.9 pF points at words 0x367 and 0x168 (exponent 2, mantissa 103 and 104,
