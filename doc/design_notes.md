@@ -178,3 +178,37 @@ At slow_hot the preamplifier term is 80 uV against its 60 uV budget because its
 gain falls from 7.3 to 3.7. The bench adds the low-frequency noise of the reset
 and amplify runs, which cancels in practice, so the figure is about 35 uV
 pessimistic below 160 kHz.
+
+## Start-up and stability at the corners
+
+**Start-up error at slow_cold.** After the OTA current moved into the pair, the
+whole run gave 10.46 mV at slow_cold against 10 mV, because the bias replica of
+the CMFB sink was trimmed at tt. The output common-mode error equals the
+difference between the sink gate voltage the OTA needs and VCTL, and it moved
+by 7.6 mV at tt and 5.0 mV at slow_cold between a replica sink of 6.8 um and one
+of 6.0 um. With 6.2 um the start-up bench gave 6.1 mV (tt), 5.3 mV (slow_hot),
+7.8 mV (slow_cold) and 2.4 mV (fast_cold). This is still a trim. A replica that
+also copies the tail at its own Vds would track the corners instead.
+
+**No operating point in the stability bench at slow_cold.** Every operating
+point failed, gmin and source stepping included, because the switch and
+bootstrap nodes float behind devices that are off. Fix: `.options rshunt=1e12`
+in the charge-amplifier benches. The secant search for the precharge level then
+stopped at its clamp of 0.38 V, because slow_cold needs 0.382 V, and divided by
+zero when both first guesses railed the outputs. Fix: a bisection over 0.1 to
+0.7 V.
+
+**Common-mode margin at slow_cold.** The stability bench gives 19.9 degrees at
+slow_cold (73 at tt) from a common-mode step of only -9 mV with 57% overshoot.
+The step comes from a 2 ns PRE pulse, which moves the outputs four times less at
+slow_cold than at tt, so the figure may be a measurement artefact as much as a
+loop fault. The row stays pending.
+
+**Fine transfer error at slow_cold.** With the DAC mended the fine sweep still
+misses at slow_cold (2.69 steps). Both ±0.1 pF points, conversions 1 and 4 of
+the sweep, sit about 4 fF below where the trim of conversions 10 to 17 puts
+them, while the later points are within 0.32 step. A scratch copy of the bench
+that released reset 3 us later (not kept) moved the +0.1 pF point from 2.69 to
+1.67 steps and left -0.1 pF at 1.41 steps. This points to an offset that drifts
+over the first tens of microseconds after power-up at slow_cold, which is still
+to be found.
