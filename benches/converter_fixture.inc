@@ -1,5 +1,9 @@
 * Converter test fixture
 
+* Integrate with gear. With the default trapezoidal rule one mismatch sample of
+* the offset bench stopped at 4.25 us with 'timestep too small'.
+.options method=gear
+
 * supply, 0.5 ohm and board decoupling
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source supply_pin 0.5

@@ -212,3 +212,8 @@ that released reset 3 us later (not kept) moved the +0.1 pF point from 2.69 to
 1.67 steps and left -0.1 pF at 1.41 steps. This points to an offset that drifts
 over the first tens of microseconds after power-up at slow_cold, which is still
 to be found.
+
+**Timestep too small in one mismatch sample.** Sample 28 of the offset bench
+stopped at 4.25 us with 'timestep too small' under the trapezoidal rule. Fix:
+the converter fixture integrates with gear, with which the same sample runs
+through (ca_output_mv 0.084).
