@@ -52,7 +52,10 @@ Vmeter_ibias ibias_pin IBIAS 0
 * dC / 2 pF x (EXT - EXB), so the proof mass still sees 20 pF in all.
 Csensor_top EXT PM 9p
 Csensor_bottom EXB PM 9p
-Esensor sensor_drive 0 VOL='v(dcap)/2*(v(EXT)-v(EXB))'
+* The 10 ohm keeps the ideal source off the capacitor, whose current spikes
+* stopped the solver with 'timestep too small' at a few edges.
+Esensor sensor_source 0 VOL='v(dcap)/2*(v(EXT)-v(EXB))'
+Rsensor sensor_source sensor_drive 10
 Csensor_delta sensor_drive PM 2p
 
 * Start the transient from these board levels with every node of the macro at

@@ -217,3 +217,9 @@ to be found.
 stopped at 4.25 us with 'timestep too small' under the trapezoidal rule. Fix:
 the converter fixture integrates with gear, with which the same sample runs
 through (ca_output_mv 0.084).
+
+**Timestep too small at the sensor model.** With gear, the coarse sweep at
+fast_cold stopped at 23.75 us, again at the branch of the ideal source that
+drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
+capacitor (a 20 ps time constant), after which the run goes through
+(1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
