@@ -1,5 +1,7 @@
 * Fine-range noise estimate
 
+.include $ROOT/analog/ca_core.spice
+
 * supply, references and bias current
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source VDD 0.5

@@ -1,5 +1,7 @@
 Charge amplifier settling after a full-scale stator step
 
+.include $ROOT/analog/ca_core.spice
+
 * supply, references and bias current
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5

@@ -1,5 +1,7 @@
 Charge amplifier common mode after power-up
 
+.include $ROOT/analog/ca_core.spice
+
 * supply ramp, references and bias current
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vdd 0.5
