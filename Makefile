@@ -6,7 +6,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 RANGE ?= fine
 SIM := signoff sim signoff/abbacap.toml
 
-.PHONY: all rtl typical corners test pytest signoff layout extract model logic datasheet clean
+.PHONY: all rtl typical corners test pytest signoff results layout extract model logic datasheet clean
 
 all: rtl
 
@@ -42,6 +42,12 @@ signoff: rtl
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# write the README's results table from a whole run
+RUN ?= build/signoff/abbacap
+RUN_NAME ?= signoff run signoff/abbacap.toml
+results:
+	$(PYTHON) doc/results_table.py signoff/abbacap.limits.toml $(RUN) "$(RUN_NAME)" README.md
 
 # build everything, then the unit tests, then sign-off
 test: rtl pytest signoff

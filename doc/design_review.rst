@@ -93,7 +93,7 @@ fault would give a wrong answer, and a note otherwise.
      - note
      - The dummy sensor is built from 5 pF units, the same in schematic and
        layout.
-     - ``analog/ca_core.spice``.
+     - ``analog/ca_network.spice`` and the lvs check of ca_network.
    * - S1
      - In the margin and noise benches the CMFB node is held, so a 2% source
        mismatch can rail the outputs and give a high margin and low noise.
@@ -107,3 +107,76 @@ fault would give a wrong answer, and a note otherwise.
      - serious
      - cm_error_mv is the absolute difference from VCM.
      - ``benches/startup.sp``; the cmfb_polarity fault.
+   * - T1
+     - The common-mode loop gain with the CMFB node held at a fixed level
+       through 1 Gohm. A 1% sink mismatch into about 1 Mohm moves the output
+       common mode by a volt, so the margin belongs to a railed amplifier.
+     - serious
+     - The loop-gain run bisects the CMFB level until the output common mode
+       sits at VCM and is void beyond 20 mV.
+     - pm_common_mode at every corner, with the common modes that
+       ``benches/stability.sp`` prints beside it.
+   * - T3
+     - The CI budget left out the fault reruns, the configuration of the drawn
+       core and the doubling from eight runs sharing the cores, so a whole run
+       would reach 23 to 30 minutes before the build and the tests.
+     - moderate
+     - One budget for the whole CI run, from which a conversion must come down
+       to 8 s of CPU alone at tt.
+     - The sweeps print conversion_cpu_s, and the README gives it from the run
+       that made its table.
+   * - T5
+     - A rule that every slip in a drawn cell patches the schematic and the
+       layout alike would let LVS match on feedback_unit_missing, so that
+       fault could not be caught.
+     - moderate
+     - A circuit slip in a drawn cell patches both files and a layout slip
+       patches the layout script alone.
+     - The faults check on feedback_unit_missing (lvs of ca_network) and
+       cmfb_polarity (startup).
+   * - D1
+     - The common-mode margin came from the overshoot of a -9 mV transient
+       step: 19.9 degrees at slow_cold with 57% overshoot, and 76.3 degrees by
+       definition wherever there was no overshoot.
+     - serious
+     - pm_cm_deg is the loop gain of the common-mode loop in amplify, with the
+       transient step kept as a printed cross-check.
+     - pm_common_mode at every corner; the explanation of the overshoot in
+       ``doc/design_notes.md``.
+   * - D2
+     - At slow_cold the inputs' common mode at the end of reset falls from
+       746 mV to 615 mV over five conversions, and the dummy against the
+       sensor turns the residue into a differential error of 1.4 to 1.7 steps
+       at ±0.1 pF.
+     - serious
+     - A reset of the input nodes that completes within the reset at every
+       corner, without relying on the dummy matching the sensor.
+     - transfer_fine and transfer_coarse at slow_cold.
+   * - D3
+     - At fast_cold the coarse points in exponents 1 and 2 miss by 0.95 to
+       1.17 steps while the exponent-0 points, where the trim sits, stay
+       within 0.56, which is a ratio error between the reference pairs.
+     - serious
+     - Each reference pair's step at the comparator input is measured and the
+       ratios made exact to a small fraction of a step.
+     - transfer_coarse at fast_cold.
+   * - D4
+     - The README's results table was typed in and disagreed with the run that
+       landed (0.50 mV against 0.113 mV for coarse settling at slow_cold).
+     - moderate
+     - The table is written by ``doc/results_table.py`` from the run's
+       values and names that run.
+     - ``tests/test_results_table.py``.
+   * - D5
+     - The bench sensor's dC part comes from a controlled source, so each
+       stator drove 9 pF instead of 10 pF and the driver's edges read about
+       10% optimistic.
+     - moderate
+     - 1 pF more from each stator to ground, 20 pF kept at the proof mass.
+     - ``benches/converter_fixture.inc``; every converter row.
+   * - D6
+     - 18 s of CPU a conversion alone at tt and 27 minutes of CI with only the
+       schematic rows.
+     - moderate
+     - Simulator settings that keep the transfer figures within 0.1 step.
+     - conversion_cpu_s in the sweeps and the README.
