@@ -52,6 +52,10 @@ Vmeter_ibias ibias_pin IBIAS 0
 * dC / 2 pF x (EXT - EXB), so the proof mass still sees 20 pF in all.
 Csensor_top EXT PM 9p
 Csensor_bottom EXB PM 9p
+* The missing 1 pF of each stator goes to ground, so the excitation driver sees
+* the sensor's 10 pF while the proof mass keeps its 20 pF.
+Csensor_top_rest EXT 0 1p
+Csensor_bottom_rest EXB 0 1p
 * The 10 ohm keeps the ideal source off the capacitor, whose current spikes
 * stopped the solver with 'timestep too small' at a few edges.
 Esensor sensor_source 0 VOL='v(dcap)/2*(v(EXT)-v(EXB))'
