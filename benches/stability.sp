@@ -44,10 +44,18 @@ Xota pm inx ap an cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
 Xnet pm inx outp outn cmfb dt db vcm rst rng pre vctl vdd 0 ca_network
 
 * loop probes, voltage in series and current into the OTA side
+* The control section sets the phase of the N side: 180 deg for the differential
+* loop, 0 deg for the common-mode loop.
 Vprobep outp ap dc 0 ac 1
 Vproben outn an dc 0 ac 1 180
 Iprobep 0 ap dc 0 ac 0
 Iproben 0 an dc 0 ac 0 180
+
+* CMFB level for the common-mode loop, through a noiseless 1 Gohm path
+* In amplify the CMFB switches are static and nothing sets the node's DC level.
+* The control section bisects this level while the precharge switch is off.
+Vholds holds 0 0.29
+Rhold holds cmfb 1g noisy=0
 
 * whole ca_core for the common-mode step
 Xamp pm2 dt db outp2 outn2 vcm rstt 0 pret vbn vbnc vbp vbpc vctlt vdd 0 ca_core
@@ -92,35 +100,66 @@ Xbsmp smp smps vdd 0 sg13g2_buf_2
 * the operating point near singular at slow_cold, where gmin stepping then fails.
 .options method=gear reltol=1e-4 rshunt=1e12
 
+
 .control
 let vcm_target = 0.62
-let rst_list = vector(4) * 0
-let rng_list = vector(4) * 0
+let configs = 6
+let rst_list = vector(6) * 0
+let rng_list = vector(6) * 0
+let pre_list = vector(6) * 0
+let cm_list = vector(6) * 0
 let rst_list[0] = 1
 let rst_list[1] = 1
 let rng_list[1] = 1
 let rng_list[3] = 1
-let margin = vector(4) * 0
-let cm_out = vector(4) * 0
-let cm_in = vector(4) * 0
+let rng_list[5] = 1
+let pre_list[0] = 1
+let pre_list[1] = 1
+let pre_list[2] = 1
+let pre_list[3] = 1
+let cm_list[4] = 1
+let cm_list[5] = 1
+let margin = vector(6) * 0
+let crossover = vector(6) * 0
+let cm_out = vector(6) * 0
+let cm_in = vector(6) * 0
+let levels = vector(6) * 0
 set tv_suffix = .tv
 let config = 0
 
-* differential margins with the CMFB node held by the precharge switch
-while config < 4
+* configurations 0 to 3: differential loop in reset (fine, coarse) and amplify
+* (fine, coarse), CMFB node held by the precharge switch
+* configurations 4 and 5: common-mode loop in amplify (fine, coarse), precharge
+* switch off and the CMFB node held through Rhold
+while config < configs
   let rst_now = rst_list[config]
   let rng_now = rng_list[config]
+  let pre_now = pre_list[config]
+  let cm_now = cm_list[config]
   alter erstdc gain = $&rst_now
   alter erngs gain = $&rng_now
-  echo configuration reset $&rst_now coarse $&rng_now
+  alter epredc gain = $&pre_now
+  if cm_now = 1
+    let sense = 1
+    alter vproben acphase = 0
+    alter iproben acphase = 0
+    echo configuration common mode, coarse $&rng_now
+  else
+    let sense = -1
+    alter vproben acphase = 180
+    alter iproben acphase = 180
+    echo configuration differential, reset $&rst_now coarse $&rng_now
+  end
 
-  * bisect the precharge level until the output common mode sits at VCM
+  * bisect the CMFB level until the output common mode sits at VCM
+  * Both sources move together, so Rhold carries no current while PRE holds the node.
   let level_low = 0.1
   let level_high = 0.7
   let search_step = 0
   while search_step < 24
     let level = (level_low + level_high) / 2
     alter vctls dc = $&level
+    alter vholds dc = $&level
     op
     let cm_error = (v(outp) + v(outn)) / 2 - vcm_target
     if cm_error > 0
@@ -137,7 +176,8 @@ while config < 4
   let in_now = (v(pm) + v(inx)) / 2
   let cm_out[config] = out_now
   let cm_in[config] = in_now
-  echo precharge level $&level output cm $&out_now input cm $&in_now
+  let levels[config] = level
+  echo CMFB level $&level output cm $&out_now input cm $&in_now
 
   * voltage injection
   alter vprobep acmag = 1
@@ -145,7 +185,7 @@ while config < 4
   alter iprobep acmag = 0
   alter iproben acmag = 0
   ac dec 20 10k 2g
-  let tv = -(v(ap) - v(an)) / (v(outp) - v(outn))
+  let tv = -(v(ap) + sense * v(an)) / (v(outp) + sense * v(outn))
   set voltage_plot = $curplot
 
   * current injection
@@ -154,7 +194,7 @@ while config < 4
   alter iprobep acmag = 1
   alter iproben acmag = 1
   ac dec 20 10k 2g
-  let idm = -(i(vprobep) - i(vproben)) / 2
+  let idm = -(i(vprobep) + sense * i(vproben)) / 2
   let ti = (1 - idm) / idm
 
   * loop gain and its crossing
@@ -165,11 +205,12 @@ while config < 4
   let phase = cph(loop) * 180 / pi
   let n = 1
   let found = 0
+  let ugf = 0
   while n < length(mag)
     if mag[n] < 1
       let x = ln(mag[n - 1]) / (ln(mag[n - 1]) - ln(mag[n]))
       let crossing = phase[n - 1] + x * (phase[n] - phase[n - 1])
-      let ugf = frequency[n - 1] * exp(x * ln(frequency[n] / frequency[n - 1]))
+      let ugf = real(frequency[n - 1]) * exp(x * ln(real(frequency[n]) / real(frequency[n - 1])))
       let found = 1
       break
     end
@@ -180,9 +221,10 @@ while config < 4
   else
     let margin[config] = 0
   end
+  let crossover[config] = real(ugf)
   let dc_gain = mag[0]
   let margin_now = margin[config]
-  echo unity gain $&ugf Hz, dc gain $&dc_gain, margin $&margin_now deg
+  echo unity gain $&ugf Hz, gain at 10 kHz $&dc_gain, margin $&margin_now deg
   alter vprobep acmag = 1
   alter vproben acmag = 1
   alter iprobep acmag = 0
@@ -190,27 +232,41 @@ while config < 4
   let config = config + 1
 end
 
-* common-mode step in the fine range after a real reset and refresh
+* common-mode step in the fine range after a real reset and refresh, as a cross-check
 * The PRE pulse moves the charge stored on the CMFB node, so the output
 * common mode answers with the closed-loop step response. Its overshoot Mp
 * gives zeta = -ln(Mp) / sqrt(pi^2 + ln(Mp)^2), and the margin follows from
 * the two-pole relation PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 * A response without overshoot is reported as zeta = 1, PM = 76.3 deg.
+* While PRE is on, the switch forces the CMFB node and the output runs past its
+* final value. Where that run dominates the small step (slow_cold), the formula
+* reads the recovery as overshoot, so the overshoot of the recovery itself, after
+* the switch has opened, is printed beside it.
 alter vprobep acmag = 0
 alter vproben acmag = 0
+alter erstdc gain = 0
+alter erngs gain = 0
+alter epredc gain = 1
+let fine_level = levels[2]
+alter vctls dc = $&fine_level
+alter vholds dc = $&fine_level
 echo running common-mode step
 tran 0.5n 5.5u
 linearize v(outp2) v(outn2)
 let cm = (v(outp2) + v(outn2)) / 2
+let first = floor(5u / 0.5n + 0.5)
+let last = floor(5.45u / 0.5n + 0.5)
 let before = cm[floor(4.99u / 0.5n + 0.5)]
-let after = cm[floor(5.45u / 0.5n + 0.5)]
-let window = cm[floor(5u / 0.5n + 0.5), floor(5.45u / 0.5n + 0.5)]
+let after = cm[last]
+let window = cm[first, last]
 if after < before
   let peak = vecmin(window)
   let overshoot = (after - peak) / (before - after)
+  let beyond = after - cm
 else
   let peak = vecmax(window)
   let overshoot = (peak - after) / (after - before)
+  let beyond = cm - after
 end
 let step_mv = 1000 * (after - before)
 echo common-mode step $&step_mv mV, overshoot $&overshoot
@@ -219,12 +275,30 @@ if overshoot > 1e-3
 else
   let zeta = 1
 end
-let pm_cm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+let pm_step = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
 
-* report, voided when the operating point missed VCM
+* find the furthest run past the final value, then the recovery's own overshoot
+let peak_index = first
+let k = first
+while k <= last
+  if beyond[k] > beyond[peak_index]
+    let peak_index = k
+  end
+  let k = k + 1
+end
+let run_past = beyond[peak_index]
+let rebound = -vecmin(beyond[peak_index, last])
+if run_past > 1e-6
+  let recovery_overshoot = 100 * max(rebound, 0) / run_past
+else
+  let recovery_overshoot = 0
+end
+let run_past_mv = 1000 * run_past
+
+* report, voided when an operating point missed VCM
 let cm_bad = 0
 let k = 0
-while k < 4
+while k < configs
   if abs(cm_out[k] - vcm_target) > 0.02
     let cm_bad = 1
   end
@@ -236,23 +310,47 @@ else
   let pm_reset = min(margin[0], margin[1])
   let pm_fine = margin[2]
   let pm_coarse = margin[3]
+  let pm_cm = min(margin[4], margin[5])
+  let pm_cm_fine = margin[4]
+  let pm_cm_coarse = margin[5]
+  let ugf_fine = crossover[2] / 1e6
+  let ugf_coarse = crossover[3] / 1e6
+  let ugf_cm_fine = crossover[4] / 1e6
+  let ugf_cm_coarse = crossover[5] / 1e6
   let cm_reset_in = cm_in[1]
   let cm_reset_out = cm_out[1]
   let cm_fine_in = cm_in[2]
   let cm_fine_out = cm_out[2]
   let cm_coarse_in = cm_in[3]
   let cm_coarse_out = cm_out[3]
+  let cm_loop_fine_in = cm_in[4]
+  let cm_loop_fine_out = cm_out[4]
+  let cm_loop_coarse_in = cm_in[5]
+  let cm_loop_coarse_out = cm_out[5]
   echo "pm_reset_deg = $&pm_reset"
   echo "reset_input_cm_v = $&cm_reset_in"
   echo "reset_output_cm_v = $&cm_reset_out"
   echo "pm_fine_deg = $&pm_fine"
+  echo "crossover_fine_mhz = $&ugf_fine"
   echo "fine_input_cm_v = $&cm_fine_in"
   echo "fine_output_cm_v = $&cm_fine_out"
   echo "pm_coarse_deg = $&pm_coarse"
+  echo "crossover_coarse_mhz = $&ugf_coarse"
   echo "coarse_input_cm_v = $&cm_coarse_in"
   echo "coarse_output_cm_v = $&cm_coarse_out"
+  echo "pm_cm_fine_deg = $&pm_cm_fine"
+  echo "crossover_cm_fine_mhz = $&ugf_cm_fine"
+  echo "cm_fine_input_cm_v = $&cm_loop_fine_in"
+  echo "cm_fine_output_cm_v = $&cm_loop_fine_out"
+  echo "pm_cm_coarse_deg = $&pm_cm_coarse"
+  echo "crossover_cm_coarse_mhz = $&ugf_cm_coarse"
+  echo "cm_coarse_input_cm_v = $&cm_loop_coarse_in"
+  echo "cm_coarse_output_cm_v = $&cm_loop_coarse_out"
   echo "pm_cm_deg = $&pm_cm"
   echo "cm_step_mv = $&step_mv"
+  echo "pm_cm_step_deg = $&pm_step"
+  echo "cm_step_run_past_mv = $&run_past_mv"
+  echo "cm_step_recovery_overshoot_pct = $&recovery_overshoot"
 end
 .endc
 .end

@@ -223,3 +223,42 @@ fast_cold stopped at 23.75 us, again at the branch of the ideal source that
 drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
 capacitor (a 20 ps time constant), after which the run goes through
 (1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
+
+## Common-mode loop margin
+
+**Margin from a formula instead of the loop.** The stability testbench took
+pm_cm_deg from the overshoot of a transient common-mode step through a two-pole
+formula. It read 19.9 degrees at slow_cold from a -9 mV step with 57% overshoot,
+and 76.3 degrees by definition wherever the step did not overshoot. Fix: the
+common-mode margin is a loop gain. In amplify the CMFB switches are static, so
+the sense capacitors sit in parallel with the coupling capacitors and the loop is
+continuous. The testbench drives its loop probes at the OTA outputs in phase,
+turns the precharge switch off and gives the CMFB node its DC level through a
+noiseless 1 Gohm path. That level is bisected until the output common mode sits
+at VCM, because a fixed level rails the outputs (1% of sink mismatch into about
+1 Mohm is a volt), and the run is void beyond 20 mV. pm_cm_deg is the worse of
+the fine and coarse ranges.
+
+The level that centres the outputs is 10 mV (slow_cold) to 32 mV (tt) below the
+precharge level of the differential runs, because some tens of pA of leakage
+flow through the 1 Gohm path. The bisection takes this up.
+
+**What the 57% overshoot was.** A scratch copy of the transient (whole ca_core,
+slow_cold, 14 us, with and without the PRE pulse) showed that nothing moves on
+its own. Without the pulse the output common mode changes by 16 uV over 3 us. With
+the pulse, PRE forces the CMFB node 13 mV up for about 3 ns, and the output common
+mode follows the forced node to 14 mV below its start. When the switch opens,
+the charge left on the node sets a final step of only -9 mV, because at slow_cold
+the weak switch moves little charge in 2 ns and its turn-off injection returns
+part of it. The output then recovers by 5 mV to its final value, monotonically and
+with a 0.15 mV (3%) overshoot of its own. The formula read that 5 mV recovery as
+overshoot of a -9 mV step. At tt the step is -35 mV and the output runs only
+0.07 mV past its final value, so the formula gave a plausible 73 degrees there.
+The transient stays in the testbench as a cross-check (pm_cm_step_deg), with the
+run past the final value (cm_step_run_past_mv) and the recovery's own overshoot
+(cm_step_recovery_overshoot_pct) printed beside it.
+
+| Run | Corner | Fine CM margin, crossover | Coarse CM margin, crossover | Differential fine / coarse / reset | Step cross-check |
+|---|---|---|---|---|---|
+| stability | tt | 96.5 deg, 30.4 MHz | 106.9 deg, 17.8 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
+| stability | slow_cold | 79.3 deg, 33.8 MHz | 88.9 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
