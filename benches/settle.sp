@@ -1,18 +1,10 @@
 Charge amplifier settling after a full-scale stator step
 
 .include $ROOT/analog/ca_core.spice
+.include $ROOT/benches/amplifier_fixture.inc
 
-* supply, references and bias current
+* supply
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
-Vcms vcms 0 0.62
-Rcm vcms vcm 50
-Vexhs exhs 0 1.05
-Rexh exhs exh 50
-Vexls exls 0 0.15
-Rexl exls exl 50
-Ibias 0 ibias 10u
-Rbias ibias 0 100meg
 
 * controls through kit buffers, one conversion of 4 us after a warm-up conversion
 * SMP is high at the operating point, recharges the boot capacitors during the
@@ -26,7 +18,6 @@ Xbrst rst rsts vdd 0 sg13g2_buf_2
 Xbexc exc excs vdd 0 sg13g2_buf_2
 Xbpre pre pres vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
-Xbsmp smp smps vdd 0 sg13g2_buf_2
 
 * device under test
 Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vdd 0 bias
@@ -37,29 +28,9 @@ Xamp pm dt db outp outn vcm rst rng pre vbn vbnc vbp vbpc vctl vdd 0 ca_core
 Ctop ext pm 11p
 Cbot exb pm 9p
 
-* sampling network, bottom plates held at VCM
-Vrefps refps 0 0.92
-Rrefp refps refp 50
-Vrefns refns 0 0.32
-Rrefn refns refn 50
-Vt6s t6s 0 0.77
-Rt6 t6s t6 50
-Vt5s t5s 0 0.695
-Rt5 t5s t5 50
-Vt3s t3s 0 0.545
-Rt3 t3s t3 50
-Vt2s t2s 0 0.47
-Rt2 t2s t2 50
-Xsample_p outp topp smp vdd 0 boot_switch
-Xsample_n outn topn smp vdd 0 boot_switch
-Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
-
 * boosted gates of the tracking switches, which hold no DC level of their own
 .nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
 
-* Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
-* the operating point near singular at slow_cold, where gmin stepping then fails.
-.options method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(xamp.xota.tail)
 
 .control

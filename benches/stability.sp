@@ -1,18 +1,10 @@
 Charge amplifier loop stability
 
 .include $ROOT/analog/ca_core.spice
+.include $ROOT/benches/amplifier_fixture.inc
 
-* supply, references and bias current
+* supply
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
-Vcms vcms 0 0.62
-Rcm vcms vcm 50
-Vexhs exhs 0 1.05
-Rexh exhs exh 50
-Vexls exls 0 0.15
-Rexl exls exl 50
-Ibias 0 ibias 10u
-Rbias ibias 0 100meg
 
 * precharge level, swept by the control section
 Vctls vctls 0 0.29
@@ -73,33 +65,12 @@ Rdcn inx outp 10meg
 Ctop ext pm 10p
 Cbot exb pm 10p
 
-* sampling network, tracking throughout and bottom plates held at VCM
-Vrefps refps 0 0.92
-Rrefp refps refp 50
-Vrefns refns 0 0.32
-Rrefn refns refn 50
-Vt6s t6s 0 0.77
-Rt6 t6s t6 50
-Vt5s t5s 0 0.695
-Rt5 t5s t5 50
-Vt3s t3s 0 0.545
-Rt3 t3s t3 50
-Vt2s t2s 0 0.47
-Rt2 t2s t2 50
-Xsample_p outp topp smp vdd 0 boot_switch
-Xsample_n outn topn smp vdd 0 boot_switch
-Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cdac
+* sampling switches tracking throughout
 Vsmps smps 0 {vdd}
-Xbsmp smp smps vdd 0 sg13g2_buf_2
 
 * boosted gates of the tracking switches, which hold no DC level of their own
 .nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
 .nodeset v(xsample_p2.bt)=1.8 v(xsample_p2.g)=1.8 v(xsample_n2.bt)=1.8 v(xsample_n2.g)=1.8
-
-* Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
-* the operating point near singular at slow_cold, where gmin stepping then fails.
-.options method=gear reltol=1e-4 rshunt=1e12
-
 
 .control
 let vcm_target = 0.62
