@@ -258,7 +258,39 @@ The transient stays in the testbench as a cross-check (pm_cm_step_deg), with the
 run past the final value (cm_step_run_past_mv) and the recovery's own overshoot
 (cm_step_recovery_overshoot_pct) printed beside it.
 
-| Run | Corner | Fine CM margin, crossover | Coarse CM margin, crossover | Differential fine / coarse / reset | Step cross-check |
-|---|---|---|---|---|---|
-| stability | tt | 96.5 deg, 30.4 MHz | 106.9 deg, 17.8 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
-| stability | slow_cold | 79.3 deg, 33.8 MHz | 88.9 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
+The figures below are from the schematic, each from
+`signoff sim signoff/abbacap.toml stability --corner CORNER`.
+
+| Corner | Fine CM margin, crossover | Coarse CM margin, crossover | Differential fine / coarse / reset | Step cross-check |
+|---|---|---|---|---|
+| tt | 96.5 deg, 30.4 MHz | 106.9 deg, 17.8 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
+| slow_cold | 79.3 deg, 33.8 MHz | 88.9 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
+
+The cross-check depends on the VCTL level the step starts from. A first run that
+took the level from the common-mode configuration (10 mV higher) read a -9.3 mV
+step and 8.5 degrees at slow_cold, while the loop gain was the same.
+
+## Testbenches
+
+**One fixture for the charge amplifier testbenches.** The stability, settle and
+startup testbenches repeated the same supply resistor, VCM, excitation levels,
+bias current, reference pairs, sampling network and simulator options. These now
+sit in one included fixture, and each testbench keeps its supply source, its
+controls, its sensor and its ca_core (or ota_fc and ca_network) instance. The
+noise testbench stays apart because its references differ (a ladder gives VCM,
+20 ohm references, 10 ohm excitation levels, a 10 Mohm bias source to VDD), so
+sharing the fixture would change its figure. Before and after, from the
+schematic at tt:
+
+| Testbench | Before | After |
+|---|---|---|
+| stability | pm_cm_deg 96.477, pm_fine_deg 98.406, pm_coarse_deg 91.130, pm_reset_deg 85.525 | 96.477, 98.406, 91.130, 85.525 |
+| settle | error_fine_mv 0.030105, error_coarse_mv 0.005717 | 0.030108, 0.005719 |
+| startup | cm_error_mv 6.0985 | 6.0985 |
+
+**Stator load in the converter fixture.** The sensor's dC part is driven from a
+controlled source, so each stator drove only 9 pF. Each stator now also carries
+the missing 1 pF to ground, so the excitation driver sees the sensor's 10 pF and
+the proof mass still sees 20 pF. The sweeps at tt (`signoff sim signoff/abbacap.toml
+sweep_fine --corner tt`, and sweep_coarse alike, schematic) gave the same words
+as before: 0.7901 and 0.5408 steps, function_errors 0.
