@@ -30,9 +30,15 @@ Vdcap dcap 0 PWL(0 -0.9
 
 .save v(dcap) v(VALID) v(CODE10) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5)
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+* Loosen the Newton tolerances on currents and voltages. With xtrtol below, a
+* conversion needs a fifth fewer iterations and every word at tt stays the same.
+.options abstol=1e-9 vntol=1e-4
 .tran 10n {tstop} uic
 
 .control
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit.
+* A value of 2 keeps the words. With 3 and looser tolerances a trim word moved.
+set xtrtol=2
 run
 rusage time
 

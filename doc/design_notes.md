@@ -294,3 +294,67 @@ the missing 1 pF to ground, so the excitation driver sees the sensor's 10 pF and
 the proof mass still sees 20 pF. The sweeps at tt (`signoff sim signoff/abbacap.toml
 sweep_fine --corner tt`, and sweep_coarse alike, schematic) gave the same words
 as before: 0.7901 and 0.5408 steps, function_errors 0.
+
+## Simulation time
+
+**Where a conversion's time goes.** A scratch copy of the fine sweep with three
+conversions (13.4 us at tt, schematic, `rusage all`) took 24,431 Newton
+iterations over 6,125 accepted and 1,201 rejected time points. Loading the
+matrix took 54.1 of the 61.1 s, factoring 3.4 s and solving 1.0 s, so the time
+is spent evaluating devices. The converter holds about 400 PSP transistors
+(cdac 153, the 24 kit buffers of the control 96, ca_network 58, comparator 29,
+boot switches 22, exc_driver 18, bias 16, ota_fc 11), which comes to about
+2.9 million transistor evaluations a conversion. KLU in place of Sparse 1.3 gave
+the same time, and ideal capacitors in place of every cap_cmim left the
+iteration count unchanged (24,511). Each conversion takes about 1,900 time points.
+About two thirds of them fall within 3 ns after a clock edge, where the control
+outputs switch (rising edges) and the comparator fires (falling edges). Between
+edges the step is held at the 10 ns print step.
+
+ngspice cuts trtol from 7 to 1 for the whole circuit when it holds any XSPICE
+device (log line "Reducing trtol to 1 for xspice 'A' devices"). The control
+variable xtrtol sets that value instead.
+
+**Attempts.** Each short run was compared with a tight reference run
+(reltol=1e-4, 61,482 iterations) on the differential top-plate voltage just
+after sampling, in the three conversions. The baseline itself differs from the
+reference by -0.026 to -0.042 mV. One finest step is 1.17 mV.
+
+| Attempt | Change | Iterations, short run | Top plate against reference (mV) | Kept |
+|---|---|---|---|---|
+| 0 | baseline (gear, reltol 1e-3, trtol 1) | 24,431 | -0.036, -0.042, -0.026 | |
+| 1 | xtrtol 7 | 15,716 | -0.104, -0.111, -0.017 | no |
+| 2 | trapezoidal rule | 20,738 | -0.012, +0.009, +0.034 | no, see below |
+| 3 | trapezoidal, xtrtol 7 | 13,390 | -0.039, -0.123, -0.165, one word moved | no |
+| 4 | print step 20 ns | 23,052 | | no |
+| 5 | trapezoidal, print step 20 ns | 20,489 | +0.125, +0.148, +0.169 | no |
+| 6 | trapezoidal, chgtol 1e-13 | 13,789 | -0.227, -0.313, -0.401 | no |
+| 7 | trapezoidal, DAC bridge edges 1 ns in a scratch copy of the control netlist | 22,795 | -0.023, -0.010, -0.015 | no |
+| 8 | abstol 1e-9, vntol 1e-4 | 22,001 | -0.032, -0.040, -0.023 | part of 10 |
+| 9 | abstol 1e-8, vntol 1e-3 | 20,661 | -0.042, -0.052, -0.028 | no |
+| 10 | abstol 1e-9, vntol 1e-4, xtrtol 2 | 18,865 | -0.068, -0.059, -0.043 | yes |
+| 11 | abstol 1e-8, vntol 1e-3, xtrtol 3 | 16,720 | -0.057, -0.031, -0.016 | no, moved the coarse trim |
+
+The trapezoidal rule was the most accurate, but a whole coarse sweep with it
+(abstol 1e-10, vntol 1e-5, xtrtol 2) stopped at 60.25 us with 'timestep too
+small', as the offset bench once did, so gear stays. A 20 ns print step costs
+accuracy because on the large output and top-plate nodes the truncation error
+is bounded by chgtol alone, and the 10 ns cap is what holds those waveforms.
+
+Whole sweeps at tt, schematic, three runs sharing the machine with other work:
+
+| Run | Settings | Iterations | conversion_cpu_s | sweep_fine steps | sweep_coarse steps |
+|---|---|---|---|---|---|
+| `signoff sim signoff/abbacap.toml sweep_fine` (and coarse) | baseline | about 134,000 (estimated from the short run) | 17.08 / 16.62 | 0.7901 | 0.5408 |
+| scratch copy | trapezoidal, abstol 1e-10, vntol 1e-5 | 109,427 | 15.00 / 15.36 | 0.7901, same words | 0.5408, same words |
+| scratch copy | attempt 10 | 108,957 / 108,520 | 15.06 / 14.58 | 0.7901, same words | 0.5408, same words |
+| scratch copy | trapezoidal, abstol 1e-10, vntol 1e-5, xtrtol 7 | 74,331 | 11.06 | 0.4848 | not run |
+| scratch copy | attempt 11 | 96,600 | 11.84 / 12.18 | 0.7901, same words | 0.7522, a trim word moved |
+| `signoff sim signoff/abbacap.toml sweep_fine` (and coarse) | attempt 10, in the sweep decks | as above | 10.85 / 10.65 | 0.7901, same words | 0.5408, same words |
+| scratch copy of the old sweep_fine, run beside the line above | baseline | | 14.26 | 0.7901 | |
+
+The CPU figures move with the load on the machine, so only runs made side by
+side compare. Run together, the old and new fine sweeps took 14.26 and 10.85 s a
+conversion, a quarter less. The sweeps now run with attempt 10. No setting that
+kept the transfer figures came near 8 s, because the time is set by the number of
+transistor evaluations at the clock edges.
