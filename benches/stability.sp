@@ -124,8 +124,16 @@ while config < configs
 
   * bisect the CMFB level until the output common mode sits at VCM
   * Both sources move together, so Rhold carries no current while PRE holds the node.
-  let level_low = 0.1
-  let level_high = 0.7
+  * Through Rhold the level also has to carry the node's leakage, which moves it
+  * by some tens of mV at tt and by more than 0.2 V at fast_cold, so the
+  * common-mode search spans a wider range.
+  if cm_now = 1
+    let level_low = -1.5
+    let level_high = 2
+  else
+    let level_low = 0.1
+    let level_high = 0.7
+  end
   let search_step = 0
   while search_step < 24
     let level = (level_low + level_high) / 2
@@ -148,7 +156,8 @@ while config < configs
   let cm_out[config] = out_now
   let cm_in[config] = in_now
   let levels[config] = level
-  echo CMFB level $&level output cm $&out_now input cm $&in_now
+  let node_now = v(cmfb)
+  echo CMFB level $&level node $&node_now output cm $&out_now input cm $&in_now
 
   * voltage injection
   alter vprobep acmag = 1

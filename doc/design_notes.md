@@ -263,8 +263,18 @@ The figures below are from the schematic, each from
 
 | Corner | Fine CM margin, crossover | Coarse CM margin, crossover | Differential fine / coarse / reset | Step cross-check |
 |---|---|---|---|---|
-| tt | 96.5 deg, 30.4 MHz | 106.9 deg, 17.8 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
-| slow_cold | 79.3 deg, 33.8 MHz | 88.9 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
+| tt | 96.6 deg, 30.4 MHz | 106.9 deg, 17.7 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
+| slow_hot | 88.9 deg, 24.8 MHz | 106.0 deg, 17.2 MHz | 94.3 / 85.7 / 84.0 deg | -19.5 mV step, 76.3 deg (no overshoot) |
+| slow_cold | 79.0 deg, 33.6 MHz | 88.3 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
+| fast_cold | 97.8 deg, 34.4 MHz | 100.5 deg, 21.0 MHz | 93.2 / 89.7 / 83.4 deg | -53.0 mV step, 73.3 deg, recovery 1.6% |
+
+**CMFB level out of reach at fast_cold.** The first fast_cold run was void: the
+bisection of the hold level stopped at its 0.1 V bound with the outputs at
+0.36 V. The CMFB node sat at 0.286 V while the source needed 0.053 V, so about
+230 pA of leakage flows into the node at fast_cold. This loads only the 1 Gohm
+testbench path, because in the circuit the refresh restores the node every
+conversion. Fix: the common-mode search spans -1.5 to 2 V, and the run prints
+the node voltage beside the level. The differential searches keep their range.
 
 The cross-check depends on the VCTL level the step starts from. A first run that
 took the level from the common-mode configuration (10 mV higher) read a -9.3 mV
