@@ -223,3 +223,148 @@ fast_cold stopped at 23.75 us, again at the branch of the ideal source that
 drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
 capacitor (a 20 ps time constant), after which the run goes through
 (1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
+
+## Common-mode loop margin
+
+**Margin from a formula instead of the loop.** The stability testbench took
+pm_cm_deg from the overshoot of a transient common-mode step through a two-pole
+formula. It read 19.9 degrees at slow_cold from a -9 mV step with 57% overshoot,
+and 76.3 degrees by definition wherever the step did not overshoot. Fix: the
+common-mode margin is a loop gain. In amplify the CMFB switches are static, so
+the sense capacitors sit in parallel with the coupling capacitors and the loop is
+continuous. The testbench drives its loop probes at the OTA outputs in phase,
+turns the precharge switch off and gives the CMFB node its DC level through a
+noiseless 1 Gohm path. That level is bisected until the output common mode sits
+at VCM, because a fixed level rails the outputs (1% of sink mismatch into about
+1 Mohm is a volt), and the run is void beyond 20 mV. pm_cm_deg is the worse of
+the fine and coarse ranges.
+
+The level that centres the outputs is 10 mV (slow_cold) to 32 mV (tt) below the
+precharge level of the differential runs, because some tens of pA of leakage
+flow through the 1 Gohm path. The bisection takes this up.
+
+**What the 57% overshoot was.** A scratch copy of the transient (whole ca_core,
+slow_cold, 14 us, with and without the PRE pulse) showed that nothing moves on
+its own. Without the pulse the output common mode changes by 16 uV over 3 us. With
+the pulse, PRE forces the CMFB node 13 mV up for about 3 ns, and the output common
+mode follows the forced node to 14 mV below its start. When the switch opens,
+the charge left on the node sets a final step of only -9 mV, because at slow_cold
+the weak switch moves little charge in 2 ns and its turn-off injection returns
+part of it. The output then recovers by 5 mV to its final value, monotonically and
+with a 0.15 mV (3%) overshoot of its own. The formula read that 5 mV recovery as
+overshoot of a -9 mV step. At tt the step is -35 mV and the output runs only
+0.07 mV past its final value, so the formula gave a plausible 73 degrees there.
+The transient stays in the testbench as a cross-check (pm_cm_step_deg), with the
+run past the final value (cm_step_run_past_mv) and the recovery's own overshoot
+(cm_step_recovery_overshoot_pct) printed beside it.
+
+The figures below are from the schematic, each from
+`signoff sim signoff/abbacap.toml stability --corner CORNER`.
+
+| Corner | Fine CM margin, crossover | Coarse CM margin, crossover | Differential fine / coarse / reset | Step cross-check |
+|---|---|---|---|---|
+| tt | 96.6 deg, 30.4 MHz | 106.9 deg, 17.7 MHz | 98.4 / 91.1 / 85.5 deg | -34.7 mV step, 73.2 deg |
+| slow_hot | 88.9 deg, 24.8 MHz | 106.0 deg, 17.2 MHz | 94.3 / 85.7 / 84.0 deg | -19.5 mV step, 76.3 deg (no overshoot) |
+| slow_cold | 79.0 deg, 33.6 MHz | 88.3 deg, 32.4 MHz | 95.4 / 82.8 / 79.2 deg | -9.0 mV step, 19.9 deg, recovery 2.9% |
+| fast_cold | 97.8 deg, 34.4 MHz | 100.5 deg, 21.0 MHz | 93.2 / 89.7 / 83.4 deg | -53.0 mV step, 73.3 deg, recovery 1.6% |
+
+**CMFB level out of reach at fast_cold.** The first fast_cold run was void: the
+bisection of the hold level stopped at its 0.1 V bound with the outputs at
+0.36 V. The CMFB node sat at 0.286 V while the source needed 0.053 V, so about
+230 pA of leakage flows into the node at fast_cold. This loads only the 1 Gohm
+testbench path, because in the circuit the refresh restores the node every
+conversion. Fix: the common-mode search spans -1.5 to 2 V, and the run prints
+the node voltage beside the level. The differential searches keep their range.
+
+The cross-check depends on the VCTL level the step starts from. A first run that
+took the level from the common-mode configuration (10 mV higher) read a -9.3 mV
+step and 8.5 degrees at slow_cold, while the loop gain was the same.
+
+## Testbenches
+
+**One fixture for the charge amplifier testbenches.** The stability, settle and
+startup testbenches repeated the same supply resistor, VCM, excitation levels,
+bias current, reference pairs, sampling network and simulator options. These now
+sit in one included fixture, and each testbench keeps its supply source, its
+controls, its sensor and its ca_core (or ota_fc and ca_network) instance. The
+noise testbench stays apart because its references differ (a ladder gives VCM,
+20 ohm references, 10 ohm excitation levels, a 10 Mohm bias source to VDD), so
+sharing the fixture would change its figure. Before and after, from the
+schematic at tt:
+
+| Testbench | Before | After |
+|---|---|---|
+| stability | pm_cm_deg 96.477, pm_fine_deg 98.406, pm_coarse_deg 91.130, pm_reset_deg 85.525 | 96.477, 98.406, 91.130, 85.525 |
+| settle | error_fine_mv 0.030105, error_coarse_mv 0.005717 | 0.030108, 0.005719 |
+| startup | cm_error_mv 6.0985 | 6.0985 |
+
+**Stator load in the converter fixture.** The sensor's dC part is driven from a
+controlled source, so each stator drove only 9 pF. Each stator now also carries
+the missing 1 pF to ground, so the excitation driver sees the sensor's 10 pF and
+the proof mass still sees 20 pF. The sweeps at tt (`signoff sim signoff/abbacap.toml
+sweep_fine --corner tt`, and sweep_coarse alike, schematic) gave the same words
+as before: 0.7901 and 0.5408 steps, function_errors 0.
+
+## Simulation time
+
+**Where a conversion's time goes.** A scratch copy of the fine sweep with three
+conversions (13.4 us at tt, schematic, `rusage all`) took 24,431 Newton
+iterations over 6,125 accepted and 1,201 rejected time points. Loading the
+matrix took 54.1 of the 61.1 s, factoring 3.4 s and solving 1.0 s, so the time
+is spent evaluating devices. The converter holds about 400 PSP transistors
+(cdac 153, the 24 kit buffers of the control 96, ca_network 58, comparator 29,
+boot switches 22, exc_driver 18, bias 16, ota_fc 11), which comes to about
+2.9 million transistor evaluations a conversion. KLU in place of Sparse 1.3 gave
+the same time, and ideal capacitors in place of every cap_cmim left the
+iteration count unchanged (24,511). Each conversion takes about 1,900 time points.
+About two thirds of them fall within 3 ns after a clock edge, where the control
+outputs switch (rising edges) and the comparator fires (falling edges). Between
+edges the step is held at the 10 ns print step.
+
+ngspice cuts trtol from 7 to 1 for the whole circuit when it holds any XSPICE
+device (log line "Reducing trtol to 1 for xspice 'A' devices"). The control
+variable xtrtol sets that value instead.
+
+**Attempts.** Each short run was compared with a tight reference run
+(reltol=1e-4, 61,482 iterations) on the differential top-plate voltage just
+after sampling, in the three conversions. The baseline itself differs from the
+reference by -0.026 to -0.042 mV. One finest step is 1.17 mV.
+
+| Attempt | Change | Iterations, short run | Top plate against reference (mV) | Kept |
+|---|---|---|---|---|
+| 0 | baseline (gear, reltol 1e-3, trtol 1) | 24,431 | -0.036, -0.042, -0.026 | |
+| 1 | xtrtol 7 | 15,716 | -0.104, -0.111, -0.017 | no |
+| 2 | trapezoidal rule | 20,738 | -0.012, +0.009, +0.034 | no, see below |
+| 3 | trapezoidal, xtrtol 7 | 13,390 | -0.039, -0.123, -0.165, one word moved | no |
+| 4 | print step 20 ns | 23,052 | | no |
+| 5 | trapezoidal, print step 20 ns | 20,489 | +0.125, +0.148, +0.169 | no |
+| 6 | trapezoidal, chgtol 1e-13 | 13,789 | -0.227, -0.313, -0.401 | no |
+| 7 | trapezoidal, DAC bridge edges 1 ns in a scratch copy of the control netlist | 22,795 | -0.023, -0.010, -0.015 | no |
+| 8 | abstol 1e-9, vntol 1e-4 | 22,001 | -0.032, -0.040, -0.023 | part of 10 |
+| 9 | abstol 1e-8, vntol 1e-3 | 20,661 | -0.042, -0.052, -0.028 | no |
+| 10 | abstol 1e-9, vntol 1e-4, xtrtol 2 | 18,865 | -0.068, -0.059, -0.043 | yes |
+| 11 | abstol 1e-8, vntol 1e-3, xtrtol 3 | 16,720 | -0.057, -0.031, -0.016 | no, moved the coarse trim |
+
+The trapezoidal rule was the most accurate, but a whole coarse sweep with it
+(abstol 1e-10, vntol 1e-5, xtrtol 2) stopped at 60.25 us with 'timestep too
+small', as the offset bench once did, so gear stays. A 20 ns print step costs
+accuracy because on the large output and top-plate nodes the truncation error
+is bounded by chgtol alone, and the 10 ns cap is what holds those waveforms.
+
+Whole sweeps at tt, schematic, three runs sharing the machine with other work:
+
+| Run | Settings | Iterations | conversion_cpu_s | sweep_fine steps | sweep_coarse steps |
+|---|---|---|---|---|---|
+| `signoff sim signoff/abbacap.toml sweep_fine` (and coarse) | baseline | about 134,000 (estimated from the short run) | 17.08 / 16.62 | 0.7901 | 0.5408 |
+| scratch copy | trapezoidal, abstol 1e-10, vntol 1e-5 | 109,427 | 15.00 / 15.36 | 0.7901, same words | 0.5408, same words |
+| scratch copy | attempt 10 | 108,957 / 108,520 | 15.06 / 14.58 | 0.7901, same words | 0.5408, same words |
+| scratch copy | trapezoidal, abstol 1e-10, vntol 1e-5, xtrtol 7 | 74,331 | 11.06 | 0.4848 | not run |
+| scratch copy | attempt 11 | 96,600 | 11.84 / 12.18 | 0.7901, same words | 0.7522, a trim word moved |
+| `signoff sim signoff/abbacap.toml sweep_fine` (and coarse) | attempt 10, in the sweep decks | as above | 10.85 / 10.65 | 0.7901, same words | 0.5408, same words |
+| scratch copy of the old sweep_fine, run beside the line above | baseline | | 14.26 | 0.7901 | |
+
+The CPU figures move with the load on the machine, so only runs made side by
+side compare. Run together, the old and new fine sweeps took 14.26 and 10.85 s a
+conversion, a quarter less. The sweeps now run with attempt 10. No setting that
+kept the transfer figures came near 8 s, because the time is set by the number of
+transistor evaluations at the clock edges.
