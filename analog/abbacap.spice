@@ -8,7 +8,7 @@
 + PM EXT EXB EXH EXL REFP REFN IBIAS
 
 * conversion control
-Xcontrol CLK RST_N RANGE COMP RST EXC SMP RNG PRE CMP SEL2 SEL1 SEL0
+Xcontrol CLK RST_N RANGE COMP RST RSTW EXC SMP RNG PRE RFSH CMP SEL2 SEL1 SEL0
 + BH6 BH5 BH4 BH3 BH2 BH1 BH0 BL6 BL5 BL4 BL3 BL2 BL1 BL0
 + CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 + VDD VSS abbacap_ctrl
@@ -19,7 +19,7 @@ Xladder REFP REFN VCM T2 T3 T5 T6 VSS ref_ladder
 
 * excitation and charge amplifier
 Xexcite EXC EXH EXL EXT EXB DT DB VDD VSS exc_driver
-Xamplifier PM DT DB OUTP OUTN VCM RST RNG PRE VBN VBNC VBP VBPC VCTL VDD VSS ca_core
+Xamplifier PM DT DB OUTP OUTN VCM RST RSTW RNG PRE RFSH VBN VBNC VBP VBPC VCTL VDD VSS ca_core
 
 * sampling and conversion
 Xsample_p OUTP TOPP SMP VDD VSS boot_switch

@@ -1,7 +1,7 @@
 * Charge amplifier network
 * Drawn apart from the OTA so that the stability testbench can open the loop at the OTA
 * outputs on the extracted netlists too.
-.subckt ca_network PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS
+.subckt ca_network PM INX OUTP OUTN CMFB DT DB VCM RST RSTW RNG PRE RFSH VCTL VDD VSS
 
 * invert the controls
 XRSTBN RST_B RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
@@ -10,12 +10,19 @@ XRNGBN RNG_B RNG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRNGBP RNG_B RNG VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPREBN PRE_B PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPREBP PRE_B PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRFSHBN RFSH_B RFSH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRFSHBP RFSH_B RFSH VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* gate the coarse part of the reset switch
-XRSCN1 RSTC_B RST RSTCM VSS sg13_lv_nmos w=1u l=0.13u ; NAND of RST and RNG
+* gate the rest of the reset switch
+* It closes for the whole coarse reset and, through RSTW, for the first 375 ns of a
+* fine reset. The quarter gate alone cannot charge the input nodes' common mode at
+* slow_cold, and the dummy against the sensor turns that residue into a signal.
+XRSCN1 RSTC_B RST RSTCM VSS sg13_lv_nmos w=1u l=0.13u ; NAND of RST with RNG or RSTW
 XRSCN2 RSTCM RNG VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRSCN3 RSTCM RSTW VSS VSS sg13_lv_nmos w=1u l=0.13u
 XRSCP1 RSTC_B RST VDD VDD sg13_lv_pmos w=1u l=0.13u
-XRSCP2 RSTC_B RNG VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRSCP2 RSTC_B RNG RSCPM VDD sg13_lv_pmos w=2u l=0.13u
+XRSCP3 RSCPM RSTW VDD VDD sg13_lv_pmos w=2u l=0.13u
 XRSCBN RSTC RSTC_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRSCBP RSTC RSTC_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 
@@ -70,8 +77,8 @@ XCRN8 RN OUTP cap_cmim w=28.28u l=28.28u
 XCRN9 RN OUTP cap_cmim w=28.28u l=28.28u
 
 * reset into unity gain
-* The fine reset uses a quarter of the gate, which still empties 3.6 pF within the reset.
-* Its resistance with the 21 pF input node narrows the band of OTA noise held on Cf.
+* A fine reset ends on a quarter of the gate, which still empties 3.6 pF in its last
+* 125 ns. Its resistance with the 21 pF input node narrows the band of OTA noise held on Cf.
 XRSPN PM RST OUTN VSS sg13_lv_nmos w=2.5u l=0.13u
 XRSPP PM RST_B OUTN VDD sg13_lv_pmos w=5u l=0.13u ng=2
 XRSNN INX RST OUTP VSS sg13_lv_nmos w=2.5u l=0.13u
@@ -95,23 +102,27 @@ XRFNP RN PARK_B VCM VDD sg13_lv_pmos w=2u l=0.13u
 XRONN RN SHORT OUTP VSS sg13_lv_nmos w=1u l=0.13u
 XRONP RN SHORT_B OUTP VDD sg13_lv_pmos w=2u l=0.13u
 
-* sense the common mode, refresh during the reset
-XCCP CMFB OUTP cap_cmim w=11.55u l=11.55u ; 0.2 pF, holds the level during the reset
+* sense the common mode, refresh after sampling
+* The sense capacitors stay on the outputs through the reset and the amplify phase,
+* so the output common mode is the same at the end of the reset and at sampling.
+* Held by the 0.2 pF alone during the reset, it moved by several mV at slow_cold,
+* and the dummy against the sensor turned that step into a signal.
+XCCP CMFB OUTP cap_cmim w=11.55u l=11.55u ; 0.2 pF, holds the level during a refresh
 XCSP SBP SAP cap_cmim w=28.28u l=28.28u ; 1.2 pF, six times the sense cap so that start-up converges in two refreshes
-XSOPN SAP RST_B OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; in the CM loop, keeps its RC pole near 100 MHz
-XSOPP SAP RST OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XSVPN SAP RST VCM VSS sg13_lv_nmos w=1u l=0.13u
-XSVPP SAP RST_B VCM VDD sg13_lv_pmos w=2u l=0.13u
-XSCP SBP RST_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; near 0.29 V, so NMOS alone
-XSRP SBP RST VCTL VSS sg13_lv_nmos w=1u l=0.13u
+XSOPN SAP RFSH_B OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; in the CM loop, keeps its RC pole near 100 MHz
+XSOPP SAP RFSH OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XSVPN SAP RFSH VCM VSS sg13_lv_nmos w=1u l=0.13u
+XSVPP SAP RFSH_B VCM VDD sg13_lv_pmos w=2u l=0.13u
+XSCP SBP RFSH_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; near 0.29 V, so NMOS alone
+XSRP SBP RFSH VCTL VSS sg13_lv_nmos w=1u l=0.13u
 XCCN CMFB OUTN cap_cmim w=11.55u l=11.55u
 XCSN SBN SAN cap_cmim w=28.28u l=28.28u
-XSONN SAN RST_B OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSONP SAN RST OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XSVNN SAN RST VCM VSS sg13_lv_nmos w=1u l=0.13u
-XSVNP SAN RST_B VCM VDD sg13_lv_pmos w=2u l=0.13u
-XSCN SBN RST_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSRN SBN RST VCTL VSS sg13_lv_nmos w=1u l=0.13u
+XSONN SAN RFSH_B OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XSONP SAN RFSH OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XSVNN SAN RFSH VCM VSS sg13_lv_nmos w=1u l=0.13u
+XSVNP SAN RFSH_B VCM VDD sg13_lv_pmos w=2u l=0.13u
+XSCN SBN RFSH_B CMFB VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XSRN SBN RFSH VCTL VSS sg13_lv_nmos w=1u l=0.13u
 
 * precharge the CMFB node
 XPREN CMFB PRE VCTL VSS sg13_lv_nmos w=2u l=0.13u ; sets the node within the first reset

@@ -43,7 +43,7 @@ Xbuffer_low TIED_LOW 0 VDD 0 sg13g2_buf_2
 Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD 0 bias
 Xladder REFP REFN VCM T2 T3 T5 T6 0 ref_ladder
 Xexcite EXC EXH EXL EXT EXB DT DB VDD 0 exc_driver
-Xamplifier PM DT DB OUTP OUTN VCM RST RNG PRE VBN VBNC VBP VBPC LEVEL VDD 0 ca_core
+Xamplifier PM DT DB OUTP OUTN VCM RST TIED_LOW RNG PRE TIED_LOW VBN VBNC VBP VBPC LEVEL VDD 0 ca_core
 Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch
 Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW

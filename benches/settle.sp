@@ -15,23 +15,34 @@ Ibias 0 ibias 10u
 Rbias ibias 0 100meg
 
 * controls through kit buffers, one conversion of 4 us after a warm-up conversion
+* RFSH refreshes the CMFB in the warm-up conversion only, as in clocks 7 to 15, and
+* stays low in the measured one, whose output the converter would no longer use.
 * SMP is high at the operating point, recharges the boot capacitors during the
 * reset and then tracks to the next reset, so the DAC loads the outputs throughout.
 Vrsts rsts 0 pulse({vdd} 0 499n 1n 1n 3499n 4u)
+Vrstws rstws 0 pulse({vdd} 0 374n 1n 1n 3624n 4u)
 Vexcs excs 0 pulse(0 {vdd} 624.5n 1n 1n 3374n 4u)
 Vpres pres 0 pwl(0 {vdd} 499n {vdd} 500n 0)
+Vrfshs rfshs 0 pwl(0 0
++ 1.750u 0 1.751u {vdd} 1.999u {vdd} 2.000u 0
++ 2.250u 0 2.251u {vdd} 2.499u {vdd} 2.500u 0
++ 2.750u 0 2.751u {vdd} 2.999u {vdd} 3.000u 0
++ 3.250u 0 3.251u {vdd} 3.499u {vdd} 3.500u 0
++ 3.750u 0 3.751u {vdd} 3.999u {vdd} 4.000u 0)
 Vsmps smps 0 pulse({vdd} 0 49n 1n 1n 449n 4u)
 Erngs rngs 0 vdd 0 0
 Xbrst rst rsts vdd 0 sg13g2_buf_2
+Xbrstw rstw rstws vdd 0 sg13g2_buf_2
 Xbexc exc excs vdd 0 sg13g2_buf_2
 Xbpre pre pres vdd 0 sg13g2_buf_2
+Xbrfsh rfsh rfshs vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
 Xbsmp smp smps vdd 0 sg13g2_buf_2
 
 * device under test
 Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
-Xamp pm dt db outp outn vcm rst rng pre vbn vbnc vbp vbpc vctl vdd 0 ca_core
+Xamp pm dt db outp outn vcm rst rstw rng pre rfsh vbn vbnc vbp vbpc vctl vdd 0 ca_core
 
 * sensor
 Ctop ext pm 11p

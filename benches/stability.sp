@@ -41,7 +41,7 @@ Xbpret pret pretts vdd 0 sg13g2_buf_2
 Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
 Xota pm inx ap an cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
-Xnet pm inx outp outn cmfb dt db vcm rst rng pre vctl vdd 0 ca_network
+Xnet pm inx outp outn cmfb dt db vcm rst 0 rng pre 0 vctl vdd 0 ca_network
 
 * loop probes, voltage in series and current into the OTA side
 Vprobep outp ap dc 0 ac 1
@@ -50,7 +50,7 @@ Iprobep 0 ap dc 0 ac 0
 Iproben 0 an dc 0 ac 0 180
 
 * whole ca_core for the common-mode step
-Xamp pm2 dt db outp2 outn2 vcm rstt 0 pret vbn vbnc vbp vbpc vctlt vdd 0 ca_core
+Xamp pm2 dt db outp2 outn2 vcm rstt 0 0 pret 0 vbn vbnc vbp vbpc vctlt vdd 0 ca_core
 Ctop2 ext pm2 10p
 Cbot2 exb pm2 10p
 Xsample_p2 outp2 topp2 smp vdd 0 boot_switch

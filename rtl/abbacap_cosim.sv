@@ -3,17 +3,17 @@
 `timescale 1ns / 1ps
 
 // The Icarus and Verilator shims of d_cosim handle at most 32 bits a port, so the
-// 35 outputs are split into two vectors. Keep every vector within 32 bits.
+// 37 outputs are split into two vectors. Keep every vector within 32 bits.
 module abbacap_cosim (
     // inputs, MSB first: {clk, rst_n, range_in, comp}
     input  logic [3:0]  inputs,
-    // controls, MSB first: {rst_ca, exc, smp, rng, pre, cmp, sel[2:0], bh[6:0], bl[6:0]}
-    output logic [22:0] controls,
+    // controls, MSB first: {rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, sel[2:0], bh[6:0], bl[6:0]}
+    output logic [24:0] controls,
     // word, MSB first: {code[10:0], valid}
     output logic [11:0] word
 );
 
-    logic       rst_ca, exc, smp, rng, pre, cmp;
+    logic       rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp;
     logic [2:0] sel;
     logic [6:0] bh, bl;
     logic [10:0] code;
@@ -25,10 +25,12 @@ module abbacap_cosim (
         .range_in(inputs[1]),
         .comp(inputs[0]),
         .rst_ca(rst_ca),
+        .rst_wide(rst_wide),
         .exc(exc),
         .smp(smp),
         .rng(rng),
         .pre(pre),
+        .refresh(refresh),
         .cmp(cmp),
         .sel(sel),
         .bh(bh),
@@ -37,7 +39,7 @@ module abbacap_cosim (
         .valid(valid)
     );
 
-    assign controls = {rst_ca, exc, smp, rng, pre, cmp, sel, bh, bl};
+    assign controls = {rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, sel, bh, bl};
     assign word = {code, valid};
 
 endmodule

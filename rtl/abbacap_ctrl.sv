@@ -8,10 +8,12 @@ module abbacap_ctrl (
     input  logic        range_in,
     input  logic        comp,
     output logic        rst_ca,
+    output logic        rst_wide,
     output logic        exc,
     output logic        smp,
     output logic        rng,
     output logic        pre,
+    output logic        refresh,
     output logic        cmp,
     output logic [2:0]  sel,
     output logic [6:0]  bh,
@@ -32,6 +34,7 @@ module abbacap_ctrl (
     logic [6:0] bits;
     logic       excite_window;
     logic       excite_late;
+    logic       reset_late;
     logic       strobe_window;
 
     logic [3:0] count_next;
@@ -101,6 +104,7 @@ module abbacap_ctrl (
             smp <= 1'b0;
             rng <= 1'b0;
             pre <= 1'b1;
+            refresh <= 1'b0;
             excite_window <= 1'b0;
             strobe_window <= 1'b0;
             sign <= 1'b0;
@@ -118,6 +122,11 @@ module abbacap_ctrl (
             smp <= (count_next == 4'd4 || count_next == 4'd5);
             excite_window <= (count_next >= 4'd2);
             strobe_window <= (count_next >= 4'd6);
+
+            // refresh the CMFB sense capacitors in clocks 7, 9, 11, 13 and 15
+            // The amplifier output is unused once sampled, and five refreshes a
+            // conversion bring the CMFB to its steady state within the first one.
+            refresh <= (count_next >= 4'd7) && count_next[0];
 
             if (count == 4'd1) begin
                 pre <= 1'b0;
@@ -144,12 +153,14 @@ module abbacap_ctrl (
         end
     end
 
-    // excitation edge
+    // excitation edge and last half clock of the reset
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             excite_late <= 1'b0;
+            reset_late <= 1'b0;
         end else begin
             excite_late <= excite_window;
+            reset_late <= (count == 4'd1);
         end
     end
 
@@ -157,6 +168,13 @@ module abbacap_ctrl (
     // glitch. exc rises with the falling edge that excite_late sees and falls with
     // the rising edge that clears excite_window.
     assign exc = excite_window & excite_late;
+
+    // The whole reset gate closes with the reset and opens at the falling edge in
+    // clock 1, so the quarter gate alone finishes the fine reset. reset_late is low
+    // whenever rst_ca rises, and rst_ca falls a half clock after reset_late rises.
+    // rst_n gates reset_late too, because the falling-edge register is unknown until
+    // the first falling edge when reset is held from power-up.
+    assign rst_wide = rst_ca & ~(reset_late & rst_n);
 
     // The strobe window changes only just after a rising edge, while the inverted
     // clock is already low, so this clock-gate style AND gives a clean pulse in

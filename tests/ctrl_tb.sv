@@ -12,14 +12,14 @@ module ctrl_tb;
     logic        rst_n = 1'b0;
     logic        range_in = 1'b0;
     logic        comp = 1'b0;
-    logic        rst_ca, exc, smp, rng, pre, cmp, valid;
+    logic        rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, valid;
     logic [2:0]  sel;
     logic [6:0]  bh, bl;
     logic [10:0] code;
 
     // Icarus 13 misreads $isunknown on a concatenation wider than 32 bits, so the
     // outputs are gathered in one vector first.
-    wire [34:0] all_outputs = {rst_ca, exc, smp, rng, pre, cmp, sel, bh, bl, code, valid};
+    wire [36:0] all_outputs = {rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, sel, bh, bl, code, valid};
 
     real vin = 0.0;
     real held = 0.0;
@@ -40,7 +40,8 @@ module ctrl_tb;
 
     abbacap_ctrl dut (
         .clk(clk), .rst_n(rst_n), .range_in(range_in), .comp(comp),
-        .rst_ca(rst_ca), .exc(exc), .smp(smp), .rng(rng), .pre(pre), .cmp(cmp),
+        .rst_ca(rst_ca), .rst_wide(rst_wide), .exc(exc), .smp(smp), .rng(rng), .pre(pre),
+        .refresh(refresh), .cmp(cmp),
         .sel(sel), .bh(bh), .bl(bl), .code(code), .valid(valid)
     );
 
@@ -102,7 +103,7 @@ module ctrl_tb;
 
     task automatic check_safe();
         check_known();
-        if (!(rst_ca && !exc && !smp && !cmp && bh == 0 && bl == 0 && sel == 3'b100
+        if (!(rst_ca && rst_wide && !exc && !smp && !refresh && !cmp && bh == 0 && bl == 0 && sel == 3'b100
               && code == 0 && !valid && pre))
             fail("outputs not in the safe state during reset");
     endtask
@@ -118,10 +119,12 @@ module ctrl_tb;
             #1;
             check_known();
             if (rst_ca !== (k <= 1)) fail($sformatf("rst_ca wrong in k=%0d", k));
+            if (rst_wide !== (k <= 1)) fail($sformatf("rst_wide wrong in high half of k=%0d", k));
             if (smp !== (k == 4 || k == 5)) fail($sformatf("smp wrong in k=%0d", k));
             if (exc !== (k >= 3)) fail($sformatf("exc wrong in high half of k=%0d", k));
             if (cmp !== 1'b0) fail($sformatf("cmp high in high half of k=%0d", k));
             if (pre !== (first && k <= 1)) fail($sformatf("pre wrong in k=%0d", k));
+            if (refresh !== (k >= 7 && k % 2 == 1)) fail($sformatf("refresh wrong in k=%0d", k));
             if (rng !== ranges[index]) fail($sformatf("rng wrong in k=%0d", k));
             if (!$onehot(sel)) fail("sel not one-hot");
             if ((bh & bl) != 0) fail("bh and bl both set");
@@ -145,6 +148,7 @@ module ctrl_tb;
             #1;
             check_known();
             if (exc !== (k >= 2)) fail($sformatf("exc wrong in low half of k=%0d", k));
+            if (rst_wide !== (k == 0)) fail($sformatf("rst_wide wrong in low half of k=%0d", k));
             if (cmp !== (k >= 6)) fail($sformatf("cmp wrong in low half of k=%0d", k));
 
             // set up the next conversion, some of them just before its k=0 edge

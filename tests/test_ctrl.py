@@ -39,3 +39,39 @@ def test_ctrl_testbench(tmp_path):
     assert found, "testbench did not report"
     assert int(found.group(1)) == 0
     assert result.returncode == 0
+
+
+def vector_widths(text):
+    widths = {}
+    for direction, high, name in re.findall(r"(input|output)\s+logic\s+\[(\d+):0\]\s+(\w+)", text):
+        widths[name] = int(high) + 1
+    return widths
+
+
+def bridge_groups(text):
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"^alogic\s+\[([^\]]*)\]\s*\[([^\]]*)\]", joined, re.MULTILINE)
+    assert found, "no d_cosim instance in the control subcircuit"
+    return found.group(1).split(), found.group(2).split()
+
+
+def test_cosim_vectors_fit_shim():
+    widths = vector_widths((ROOT / "rtl" / "abbacap_cosim.sv").read_text())
+    print(f"cosim vectors: {widths}")
+    assert set(widths) == {"inputs", "controls", "word"}
+    assert all(width <= 32 for width in widths.values())
+
+    inputs, outputs = bridge_groups((ROOT / "rtl" / "abbacap_ctrl.spice").read_text())
+    print(f"bridge nodes: {len(inputs)} in, {len(outputs)} out")
+    assert len(inputs) == widths["inputs"]
+    assert len(outputs) == widths["controls"] + widths["word"]
+    assert outputs[:2] == ["rst_d", "rstw_d"]
+    assert "rfsh_d" in outputs
+
+
+def test_bridge_parser_rejects_missing_instance():
+    try:
+        bridge_groups("* no logic here\n")
+    except AssertionError:
+        return
+    raise AssertionError("a netlist without d_cosim was accepted")

@@ -223,3 +223,56 @@ fast_cold stopped at 23.75 us, again at the branch of the ideal source that
 drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
 capacitor (a 20 ps time constant), after which the run goes through
 (1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
+
+## Reset at slow_cold
+
+**Input common mode charged through the quarter gate.** The fine sweep at
+slow_cold missed by 1.67 steps at ±0.1 pF, conversions 1 and 4 of the sweep. A
+scratch copy of the sweep that saved the amplifier nodes (schematic,
+`signoff sim` on a scratch configuration, slow_cold) showed why. During the fine
+reset the output common mode sat at 623 mV, while the input nodes' common mode
+approached it with a time constant of about 200 ns (646 to 627 mV within one
+reset). That is the quarter gate near 9 kohm in its dead zone into some 21 pF.
+The common-mode current that still flowed at the end of the reset met the
+dummy (22 pF at cap wcs) against the 20 pF sensor, which left up to 0.5 mV
+across the reset switches differentially and 0.14 to 0.33 mV on the outputs.
+At tt the same figure was 0.002 mV. Fix: RSTW, a new control from the
+conversion control, closes the whole gate for the first 375 ns of a fine reset,
+and the quarter gate alone finishes it (the last 125 ns), so the noise bandwidth
+at the end of the reset stays that of the quarter gate. The residue at the end of
+the reset fell to 0.03 mV or less, and the sweep's worst point to 1.35 steps.
+
+**Output common mode held by 0.2 pF during the reset.** The same run showed the
+rest of the error. The CMFB refreshed its sense capacitors during the reset,
+so the output common mode in the reset was held by the 0.2 pF coupling capacitors
+alone, and it settled several mV away from its level in the amplify phase (6.5 mV
+at slow_cold in the steady state, 1.7 mV at tt). After power-up that difference
+took five conversions to settle (-19.6 mV in conversion 1, 1.7 mV in conversion
+4). When the output common mode moves after the reset opens, the input nodes
+follow through Cf, and unequal input capacitances turn the step into a
+differential error of about the step times (C_dummy - C_sensor)/(C_in + Cf), or
+1.6 mV for a 20 mV step at cap wcs. Fix: the sense capacitors stay on the outputs
+through the reset and the amplify phase and are refreshed by RFSH, a second new
+control, in clocks 7, 9, 11, 13 and 15, after the sample is taken. Five
+refreshes a conversion settle the CMFB within the first conversion after
+power-up. The output common mode at the end of the reset and at sampling now
+agree within 1.6 mV from conversion 1 on, and within 0.4 mV in the steady state.
+
+| Attempt | Change | Fine sweep at slow_cold | Kept |
+|---|---|---|---|
+| 0 | none | 1.67 steps (+0.1 pF), -0.1 pF at 1.41 | |
+| 1 | RSTW: whole gate for the first 375 ns of the fine reset | 1.35 steps (+0.1 pF), -0.1 pF at 0.45 | yes |
+| 2 | attempt 1 and RFSH: CMFB refreshed after sampling, five times a conversion | 0.79 steps (-0.9 pF), ±0.1 pF at 0.19 and 0.06 | yes |
+
+The runs were `signoff sim` of a scratch copy of sweep_fine with amplifier nodes
+saved, schematic, slow_cold. The worst point after attempt 2 is in exponent 2,
+which is the DAC nonlinearity of the next section.
+
+After attempt 2 at tt (schematic): `signoff sim signoff/abbacap.toml noise --corner tt`
+gave 0.4444 fF (0.4447 before), `settle --corner tt` gave 0.029 mV fine and
+0.006 mV coarse, and `startup --corner tt` gave 6.98 mV (6.18 mV with attempt 1
+alone). The noise bench holds RSTW and RFSH low, which is the state at the end of
+a fine reset.
+
+The two controls change the ports of ca_core and ca_network. RSTW follows RST
+and RFSH follows PRE in both port lists.
