@@ -6,7 +6,10 @@ CORNERS := tt slow_hot slow_cold fast_cold
 RANGE ?= fine
 SIM := signoff sim signoff/abbacap.toml
 
-.PHONY: all rtl typical corners test pytest signoff layout extract model logic datasheet clean
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := settle startup stability dac_pairs sweep_fine
+
+.PHONY: all rtl typical corners crossings test pytest signoff layout extract model logic datasheet clean
 
 all: rtl
 
@@ -32,6 +35,16 @@ corners: rtl
 	  echo "sweep_$(RANGE) at $$corner"; \
 	  $(SIM) sweep_$(RANGE) --corner $$corner || exit 1; \
 	  $(PYTHON) -m abbacap.sweep report $(RANGE) build/signoff/abbacap.sim.sweep_$(RANGE)/spec/sweep_$(RANGE)/$$corner || exit 1; \
+	done
+
+# run each block's shortest bench once at the crossing corners, outside CI
+crossings: rtl
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/signoff/crossings/$$bench.$$corner | grep "^$$bench $$corner:" || exit 1; \
+	  done; \
 	done
 
 pytest: rtl

@@ -26,5 +26,5 @@ Xsample_p OUTP TOPP SMP VDD VSS boot_switch
 Xsample_n OUTN TOPN SMP VDD VSS boot_switch
 Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 SEL1 SEL0
 + BH6 BH5 BH4 BH3 BH2 BH1 BH0 BL6 BL5 BL4 BL3 BL2 BL1 BL0 VDD VSS cdac
-Xcomparator TOPP TOPN CMP COMP VBCMP VDD VSS comparator
+Xcomparator TOPP TOPN CMP COMP VBCMP SMP VCM VDD VSS comparator
 .ends abbacap

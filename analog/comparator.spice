@@ -1,10 +1,46 @@
 * Comparator
-.subckt comparator INP INN CLK OUT VBCMP VDD VSS
+.subckt comparator INP INN CLK OUT VBCMP SMP VCM VDD VSS
+
+* Hold the preamplifier gates at VCM while the DAC tracks
+* The gates join the top plates only after the sampling switches have opened, so
+* their charge is the same at the start of a conversion and at its end, near
+* balance. Tracking the signal instead let the pair's gate charge, which changes
+* as the pair steers, add about 0.7% to the steps of the wide reference pairs.
+XSMPBN SMP_B SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSMPBP SMP_B SMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XHPN GP SMP VCM VSS sg13_lv_nmos w=1u l=0.13u
+XHPP GP SMP_B VCM VDD sg13_lv_pmos w=2u l=0.13u
+XHNN GN SMP VCM VSS sg13_lv_nmos w=1u l=0.13u
+XHNP GN SMP_B VCM VDD sg13_lv_pmos w=2u l=0.13u
+
+* Delay the connection after the sampling edge
+* Four slow inverters hold it off for about 1 ns after SMP falls, well after the
+* sampling switches open, and the NOR opens it as soon as SMP rises.
+XD1N D1 SMP VSS VSS sg13_lv_nmos w=0.3u l=1u
+XD1P D1 SMP VDD VDD sg13_lv_pmos w=0.6u l=1u
+XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=1u
+XD2P D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=1u
+XD3N D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u
+XD3P D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=1u
+XD4N SMP_D D3 VSS VSS sg13_lv_nmos w=0.3u l=1u
+XD4P SMP_D D3 VDD VDD sg13_lv_pmos w=0.6u l=1u
+XCONN1 CON SMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; NOR of SMP and its delayed copy
+XCONN2 CON SMP_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCONP1 CONM SMP_D VDD VDD sg13_lv_pmos w=2u l=0.13u
+XCONP2 CON SMP CONM VDD sg13_lv_pmos w=2u l=0.13u
+XCONBN CON_B CON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCONBP CON_B CON VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* Connect the gates to the top plates
+XCPN INP CON GP VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; wide, because its resistance adds to the preamplifier noise
+XCPP INP CON_B GP VDD sg13_lv_pmos w=24u l=0.13u ng=6
+XCNN INN CON GN VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; same as XCPN
+XCNP INN CON_B GN VDD sg13_lv_pmos w=24u l=0.13u ng=6
 
 * Preamplifier
 XTAIL TAIL VBCMP VSS VSS sg13_lv_nmos w=8u l=1u ng=4 ; 40 uA, four times the 2u/1u bias diode
-XIN1 C1 INP TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=4 ; 12 um2 for 1.6 mV sigma, weak inversion for gm/Id near 18
-XIN2 C2 INN TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=4 ; same as XIN1
+XIN1 C1 GP TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=4 ; 12 um2 for 1.6 mV sigma, weak inversion for gm/Id near 18
+XIN2 C2 GN TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=4 ; same as XIN1
 XCA1 ON VCAS C1 VSS sg13_lv_nmos w=4u l=0.13u ; cascode removes the Miller share of the input capacitance on the top plate
 XCA2 OP VCAS C2 VSS sg13_lv_nmos w=4u l=0.13u ; same as XCA1
 XRL1 VDD ON VSS rppd w=1u l=88u b=0 ; 22.8 kOhm for a gain of 7.2, outputs sit at 0.77 V

@@ -48,7 +48,7 @@ Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch
 Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
 + TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
-Xcomparator TOPP TOPN TIED_LOW COMPARE VBCMP VDD 0 comparator
+Xcomparator TOPP TOPN TIED_LOW COMPARE VBCMP SMP VCM VDD 0 comparator
 
 * Noiseless 1 Gohm paths across the feedback capacitors give the amplify
 * configuration an operating point. Their pole sits near 40 Hz.
@@ -67,7 +67,7 @@ Cprobe probe PM 10f
 
 * comparator alone, inputs at VCM, for its preamplifier noise
 Vpreamp preamp_in VCM dc 0 ac 1
-Xpreamp preamp_in VCM TIED_LOW PREAMP_OUT VBCMP VDD 0 comparator
+Xpreamp preamp_in VCM TIED_LOW PREAMP_OUT VBCMP TIED_LOW VCM VDD 0 comparator
 
 * DAC alone, top plate driven, for its sampling capacitance
 Vtop dac_top VCM dc 0 ac 1
