@@ -120,11 +120,4 @@ XPREP CMFB PRE_B VCTL VDD sg13_lv_pmos w=2u l=0.13u ; nearly off at 0.29 V, canc
 * load the outputs
 XCLP OUTP VSS cap_cmim w=40u l=40u ; 2.4 pF, brings the sampling load to 10 pF
 XCLN OUTN VSS cap_cmim w=40u l=40u
-
-* estimate wire loads
-XWPM PM VSS cparasitic c=50f
-XWINX INX VSS cparasitic c=50f
-XWOUTP OUTP VSS cparasitic c=100f
-XWOUTN OUTN VSS cparasitic c=100f
-XWCMFB CMFB VSS cparasitic c=20f
 .ends ca_network

@@ -1,0 +1,541 @@
+# Charge amplifier core layout
+#
+# Run with `klayout -zz -r layout/ca_core.py` and KLAYOUT_PATH set to the kit's
+# klayout folder. Writes build/layout/ota_fc.gds, ca_network.gds and ca_core.gds.
+
+import os
+import pya
+
+LIBRARY = "SG13_dev"
+OUTPUT = os.environ.get("LAYOUT_DIR", "build/layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "NWell": (31, 0),
+}
+LABEL_PURPOSE = 25
+
+# routing grid, um
+VIA = 0.19
+PAD = 0.31
+TRACK_PITCH = 0.71
+TRUNK_PITCH = 0.9
+WIDE = 1.0
+SLOT_GAP = 0.8
+STUB_PITCH = 0.7
+TOP_VIA1 = 0.42
+TOP_VIA2 = 0.9
+
+
+# ---------------------------------------------------------------------------
+# OTA devices
+#
+# Each device is drawn as equal parallel pieces. A pattern row lists the
+# pieces left to right, and a dummy (D) closes each end of a matched row.
+
+OTA_DEVICES = {
+    # name: (kind, drain, gate, source, finger width, l, fingers a piece)
+    "XM1": ("nmos", "FN", "INP", "TAIL", 10, 0.3, 5),
+    "XM2": ("nmos", "FP", "INN", "TAIL", 10, 0.3, 5),
+    "XMT": ("nmos", "TAIL", "VBN", "VSS", 5, 0.5, 11),
+    "XMP1": ("pmos", "FN", "VBP", "VDD", 20, 0.5, 19),
+    "XMP2": ("pmos", "FP", "VBP", "VDD", 20, 0.5, 19),
+    "XMPC1": ("pmos", "OUTN", "VBPC", "FN", 20, 0.3, 4),
+    "XMPC2": ("pmos", "OUTP", "VBPC", "FP", 20, 0.3, 4),
+    "XMNC1": ("nmos", "OUTN", "VBNC", "SN", 4, 0.3, 4),
+    "XMNC2": ("nmos", "OUTP", "VBNC", "SP", 4, 0.3, 4),
+    "XMNB1": ("nmos", "SN", "CMFB", "VSS", 6, 0.5, 4),
+    "XMNB2": ("nmos", "SP", "CMFB", "VSS", 6, 0.5, 4),
+}
+
+OTA_ROWS = [
+    # bottom to top: (pair A, pair B, pattern)
+    ("XM1", "XM2", "DABBAD"),
+    ("XM1", "XM2", "DBAABD"),
+    ("XMT", None, "DAAAAD"),
+    ("XMNB1", "XMNB2", "DABBAD"),
+    ("XMNB1", "XMNB2", "DBAABD"),
+    ("XMNC1", "XMNC2", "DABBAD"),
+    ("XMNC1", "XMNC2", "DBAABD"),
+    ("XMPC1", "XMPC2", "DABBAD"),
+    ("XMPC1", "XMPC2", "DBAABD"),
+    ("XMP1", "XMP2", "DABD"),
+    ("XMP1", "XMP2", "DBAD"),
+]
+
+OTA_PORTS = "INP INN OUTP OUTN CMFB VBN VBNC VBP VBPC VDD VSS".split()
+
+
+# ---------------------------------------------------------------------------
+# network devices
+#
+# One entry a transmission gate, inverter or single device. A transmission
+# gate (name, a, b, gate, gate_b, wn, wp, ng) expands to name+N and name+P.
+
+NETWORK_INVERTERS = [
+    # name, out, in, wn, wp
+    ("XRSTB", "RST_B", "RST", 0.5, 1),
+    ("XRNGB", "RNG_B", "RNG", 0.5, 1),
+    ("XPREB", "PRE_B", "PRE", 0.5, 1),
+    ("XRSCB", "RSTC", "RSTC_B", 0.5, 1),
+    ("XPARKB", "PARK_B", "PARK", 0.5, 1),
+    ("XSHORTB", "SHORT_B", "SHORT", 0.5, 1),
+]
+
+NETWORK_SINGLES = [
+    # name, kind, drain, gate, source, w, l, ng
+    ("XRSCN1", "nmos", "RSTC_B", "RST", "RSTCM", 1, 0.13, 1),
+    ("XRSCN2", "nmos", "RSTCM", "RNG", "VSS", 1, 0.13, 1),
+    ("XRSCP1", "pmos", "RSTC_B", "RST", "VDD", 1, 0.13, 1),
+    ("XRSCP2", "pmos", "RSTC_B", "RNG", "VDD", 1, 0.13, 1),
+    ("XPARKN1", "nmos", "PARK", "RST_B", "VSS", 0.5, 0.13, 1),
+    ("XPARKN2", "nmos", "PARK", "RNG", "VSS", 0.5, 0.13, 1),
+    ("XPARKP1", "pmos", "PARKM", "RST_B", "VDD", 2, 0.13, 1),
+    ("XPARKP2", "pmos", "PARK", "RNG", "PARKM", 2, 0.13, 1),
+    ("XSHORTN1", "nmos", "SHORT", "RST", "VSS", 0.5, 0.13, 1),
+    ("XSHORTN2", "nmos", "SHORT", "RNG", "VSS", 0.5, 0.13, 1),
+    ("XSHORTP1", "pmos", "SHORTM", "RST", "VDD", 2, 0.13, 1),
+    ("XSHORTP2", "pmos", "SHORT", "RNG", "SHORTM", 2, 0.13, 1),
+    ("XSCP", "nmos", "SBP", "RST_B", "CMFB", 4, 0.13, 2),
+    ("XSRP", "nmos", "SBP", "RST", "VCTL", 1, 0.13, 1),
+    ("XSCN", "nmos", "SBN", "RST_B", "CMFB", 4, 0.13, 2),
+    ("XSRN", "nmos", "SBN", "RST", "VCTL", 1, 0.13, 1),
+]
+
+NETWORK_GATES = [
+    # name, a, b, gate, gate_b, wn, wp, ng (n, p)
+    ("XRSP", "PM", "OUTN", "RST", "RST_B", 2.5, 5, (1, 2)),
+    ("XRSN", "INX", "OUTP", "RST", "RST_B", 2.5, 5, (1, 2)),
+    ("XRSPC", "PM", "OUTN", "RSTC", "RSTC_B", 7.5, 15, (3, 6)),
+    ("XRSNC", "INX", "OUTP", "RSTC", "RSTC_B", 7.5, 15, (3, 6)),
+    ("XRCP", "RP", "PM", "RNG", "RNG_B", 8, 16, (4, 8)),
+    ("XRFP", "RP", "VCM", "PARK", "PARK_B", 1, 2, (1, 1)),
+    ("XROP", "RP", "OUTN", "SHORT", "SHORT_B", 1, 2, (1, 1)),
+    ("XRCN", "RN", "INX", "RNG", "RNG_B", 8, 16, (4, 8)),
+    ("XRFN", "RN", "VCM", "PARK", "PARK_B", 1, 2, (1, 1)),
+    ("XRON", "RN", "OUTP", "SHORT", "SHORT_B", 1, 2, (1, 1)),
+    ("XSOP", "SAP", "OUTP", "RST_B", "RST", 4, 8, (2, 4)),
+    ("XSVP", "SAP", "VCM", "RST", "RST_B", 1, 2, (1, 1)),
+    ("XSON", "SAN", "OUTN", "RST_B", "RST", 4, 8, (2, 4)),
+    ("XSVN", "SAN", "VCM", "RST", "RST_B", 1, 2, (1, 1)),
+    ("XPRE", "CMFB", "VCTL", "PRE", "PRE_B", 2, 2, (1, 1)),
+]
+
+# Feedback array columns, left to right: (top plate, bottom plate). The two
+# sides are mirror images about the array's axis, and a ring of dummy units
+# tied to the column's bottom plate (or to VSS at the sides) surrounds them.
+FEEDBACK_COLUMNS = [
+    ("RN", "OUTP"), ("RP", "OUTN"), ("RN", "OUTP"), ("PM", "OUTN"),
+    ("INX", "OUTP"), ("RP", "OUTN"), ("RN", "OUTP"), ("RP", "OUTN"),
+]
+FEEDBACK_UNITS = 3
+FEEDBACK_SIZE = 28.28
+
+# Lone capacitors: (name, top plate, bottom plate, side), in rows left to right.
+SENSOR_LEFT = [("XCDT1", "INX", "DT", 57.74), ("XCDB1", "INX", "DB", 57.74)]
+SENSOR_RIGHT = [("XCDB2", "INX", "DB", 57.74), ("XCDT2", "INX", "DT", 57.74)]
+SMALL_CAPS = [
+    ("XCLP", "OUTP", "VSS", 40), ("XCSP", "SBP", "SAP", 28.28), ("XCCP", "CMFB", "OUTP", 11.55),
+    ("XCCN", "CMFB", "OUTN", 11.55), ("XCSN", "SBN", "SAN", 28.28), ("XCLN", "OUTN", "VSS", 40),
+]
+
+NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS".split()
+WIDE_NETS = {"VDD", "VSS", "OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
+
+
+# ---------------------------------------------------------------------------
+# drawing helpers
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*number) for key, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(text, x, y))
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+    def via(self, lower, upper, x, y):
+        """One Via1 to Via4 with its pads, from Metal<lower> to Metal<upper>."""
+        for number in range(lower, upper):
+            self.square(f"Via{number}", x, y, VIA)
+            self.square(f"Metal{number}", x, y, PAD)
+            self.square(f"Metal{number + 1}", x, y, PAD)
+
+
+class Kit:
+    """The kit's PCells, each drawn once for each set of parameters."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cache = {}
+
+    def cell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            texts = {key: str(value) for key, value in params.items()}
+            cell = self.layout.create_cell(name, LIBRARY, texts)
+            if cell is None:
+                raise RuntimeError(f"the kit has no PCell {name} with {texts}")
+            self.cache[key] = cell
+        return self.cache[key]
+
+    def columns(self, cell, layer):
+        """The x ranges of a PCell's shapes on one layer, left to right."""
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+        return sorted((box.left * self.layout.dbu, box.right * self.layout.dbu)
+                      for box in (polygon.bbox() for polygon in region.each()))
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+# ---------------------------------------------------------------------------
+# placed items
+#
+# Every item is drawn at its own origin in the parent and reports stubs:
+# (net, x, top y, kind) for each terminal that must reach the channel below.
+
+class Mos:
+    def __init__(self, name, kind, drain, gate, source, finger, length, fingers):
+        self.name, self.kind = name, kind
+        self.drain, self.gate, self.source = drain, gate, source
+        self.finger, self.length, self.fingers = finger, length, fingers
+
+    def draw(self, drawing, kit, x0, y0):
+        cell = kit.cell(self.kind, w=um(self.finger * self.fingers), l=um(self.length), ng=self.fingers)
+        strips = kit.columns(cell, "Metal1")
+        gates = kit.columns(cell, "GatPoly")
+        width = strips[-1][1] + 0.07
+        slot = max(width, 3 * STUB_PITCH + 0.2)
+        drawing.place(cell, x0, y0)
+        top = y0 + self.finger
+
+        # extend the diffusion strips to their straps
+        for n, (left, right) in enumerate(strips):
+            centre = x0 + (left + right) / 2
+            if n % 2 == 0:
+                drawing.box("Metal1", x0 + left, y0, x0 + right, y0 - 0.75)
+                drawing.box("Metal1", centre - 0.145, y0 - 0.75, centre + 0.145, y0 - 0.44)
+                drawing.square("Via1", centre, y0 - 0.595, VIA)
+            else:
+                drawing.box("Metal1", x0 + left, top, x0 + right, top + 0.75)
+                drawing.box("Metal1", centre - 0.145, top + 0.44, centre + 0.145, top + 0.75)
+                drawing.square("Via1", centre, top + 0.595, VIA)
+        drawing.box("Metal2", x0, y0 - 0.75, x0 + slot, y0 - 0.44)
+        drawing.box("Metal2", x0, top + 0.44, x0 + slot, top + 0.75)
+
+        # join the gates above the drains
+        poly_left, poly_right = x0 + gates[0][0] - 0.1, x0 + gates[-1][1] + 0.1
+        for left, right in gates:
+            drawing.box("GatPoly", x0 + left, top, x0 + right, top + 1.4)
+            drawing.square("Cont", x0 + (left + right) / 2, top + 1.2, 0.16)
+        drawing.box("GatPoly", poly_left, top + 1.0, poly_right, top + 1.4)
+        drawing.box("Metal1", poly_left - 0.05, top + 1.05, max(poly_right, poly_left + 0.4) + 0.05, top + 1.35)
+        x = poly_left + 0.15
+        while x <= max(poly_right, poly_left + 0.4) - 0.1:
+            drawing.square("Via1", x, top + 1.2, VIA)
+            x += 0.6
+        drawing.box("Metal2", x0, top + 1.045, x0 + slot, top + 1.355)
+
+        stubs = [(self.source, x0 + 0.2, y0 - 0.595), (self.drain, x0 + 0.2 + STUB_PITCH, top + 0.595),
+                 (self.gate, x0 + 0.2 + 2 * STUB_PITCH, top + 1.2)]
+        return slot, top + 1.4 - y0, [(net, x, y, "m3") for net, x, y in stubs]
+
+
+class Capacitor:
+    def __init__(self, name, top, bottom, size):
+        self.name, self.top, self.bottom, self.size = name, top, bottom, size
+
+    def draw(self, drawing, kit, x0, y0):
+        size = self.size
+        cell = kit.cell("cmim", w=um(size), l=um(size))
+        drawing.place(cell, x0 + 0.6, y0 + 0.6)
+        stubs = [(self.bottom, x0 + 1.0, y0, "m5"), (self.top, x0 + size - 1.5, y0 + 2.0, "tm1")]
+        return size + 1.2, size + 1.2, stubs
+
+
+class FeedbackArray:
+    """Units of one size in columns, with a ring of dummy units."""
+
+    def __init__(self, columns, units, size):
+        self.columns, self.units, self.size = columns, units, size
+        self.pitch = size + 3.5
+
+    def draw(self, drawing, kit, x0, y0):
+        size, pitch = self.size, self.pitch
+        cell = kit.cell("cmim", w=um(size), l=um(size))
+        rows = self.units + 2
+        sides = [(None, "VSS")] + self.columns + [(None, "VSS")]
+        stubs = []
+        for column, (top, bottom) in enumerate(sides):
+            left = x0 + column * pitch
+            for row in range(rows):
+                base = y0 + row * pitch
+                drawing.place(cell, left + 0.6, base + 0.6)
+                live = top is not None and 0 < row < rows - 1
+                if live:
+                    drawing.square("TopVia2", left + size - 2.4, base + 0.6 + size / 2, TOP_VIA2)
+                else:
+                    # tie the dummy's top plate to its bottom plate beside the MIM
+                    middle = base + 0.6 + size / 2
+                    drawing.box("Metal5", left + size + 0.95, middle - 0.6, left + size + 1.85, middle + 0.6)
+                    drawing.box("TopMetal1", left + size - 1.0, middle - 1.0, left + size + 1.95, middle + 1.0)
+                    drawing.square("TopVia1", left + size + 1.3, middle, TOP_VIA1)
+
+            # join the bottom plates down the column's left edge
+            drawing.box("Metal5", left, y0, left + 2.4, y0 + (rows - 1) * pitch + size + 1.2)
+            stubs.append((bottom, left + 1.0, y0, "m5"))
+            if top is not None:
+                drawing.box("TopMetal2", left + size - 4.4, y0 + 0.6, left + size - 0.4,
+                            y0 + (rows - 1) * pitch + 0.6 + size)
+                stubs.append((top, left + size - 2.4, y0 + 0.6, "tm2"))
+        return (len(sides) - 1) * pitch + size + 2.0, (rows - 1) * pitch + size + 1.2, stubs
+
+
+class Group:
+    """Items side by side with their own origins, drawn as one item."""
+
+    def __init__(self, items, gap):
+        self.items, self.gap = items, gap
+
+    def draw(self, drawing, kit, x0, y0):
+        x, height, stubs = x0, 0, []
+        for item in self.items:
+            width, item_height, item_stubs = item.draw(drawing, kit, x, y0)
+            x += width + self.gap
+            height = max(height, item_height)
+            stubs += item_stubs
+        return x - self.gap - x0, height, stubs
+
+
+# ---------------------------------------------------------------------------
+# rows, channels and trunks
+
+class Row:
+    def __init__(self, items, kind=None, gap=SLOT_GAP):
+        self.items, self.kind, self.gap = items, kind, gap
+
+
+class Builder:
+    """Rows of items, each over a channel of Metal4 tracks, joined by Metal5 trunks at the left."""
+
+    def __init__(self, layout, kit, name, rows, ports):
+        self.drawing = Drawing(layout, name)
+        self.kit, self.rows, self.ports = kit, rows, ports
+
+    def build(self):
+        drawing = self.drawing
+        trunk_nets = list(self.ports)
+        y = 0.0
+        channels = []
+        left = None
+
+        # draw rows bottom up, leaving room for each channel first
+        for row in self.rows:
+            nets = sorted({net for item in row.items for net in self.item_nets(item)} | ({"VSS"} if row.kind == "nmos" else {"VDD"} if row.kind == "pmos" else set()))
+            channel = []
+            for net in nets:
+                height = WIDE if net in WIDE_NETS else PAD
+                channel.append((net, y + height / 2, height))
+                y += height + TRACK_PITCH - PAD
+            y += 3.0 if row.kind else 4.0
+            top_of_channel = y
+            if row.kind:
+                y += 2.5
+            x = 0.0
+            stubs, height = [], 0.0
+            start = None
+            for item in row.items:
+                width, item_height, item_stubs = item.draw(drawing, self.kit, x, y)
+                stubs += item_stubs
+                x += width + row.gap
+                height = max(height, item_height)
+            right = x - row.gap
+            if row.kind:
+                stubs += self.taps(row.kind, y, right, height)
+            channels.append((channel, stubs, top_of_channel))
+            y += height + 4.0
+
+        # shift is applied afterwards by placing the trunks left of zero
+        counts = {}
+        for channel, _, _ in channels:
+            for net, _, _ in channel:
+                counts[net] = counts.get(net, 0) + 1
+        trunk_nets = [net for net in sorted(counts) if counts[net] > 1 or net in self.ports]
+        trunk_x = {}
+        x = -3.0
+        for net in reversed(trunk_nets):
+            width = WIDE if net in WIDE_NETS else PAD
+            x -= width / 2
+            trunk_x[net] = (x, width)
+            x -= width / 2 + TRUNK_PITCH - PAD
+        spans = {}
+        for channel, stubs, _ in channels:
+            track_y = {net: (centre, height) for net, centre, height in channel}
+            for net, sx, sy, kind in stubs:
+                centre, height = track_y[net]
+                self.stub(net, sx, sy, kind, centre, height)
+            for net, centre, height in channel:
+                xs = [sx for n, sx, _, _ in stubs if n == net]
+                lo, hi = min(xs), max(xs)
+                if net in trunk_x:
+                    tx, tw = trunk_x[net]
+                    lo = tx
+                    for dx in ((-0.25, 0.25) if tw > PAD else (0,)):
+                        drawing.via(4, 5, tx + dx, centre)
+                    spans.setdefault(net, []).append(centre)
+                drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
+        for net, (tx, tw) in trunk_x.items():
+            ys = spans[net]
+            drawing.box("Metal5", tx - tw / 2, min(ys) - PAD, tx + tw / 2, max(ys) + PAD)
+            if net in self.ports:
+                drawing.label("Metal5", net, tx, min(ys))
+        return drawing.cell
+
+    def item_nets(self, item):
+        if isinstance(item, Mos):
+            return {item.drain, item.gate, item.source}
+        if isinstance(item, Capacitor):
+            return {item.top, item.bottom}
+        if isinstance(item, FeedbackArray):
+            return {net for pair in item.columns for net in pair} | {"VSS"}
+        if isinstance(item, Group):
+            return set().union(*(self.item_nets(child) for child in item.items))
+        raise TypeError(item)
+
+    def taps(self, kind, y0, right, height):
+        """Substrate or well ties under and over a transistor row, and the well."""
+        drawing = self.drawing
+        name, net = ("ptap1", "VSS") if kind == "nmos" else ("ntap1", "VDD")
+        length = right + 1.0
+        cell = self.kit.cell(name, w=um(length), l="1u")
+        stubs = []
+        for base in (y0 - 2.3, y0 + height + 0.6):
+            drawing.place(cell, -1.0, base)
+            for x in (-0.6, -0.6 + 0.45):
+                drawing.box("Metal1", x - 0.145, base + 0.35, x + 0.145, base + 0.65)
+                drawing.square("Via1", x, base + 0.5, VIA)
+            drawing.box("Metal2", -0.8, base + 0.345, -0.6 + 0.6, base + 0.655)
+            drawing.square("Via2", -0.6, base + 0.5, VIA)
+        drawing.box("Metal3", -0.6 - PAD / 2, y0 - 2.3 + 0.345, -0.6 + PAD / 2, y0 + height + 0.6 + 0.655)
+        if kind == "pmos":
+            drawing.box("NWell", -1.6, y0 - 2.9, right + 0.6, y0 + height + 2.2)
+        stubs.append((net, -0.6, y0 + height + 0.6 + 0.5, "m3"))
+        return stubs
+
+    def stub(self, net, x, y, kind, centre, height):
+        drawing = self.drawing
+        if kind == "m3":
+            drawing.square("Via2", x, y, VIA)
+            drawing.box("Metal3", x - PAD / 2, y + PAD / 2, x + PAD / 2, centre - height / 2)
+            drawing.square("Via3", x, centre, VIA)
+        elif kind == "m5":
+            drawing.box("Metal5", x - 1.0, y, x + 1.0, centre - height / 2)
+            drawing.square("Via4", x, centre, VIA)
+        else:
+            if kind == "tm2":
+                drawing.box("TopMetal2", x - 2.0, y, x + 2.0, centre - 1.0)
+                drawing.square("TopVia2", x, centre, TOP_VIA2)
+                drawing.box("TopMetal1", x - 1.0, centre - 1.0, x + 1.0, centre + 1.0)
+            else:
+                drawing.box("TopMetal1", x - 1.0, y, x + 1.0, centre - 1.0)
+            drawing.square("TopVia1", x, centre, TOP_VIA1)
+            drawing.square("Metal5", x, centre, 0.8)
+            drawing.square("Via4", x, centre, VIA)
+
+
+# ---------------------------------------------------------------------------
+# cells
+
+def ota_rows():
+    rows = []
+    for a_name, b_name, pattern in OTA_ROWS:
+        a = OTA_DEVICES[a_name]
+        b = OTA_DEVICES[b_name] if b_name else a
+        items = []
+        for n, letter in enumerate(pattern):
+            if letter == "D":
+                kind, _, _, _, finger, length, _ = a
+                items.append(Mos(f"dummy{n}", kind, "VSS" if kind == "nmos" else "VDD",
+                                 "VSS" if kind == "nmos" else "VDD", "VSS" if kind == "nmos" else "VDD",
+                                 finger, length, 1))
+            else:
+                name = a_name if letter == "A" else b_name
+                kind, drain, gate, source, finger, length, fingers = OTA_DEVICES[name]
+                items.append(Mos(name, kind, drain, gate, source, finger, length, fingers))
+        rows.append(Row(items, a[0]))
+    return rows
+
+
+def network_devices():
+    devices = []
+    for name, out, source, wn, wp in NETWORK_INVERTERS:
+        devices.append(Mos(name + "N", "nmos", out, source, "VSS", wn, 0.13, 1))
+        devices.append(Mos(name + "P", "pmos", out, source, "VDD", wp, 0.13, 1))
+    for name, kind, drain, gate, source, w, length, fingers in NETWORK_SINGLES:
+        devices.append(Mos(name, kind, drain, gate, source, w / fingers, length, fingers))
+    for name, a, b, gate, gate_b, wn, wp, (ngn, ngp) in NETWORK_GATES:
+        devices.append(Mos(name + "N", "nmos", a, gate, b, wn / ngn, 0.13, ngn))
+        devices.append(Mos(name + "P", "pmos", a, gate_b, b, wp / ngp, 0.13, ngp))
+    return devices
+
+
+def network_rows():
+    rows = []
+    devices = network_devices()
+    for kind in ("nmos", "pmos"):
+        chosen = [device for device in devices if device.kind == kind]
+        half = (len(chosen) + 1) // 2
+        rows.append(Row(chosen[:half], kind))
+        rows.append(Row(chosen[half:], kind))
+    rows.append(Row([Capacitor(*entry) for entry in SMALL_CAPS], gap=4.0))
+    sensor = [Capacitor(*entry) for entry in SENSOR_LEFT]
+    sensor_right = [Capacitor(*entry) for entry in SENSOR_RIGHT]
+    array = FeedbackArray(FEEDBACK_COLUMNS, FEEDBACK_UNITS, FEEDBACK_SIZE)
+    rows.append(Row(sensor + [array] + sensor_right, gap=4.0))
+    return rows
+
+
+def main():
+    os.makedirs(OUTPUT, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    cells = {}
+    for name, rows, ports in (("ota_fc", ota_rows(), OTA_PORTS), ("ca_network", network_rows(), NETWORK_PORTS)):
+        print(f"drawing {name}")
+        cells[name] = Builder(layout, kit, name, rows, ports).build()
+
+    # write each cell with its PCells, then the assembly
+    for name, cell in cells.items():
+        path = os.path.join(OUTPUT, f"{name}.gds")
+        cell.write(path)
+        box = cell.dbbox()
+        print(f"wrote {path}: {box.width():.1f} x {box.height():.1f} um")
+    top = layout.create_cell("ca_core")
+    ota_box = cells["ota_fc"].dbbox()
+    network_box = cells["ca_network"].dbbox()
+    top.insert(pya.DCellInstArray(cells["ota_fc"].cell_index(), pya.DTrans(-ota_box.right, -ota_box.bottom)))
+    top.insert(pya.DCellInstArray(cells["ca_network"].cell_index(), pya.DTrans(20 - network_box.left, -network_box.bottom)))
+    path = os.path.join(OUTPUT, "ca_core.gds")
+    top.write(path)
+    print(f"wrote {path}")
+
+
+main()
