@@ -46,7 +46,20 @@ signoff: rtl
 # build everything, then the unit tests, then sign-off
 test: rtl pytest signoff
 
-layout extract model logic datasheet:
+# draw the charge amplifier core with the kit's PCells
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# It always runs, because it takes seconds and a patched copy must never keep an old GDS.
+layout:
+	@mkdir -p build/layout
+	@echo "drawing the charge amplifier core"
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core.py
+
+# match both drawn cells and write their extracted netlists
+extract: layout
+	signoff extract signoff/ca_core.toml ota_fc ca_network
+
+model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
