@@ -37,14 +37,14 @@ corners: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # build everything, then the unit tests, then sign-off
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 # draw the charge amplifier core with the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -134,9 +134,13 @@ FEEDBACK_COLUMNS = [
 FEEDBACK_UNITS = 3
 FEEDBACK_SIZE = 28.28
 
-# Lone capacitors: (name, top plate, bottom plate, side), in rows left to right.
-SENSOR_LEFT = [("XCDT1", "INX", "DT", 57.74), ("XCDB1", "INX", "DB", 57.74)]
-SENSOR_RIGHT = [("XCDB2", "INX", "DB", 57.74), ("XCDT2", "INX", "DT", 57.74)]
+# Lone capacitors (name, top plate, bottom plate, size), left to right. Each row
+# puts its transistors between the two halves, so both sides sit symmetrically
+# about the array's axis.
+SENSOR_CAPS = [
+    ("XCDT1", "INX", "DT", 57.74), ("XCDB1", "INX", "DB", 57.74),
+    ("XCDB2", "INX", "DB", 57.74), ("XCDT2", "INX", "DT", 57.74),
+]
 SMALL_CAPS = [
     ("XCLP", "OUTP", "VSS", 40), ("XCSP", "SBP", "SAP", 28.28), ("XCCP", "CMFB", "OUTP", 11.55),
     ("XCCN", "CMFB", "OUTN", 11.55), ("XCSN", "SBN", "SAN", 28.28), ("XCLN", "OUTN", "VSS", 40),
@@ -144,6 +148,28 @@ SMALL_CAPS = [
 
 NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS".split()
 WIDE_NETS = {"VDD", "VSS", "OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
+
+# The amplifier inputs and the CMFB node are high-impedance. Their tracks and
+# trunks keep GUARD of extra space on both sides, because a control line beside
+# them over a few hundred um couples tens of fF and offsets the outputs.
+SENSITIVE_NETS = ["PM", "INX", "INP", "INN", "CMFB"]
+QUIET_NETS = ["VSS", "VCM", "VDD", "VCTL", "VBN", "VBP", "VBNC", "VBPC"]
+GUARD = 2.0
+
+
+def shielded(nets):
+    """Order nets so that each sensitive one lies between quiet ones where the row has them."""
+    nets = sorted(nets)
+    sensitive = [net for net in SENSITIVE_NETS if net in nets]
+    quiet = [net for net in QUIET_NETS if net in nets]
+    order = []
+    for net in sensitive:
+        if quiet:
+            order.append(quiet.pop(0))
+        order.append(net)
+    if quiet:
+        order.append(quiet.pop(0))
+    return order + [net for net in nets if net not in order]
 
 
 # ---------------------------------------------------------------------------
@@ -259,6 +285,8 @@ class Mos:
 
 
 class Capacitor:
+    margin = 4.0
+
     def __init__(self, name, top, bottom, size):
         self.name, self.top, self.bottom, self.size = name, top, bottom, size
 
@@ -273,6 +301,8 @@ class Capacitor:
 class FeedbackArray:
     """Units of one size in columns, with a ring of dummy units."""
 
+    margin = 4.0
+
     def __init__(self, columns, units, size):
         self.columns, self.units, self.size = columns, units, size
         self.pitch = size + 3.5
@@ -285,108 +315,127 @@ class FeedbackArray:
         stubs = []
         for column, (top, bottom) in enumerate(sides):
             left = x0 + column * pitch
+
+            # mirror the right half's wiring about the array's axis
+            mirrored = column >= len(sides) / 2
+
+            def x(offset):
+                return left + (size + 1.2 - offset if mirrored else offset)
+
             for row in range(rows):
                 base = y0 + row * pitch
                 drawing.place(cell, left + 0.6, base + 0.6)
                 live = top is not None and 0 < row < rows - 1
                 if live:
-                    drawing.square("TopVia2", left + size - 2.4, base + 0.6 + size / 2, TOP_VIA2)
+                    drawing.square("TopVia2", x(size - 2.4), base + 0.6 + size / 2, TOP_VIA2)
                 else:
                     # tie the dummy's top plate to its bottom plate beside the MIM
-                    middle = base + 0.6 + size / 2
-                    drawing.box("Metal5", left + size + 0.95, middle - 0.6, left + size + 1.85, middle + 0.6)
-                    drawing.box("TopMetal1", left + size - 1.0, middle - 1.0, left + size + 1.95, middle + 1.0)
-                    drawing.square("TopVia1", left + size + 1.3, middle, TOP_VIA1)
+                    # The two halves use different heights, so that ties facing
+                    # each other across the axis keep the TopMetal1 space.
+                    middle = base + 0.6 + size / 2 + (6.0 if mirrored else -6.0)
+                    drawing.box("Metal5", x(size + 0.95), middle - 0.6, x(size + 1.85), middle + 0.6)
+                    drawing.box("TopMetal1", x(size - 1.0), middle - 1.0, x(size + 1.95), middle + 1.0)
+                    drawing.square("TopVia1", x(size + 1.3), middle, TOP_VIA1)
 
-            # join the bottom plates down the column's left edge
-            drawing.box("Metal5", left, y0, left + 2.4, y0 + (rows - 1) * pitch + size + 1.2)
-            stubs.append((bottom, left + 1.0, y0, "m5"))
+            # join the bottom plates down the column's outer edge
+            drawing.box("Metal5", x(0), y0, x(2.4), y0 + (rows - 1) * pitch + size + 1.2)
+            stubs.append((bottom, x(1.0), y0, "m5"))
             if top is not None:
-                drawing.box("TopMetal2", left + size - 4.4, y0 + 0.6, left + size - 0.4,
+                drawing.box("TopMetal2", x(size - 4.4), y0 + 0.6, x(size - 0.4),
                             y0 + (rows - 1) * pitch + 0.6 + size)
-                stubs.append((top, left + size - 2.4, y0 + 0.6, "tm2"))
+                stubs.append((top, x(size - 2.4), y0 + 0.6, "tm2"))
         return (len(sides) - 1) * pitch + size + 2.0, (rows - 1) * pitch + size + 1.2, stubs
-
-
-class Group:
-    """Items side by side with their own origins, drawn as one item."""
-
-    def __init__(self, items, gap):
-        self.items, self.gap = items, gap
-
-    def draw(self, drawing, kit, x0, y0):
-        x, height, stubs = x0, 0, []
-        for item in self.items:
-            width, item_height, item_stubs = item.draw(drawing, kit, x, y0)
-            x += width + self.gap
-            height = max(height, item_height)
-            stubs += item_stubs
-        return x - self.gap - x0, height, stubs
 
 
 # ---------------------------------------------------------------------------
 # rows, channels and trunks
 
 class Row:
-    def __init__(self, items, kind=None, gap=SLOT_GAP):
-        self.items, self.kind, self.gap = items, kind, gap
+    """Items left to right over one channel. A centred row shares its axis with the other centred rows."""
+
+    def __init__(self, items, kind=None, centred=False):
+        self.items, self.kind, self.centred = items, kind, centred
+
+
+def spacing(left, right):
+    return max(getattr(left, "margin", SLOT_GAP), getattr(right, "margin", SLOT_GAP))
 
 
 class Builder:
     """Rows of items, each over a channel of Metal4 tracks, joined by Metal5 trunks at the left."""
 
     def __init__(self, layout, kit, name, rows, ports):
+        self.layout = layout
         self.drawing = Drawing(layout, name)
         self.kit, self.rows, self.ports = kit, rows, ports
 
+    def place_row(self, drawing, row, x, y):
+        """Draw one row's items from x, and give its extent, MOS extent and stubs."""
+        stubs, height, mos = [], 0.0, []
+        previous = None
+        for item in row.items:
+            if previous is not None:
+                x += spacing(previous, item)
+            width, item_height, item_stubs = item.draw(drawing, self.kit, x, y)
+            if isinstance(item, Mos):
+                mos.append((x, x + width, item_height))
+            stubs += item_stubs
+            x += width
+            height = max(height, item_height)
+            previous = item
+        return x, height, mos, stubs
+
+    def widths(self):
+        """Each row's width, measured by drawing it into a scratch cell."""
+        scratch = Drawing(self.layout, "scratch")
+        widths = [self.place_row(scratch, row, 0.0, 0.0)[0] for row in self.rows]
+        self.layout.delete_cell(scratch.cell.cell_index())
+        return widths
+
     def build(self):
         drawing = self.drawing
-        trunk_nets = list(self.ports)
+        widths = self.widths()
+        axis = max([width for width, row in zip(widths, self.rows) if row.centred] or [0]) / 2
         y = 0.0
         channels = []
-        left = None
 
         # draw rows bottom up, leaving room for each channel first
-        for row in self.rows:
-            nets = sorted({net for item in row.items for net in self.item_nets(item)} | ({"VSS"} if row.kind == "nmos" else {"VDD"} if row.kind == "pmos" else set()))
+        for row, width in zip(self.rows, widths):
+            supply = {"nmos": {"VSS"}, "pmos": {"VDD"}}.get(row.kind, set())
+            nets = shielded({net for item in row.items for net in self.item_nets(item)} | supply)
             channel = []
             for net in nets:
                 height = WIDE if net in WIDE_NETS else PAD
+                guard = GUARD if net in SENSITIVE_NETS else 0.0
+                y += guard
                 channel.append((net, y + height / 2, height))
-                y += height + TRACK_PITCH - PAD
+                y += height + TRACK_PITCH - PAD + guard
             y += 3.0 if row.kind else 4.0
-            top_of_channel = y
             if row.kind:
                 y += 2.5
-            x = 0.0
-            stubs, height = [], 0.0
-            start = None
-            for item in row.items:
-                width, item_height, item_stubs = item.draw(drawing, self.kit, x, y)
-                stubs += item_stubs
-                x += width + row.gap
-                height = max(height, item_height)
-            right = x - row.gap
-            if row.kind:
-                stubs += self.taps(row.kind, y, right, height)
-            channels.append((channel, stubs, top_of_channel))
+            x = axis - width / 2 if row.centred else 0.0
+            _, height, mos, stubs = self.place_row(drawing, row, x, y)
+            if mos:
+                stubs += self.taps(row.kind, y, mos[0][0], mos[-1][1], max(top for _, _, top in mos))
+            channels.append((channel, stubs))
             y += height + 4.0
 
-        # shift is applied afterwards by placing the trunks left of zero
+        # join each net's tracks through a trunk left of the rows
         counts = {}
-        for channel, _, _ in channels:
+        for channel, _ in channels:
             for net, _, _ in channel:
                 counts[net] = counts.get(net, 0) + 1
-        trunk_nets = [net for net in sorted(counts) if counts[net] > 1 or net in self.ports]
+        trunk_nets = shielded(net for net in counts if counts[net] > 1 or net in self.ports)
         trunk_x = {}
         x = -3.0
         for net in reversed(trunk_nets):
             width = WIDE if net in WIDE_NETS else PAD
-            x -= width / 2
+            guard = GUARD if net in SENSITIVE_NETS else 0.0
+            x -= width / 2 + guard
             trunk_x[net] = (x, width)
-            x -= width / 2 + TRUNK_PITCH - PAD
+            x -= width / 2 + TRUNK_PITCH - PAD + guard
         spans = {}
-        for channel, stubs, _ in channels:
+        for channel, stubs in channels:
             track_y = {net: (centre, height) for net, centre, height in channel}
             for net, sx, sy, kind in stubs:
                 centre, height = track_y[net]
@@ -415,29 +464,25 @@ class Builder:
             return {item.top, item.bottom}
         if isinstance(item, FeedbackArray):
             return {net for pair in item.columns for net in pair} | {"VSS"}
-        if isinstance(item, Group):
-            return set().union(*(self.item_nets(child) for child in item.items))
         raise TypeError(item)
 
-    def taps(self, kind, y0, right, height):
-        """Substrate or well ties under and over a transistor row, and the well."""
+    def taps(self, kind, y0, left, right, height):
+        """Substrate or well ties under and over the transistors of a row, and their well."""
         drawing = self.drawing
         name, net = ("ptap1", "VSS") if kind == "nmos" else ("ntap1", "VDD")
-        length = right + 1.0
-        cell = self.kit.cell(name, w=um(length), l="1u")
-        stubs = []
+        cell = self.kit.cell(name, w=um(right - left + 1.0), l="1u")
+        via_x = left - 0.6
         for base in (y0 - 2.3, y0 + height + 0.6):
-            drawing.place(cell, -1.0, base)
-            for x in (-0.6, -0.6 + 0.45):
+            drawing.place(cell, left - 1.0, base)
+            for x in (via_x, via_x + 0.45):
                 drawing.box("Metal1", x - 0.145, base + 0.35, x + 0.145, base + 0.65)
                 drawing.square("Via1", x, base + 0.5, VIA)
-            drawing.box("Metal2", -0.8, base + 0.345, -0.6 + 0.6, base + 0.655)
-            drawing.square("Via2", -0.6, base + 0.5, VIA)
-        drawing.box("Metal3", -0.6 - PAD / 2, y0 - 2.3 + 0.345, -0.6 + PAD / 2, y0 + height + 0.6 + 0.655)
+            drawing.box("Metal2", via_x - 0.2, base + 0.345, via_x + 0.6, base + 0.655)
+            drawing.square("Via2", via_x, base + 0.5, VIA)
+        drawing.box("Metal3", via_x - PAD / 2, y0 - 2.3 + 0.345, via_x + PAD / 2, y0 + height + 0.6 + 0.655)
         if kind == "pmos":
-            drawing.box("NWell", -1.6, y0 - 2.9, right + 0.6, y0 + height + 2.2)
-        stubs.append((net, -0.6, y0 + height + 0.6 + 0.5, "m3"))
-        return stubs
+            drawing.box("NWell", left - 1.6, y0 - 2.9, right + 0.6, y0 + height + 2.2)
+        return [(net, via_x, y0 + height + 0.6 + 0.5, "m3")]
 
     def stub(self, net, x, y, kind, centre, height):
         drawing = self.drawing
@@ -479,7 +524,7 @@ def ota_rows():
                 name = a_name if letter == "A" else b_name
                 kind, drain, gate, source, finger, length, fingers = OTA_DEVICES[name]
                 items.append(Mos(name, kind, drain, gate, source, finger, length, fingers))
-        rows.append(Row(items, a[0]))
+        rows.append(Row(items, a[0], centred=True))
     return rows
 
 
@@ -497,19 +542,17 @@ def network_devices():
 
 
 def network_rows():
-    rows = []
     devices = network_devices()
-    for kind in ("nmos", "pmos"):
-        chosen = [device for device in devices if device.kind == kind]
-        half = (len(chosen) + 1) // 2
-        rows.append(Row(chosen[:half], kind))
-        rows.append(Row(chosen[half:], kind))
-    rows.append(Row([Capacitor(*entry) for entry in SMALL_CAPS], gap=4.0))
-    sensor = [Capacitor(*entry) for entry in SENSOR_LEFT]
-    sensor_right = [Capacitor(*entry) for entry in SENSOR_RIGHT]
+    nmos = [device for device in devices if device.kind == "nmos"]
+    pmos = [device for device in devices if device.kind == "pmos"]
+    small = [Capacitor(*entry) for entry in SMALL_CAPS]
+    sensor = [Capacitor(*entry) for entry in SENSOR_CAPS]
     array = FeedbackArray(FEEDBACK_COLUMNS, FEEDBACK_UNITS, FEEDBACK_SIZE)
-    rows.append(Row(sensor + [array] + sensor_right, gap=4.0))
-    return rows
+    return [
+        Row(small[:3] + nmos + small[3:], "nmos", centred=True),
+        Row(sensor[:2] + pmos + sensor[2:], "pmos", centred=True),
+        Row([array], centred=True),
+    ]
 
 
 def main():
