@@ -149,27 +149,51 @@ SMALL_CAPS = [
 NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS".split()
 WIDE_NETS = {"VDD", "VSS", "OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
 
-# The amplifier inputs and the CMFB node are high-impedance. Their tracks and
-# trunks keep GUARD of extra space on both sides, because a control line beside
-# them over a few hundred um couples tens of fF and offsets the outputs.
-SENSITIVE_NETS = ["PM", "INX", "INP", "INN", "CMFB"]
+# The amplifier inputs, the range capacitors' free plates and the CMFB node are
+# high-impedance. Their tracks and trunks keep GUARD of extra space on both
+# sides, because a control line beside them over a few hundred um couples tens
+# of fF and offsets the outputs.
+SENSITIVE_NETS = ["PM", "INX", "INP", "INN", "RP", "RN", "CMFB"]
 QUIET_NETS = ["VSS", "VCM", "VDD", "VCTL", "VBN", "VBP", "VBNC", "VBPC"]
 GUARD = 2.0
 
+# Nets of the two sides, P first. Each pair runs on neighbouring tracks with a
+# VSS shield track on either side, so that both nets of a pair see the same
+# neighbours over the same run. Both get the longer of their two spans.
+PAIRS = [
+    ("PM", "INX"), ("INP", "INN"), ("RP", "RN"), ("OUTN", "OUTP"),
+    ("FN", "FP"), ("SN", "SP"), ("SAN", "SAP"), ("SBN", "SBP"),
+]
+PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+SHIELD = "VSS"
 
-def shielded(nets):
-    """Order nets so that each sensitive one lies between quiet ones where the row has them."""
-    nets = sorted(nets)
-    sensitive = [net for net in SENSITIVE_NETS if net in nets]
-    quiet = [net for net in QUIET_NETS if net in nets]
-    order = []
-    for net in sensitive:
-        if quiet:
-            order.append(quiet.pop(0))
-        order.append(net)
-    if quiet:
-        order.append(quiet.pop(0))
-    return order + [net for net in nets if net not in order]
+
+def ordered(nets, shields=False):
+    """Tracks or trunks in order: the side pairs and CMFB between shields, then the rest.
+
+    A channel repeats the VSS track as its shield. Trunks have one of each net, so
+    the quiet nets of the cell take turns as shields.
+    """
+    nets = set(nets)
+    quiet = [net for net in QUIET_NETS if net in nets and not (shields and net == SHIELD)]
+
+    def shield():
+        if shields:
+            return [SHIELD]
+        return [quiet.pop(0)] if quiet else []
+
+    order = shield()
+    for a, b in PAIRS:
+        pair = [net for net in (a, b) if net in nets]
+        if pair and (shields or any(net in SENSITIVE_NETS for net in pair)):
+            order += pair + shield()
+    if "CMFB" in nets:
+        order += ["CMFB"] + shield()
+    for a, b in PAIRS:
+        pair = [net for net in (a, b) if net in nets and net not in order]
+        if pair:
+            order += pair + shield()
+    return order + [net for net in quiet if net not in order] + sorted(nets - set(order) - set(quiet))
 
 
 # ---------------------------------------------------------------------------
@@ -402,7 +426,7 @@ class Builder:
         # draw rows bottom up, leaving room for each channel first
         for row, width in zip(self.rows, widths):
             supply = {"nmos": {"VSS"}, "pmos": {"VDD"}}.get(row.kind, set())
-            nets = shielded({net for item in row.items for net in self.item_nets(item)} | supply)
+            nets = ordered({net for item in row.items for net in self.item_nets(item)} | supply | {SHIELD}, shields=True)
             channel = []
             for net in nets:
                 height = WIDE if net in WIDE_NETS else PAD
@@ -425,7 +449,7 @@ class Builder:
         for channel, _ in channels:
             for net, _, _ in channel:
                 counts[net] = counts.get(net, 0) + 1
-        trunk_nets = shielded(net for net in counts if counts[net] > 1 or net in self.ports)
+        trunk_nets = ordered(net for net in counts if counts[net] > 1 or net in self.ports)
         trunk_x = {}
         x = -3.0
         for net in reversed(trunk_nets):
@@ -436,16 +460,25 @@ class Builder:
             x -= width / 2 + TRUNK_PITCH - PAD + guard
         spans = {}
         for channel, stubs in channels:
-            track_y = {net: (centre, height) for net, centre, height in channel}
+            track_y = {}
+            for net, centre, height in channel:
+                track_y.setdefault(net, (centre, height))
             for net, sx, sy, kind in stubs:
                 centre, height = track_y[net]
                 self.stub(net, sx, sy, kind, centre, height)
-            for net, centre, height in channel:
+            ends = {}
+            for net, _, _ in channel:
                 xs = [sx for n, sx, _, _ in stubs if n == net]
-                lo, hi = min(xs), max(xs)
+                if net in trunk_x:
+                    xs.append(trunk_x[net][0])
+                ends[net] = (min(xs), max(xs))
+            widest = (min(lo for lo, _ in ends.values()), max(hi for _, hi in ends.values()))
+            for net, centre, height in channel:
+                lo, hi = widest if net == SHIELD else ends[net]
+                if PARTNER.get(net) in ends:
+                    lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
                 if net in trunk_x:
                     tx, tw = trunk_x[net]
-                    lo = tx
                     for dx in ((-0.25, 0.25) if tw > PAD else (0,)):
                         drawing.via(4, 5, tx + dx, centre)
                     spans.setdefault(net, []).append(centre)

@@ -61,8 +61,11 @@ then `signoff run` on every configuration in `signoff/`) with
     make test
 
 `make corners RANGE=fine` (or `RANGE=coarse`) runs one sweep at every corner.
-`make layout`, `make extract`, `make model`, `make logic` and `make datasheet`
-are not built yet and say so.
+`make layout` draws the charge amplifier's two leaf cells, ota_fc and
+ca_network, into `build/layout/`, and `make extract` matches them against their
+schematics and writes their extracted netlists to `build/extracted/`. The
+benches simulate these netlists in place of the schematics. `make model`,
+`make logic` and `make datasheet` are not built yet and say so.
 
 ## Tools
 
@@ -80,6 +83,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | analog/ | one block a file, and the top netlist abbacap.spice |
 | rtl/ | the conversion control and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
+| layout/ | the script that draws the charge amplifier core, and its picture's generator |
 | abbacap/ | Python decoder, trim and the benches' measurements |
 | signoff/ | sign-off configuration, the copied limits and the pending list |
 | tests/ | pytest tests, the control testbench and planted faults |
