@@ -223,3 +223,97 @@ fast_cold stopped at 23.75 us, again at the branch of the ideal source that
 drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
 capacitor (a 20 ps time constant), after which the run goes through
 (1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
+
+## Layout of the charge amplifier core
+
+`layout/ca_core.py` draws the two leaf cells from the kit's PCells. Every row of
+devices sits over a channel of Metal4 tracks, one for each net of the row, and
+Metal5 trunks at the cell's left edge join the channels. The input pair is
+common-centroid (ABBA over BAAB) with a dummy finger at each row end, and the
+output sinks, NMOS cascodes and PMOS cascodes follow the same pattern. The
+folding sources have 38 fingers, which do not split into four equal pieces, so
+they are two pieces of 19 fingers a side in a cross-coupled pair of rows (AB
+over BA). The feedback array has eight columns of three 1.2 pF units, wired as
+mirror images about its axis, inside a ring of 26 dummy units. A dummy's plates
+are tied together, to its column's output plate or to VSS at the sides, so that
+LVS drops it. The dummy sensor units sit two on each side of the axis, beside
+the switch transistors.
+
+The nets of the two sides run in pairs (PM and INX, RP and RN, OUTN and OUTP
+and so on) on neighbouring tracks with a VSS shield track on either side, and
+both nets of a pair get the same span. PM, INX, RP, RN, the OTA inputs and CMFB
+keep 2 um of extra space, and their trunks have quiet nets (VSS, VCM, VDD, VCTL
+or the bias lines) beside them.
+
+| Cell | Size (um) | Area (um2) | DRC | LVS | Wiring (fF) |
+|---|---|---|---|---|---|
+| ota_fc | 83.6 x 365.9 | 30,581 | clean | match | 1,251 |
+| ca_network | 390.5 x 407.0 | 158,918 | clean | match | 3,116 |
+
+The figures are from `signoff run signoff/ca_core.toml`, which ends with
+SIGNOFF PASS. `signoff extract` takes about 2 s a cell.
+
+**MIM top plates left open.** The first LVS run found 40 groups of cap_cmim in
+the layout against 12 in the schematic, with the dummy sensor, CMFB, load and
+dummy units all lacking their top plates. The kit's cmim PCell draws its
+TopMetal1 plate 0.28 um inside the MIM edge for the larger sizes, and the
+TopMetal1 strips that leave each plate started at the MIM edge, so they never
+touched the plate. Fix: every strip and tie starts 2 um inside the plate.
+
+**TopVia1 enclosure at the dummy ties (TV1.d).** 26 ties beside the dummy units
+had 0.39 um of TopMetal1 around their TopVia1 against 0.42 um. Fix: the via
+moved 0.05 um towards the MIM, which still leaves it 0.49 um outside.
+
+**Wire loads refused by LVS.** LVS refused the estimated wire loads of
+ca_network (XWPM, XWINX, XWOUTP, XWOUTN, XWCMFB) as elements that cannot be
+drawn. They were removed from the schematic, because the extracted netlist now
+carries the real wiring.
+
+**Start-up common mode off by 10.4 mV at tt.** The first extracted run of the
+start-up bench gave 10.36 mV against 10 mV (6.07 mV on the schematic), with
+the outputs 14 mV apart. The channel tracks were in alphabetical order, so PM
+ran beside PRE (11 fF) and PARK_B (13.5 fF), PM beside OUTP (42 fF), and CMFB
+beside OUTN (19.7 fF against 1.3 fF to OUTP). Each switching edge of PARK_B put
+about 16 fC on PM after the reset opened. Fix: the guard space and quiet
+neighbours above. The start-up bench then gave 3.33 mV at tt with the outputs
+0.36 mV apart.
+
+**Feedback sides 0.23% apart in the coarse range.** With the guard space alone
+the P side's coarse feedback was 0.9977 of the N side's, because RN ran beside
+OUTP (80.6 fF) while RP ran 47.5 fF beside OUTN, and RP and RN each coupled
+50 to 57 fF to RNG, RNG_B, RST or PRE_B. Mirroring the track order about the
+middle of each channel moved the error to the fine range (1.005), because a
+stub that drops from a row crosses every track above its own, so a mirrored
+order is not mirrored for the stubs. Fix: each pair on neighbouring tracks
+between VSS shields, with equal spans. PM to OUTN and INX to OUTP are now 32.3
+and 31.9 fF, RP to OUTN and RN to OUTP 51.6 and 52.2 fF, and the ratio is
+within 0.033% in both ranges at every corner.
+
+**Area of the first floorplan.** Rows stacked one above the other gave
+ca_network a box of 599 x 339 um (0.203 mm2), mostly empty beside the narrow
+transistor rows. Fix: the small capacitors and the dummy sensor units sit in
+the transistor rows, symmetric about a common axis, which brought the box to
+382 x 362 um before the shields and 390 x 407 um with them.
+
+**Extracted simulation time.** Magic extracts one device a finger, so ota_fc
+becomes 278 MOS instances and ca_network 104 (12 and 58 in the schematics), with
+about 500 capacitors. One settle run at tt took 229 s of CPU extracted against
+103 s on the schematic.
+
+Results of the drawn cells, extracted, at tt unless a corner is named. The rows
+of the layout's own configuration come from `signoff run signoff/ca_core.toml`,
+the others from `signoff sim signoff/abbacap.toml BENCH --corner CORNER`.
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| OTA DC gain, tt / slow_hot / slow_cold / fast_cold (dB) | 52.5 / 49.9 / 49.2 / 54.9 | |
+| Feedback P over N, fine, tt / fast_cold | 1.00029 / 1.00033 | |
+| Feedback P over N, coarse, tt / fast_cold | 0.999972 / 0.999969 | |
+| Settling error, fine / coarse (mV) | 0.084 / 0.0043 | 0.027 / 0.0056 |
+| Start-up common-mode error (mV) | 6.2 | 6.1 |
+| Start-up common-mode error at slow_cold (mV) | 8.5 | 7.8 |
+| CPU time of one settle run (s) | 229 | 103 |
+
+The schematic figures of settling and start-up at tt are from runs with
+`--schematic` after the wire loads left ca_network. The slow_cold schematic
+figure is the earlier corner run's, with wire loads.
