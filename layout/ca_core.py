@@ -1,7 +1,4 @@
 # Charge amplifier core layout
-#
-# Run with `klayout -zz -r layout/ca_core.py` and KLAYOUT_PATH set to the kit's
-# klayout folder. Writes build/layout/ota_fc.gds, ca_network.gds and ca_core.gds.
 
 import os
 import pya
@@ -237,7 +234,7 @@ class Kit:
     def cell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cache:
-            texts = {key: str(value) for key, value in params.items()}
+            texts = {param: str(value) for param, value in params.items()}
             cell = self.layout.create_cell(name, LIBRARY, texts)
             if cell is None:
                 raise RuntimeError(f"the kit has no PCell {name} with {texts}")

@@ -1,7 +1,7 @@
 # Picture of the drawn core
 #
-# Writes doc/ca_core_layout.png from build/layout/ca_core.gds. Run it after
-# `make layout` with `klayout -zz -r layout/ca_core_picture.py`.
+# This script wrote doc/ca_core_layout.png from build/layout/ca_core.gds, with
+# `klayout -zz -r layout/ca_core_picture.py` after `make layout`.
 
 import os
 import pya
