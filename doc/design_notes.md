@@ -312,8 +312,10 @@ the others from `signoff sim signoff/abbacap.toml BENCH --corner CORNER`.
 | Settling error, fine / coarse (mV) | 0.084 / 0.0043 | 0.027 / 0.0056 |
 | Start-up common-mode error (mV) | 6.2 | 6.1 |
 | Start-up common-mode error at slow_cold (mV) | 8.5 | 7.8 |
+| Phase margin, reset / fine / coarse / common mode (deg) | 82.4 / 96.9 / 90.0 / 73.0 | 85 / 98 / 91 / 73 |
+| Fine input noise, estimate (fF rms) | 0.434 | 0.445 |
 | CPU time of one settle run (s) | 229 | 103 |
 
 The schematic figures of settling and start-up at tt are from runs with
-`--schematic` after the wire loads left ca_network. The slow_cold schematic
-figure is the earlier corner run's, with wire loads.
+`--schematic` after the wire loads left ca_network. The other schematic
+figures are the earlier corner runs', with wire loads.
