@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot slow_cold fast_cold
 RANGE ?= fine
 SIM := signoff sim signoff/abbacap.toml
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl typical corners test pytest signoff layout extract model logic datasheet clean
 
@@ -47,8 +48,6 @@ signoff: rtl layout
 test: rtl layout pytest signoff
 
 # draw the charge amplifier core with the kit's PCells
-KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-
 # It always runs, because it takes seconds and a patched copy must never keep an old GDS.
 layout:
 	@mkdir -p build/layout
