@@ -21,6 +21,7 @@ PAD = 0.31
 TRACK_PITCH = 0.71
 TRUNK_PITCH = 0.9
 WIDE = 1.0
+MEDIUM = 0.5
 SLOT_GAP = 0.8
 STUB_PITCH = 0.7
 TOP_VIA1 = 0.42
@@ -50,17 +51,18 @@ OTA_DEVICES = {
 
 OTA_ROWS = [
     # bottom to top: (pair A, pair B, pattern)
+    # The order keeps each internal node's rows together, so its trunk stays short.
+    ("XMT", None, "DAAAAD"),
     ("XM1", "XM2", "DABBAD"),
     ("XM1", "XM2", "DBAABD"),
-    ("XMT", None, "DAAAAD"),
-    ("XMNB1", "XMNB2", "DABBAD"),
-    ("XMNB1", "XMNB2", "DBAABD"),
-    ("XMNC1", "XMNC2", "DABBAD"),
-    ("XMNC1", "XMNC2", "DBAABD"),
-    ("XMPC1", "XMPC2", "DABBAD"),
-    ("XMPC1", "XMPC2", "DBAABD"),
     ("XMP1", "XMP2", "DABD"),
     ("XMP1", "XMP2", "DBAD"),
+    ("XMPC1", "XMPC2", "DABBAD"),
+    ("XMPC1", "XMPC2", "DBAABD"),
+    ("XMNC1", "XMNC2", "DABBAD"),
+    ("XMNC1", "XMNC2", "DBAABD"),
+    ("XMNB1", "XMNB2", "DABBAD"),
+    ("XMNB1", "XMNB2", "DBAABD"),
 ]
 
 OTA_PORTS = "INP INN OUTP OUTN CMFB VBN VBNC VBP VBPC VDD VSS".split()
@@ -144,7 +146,12 @@ SMALL_CAPS = [
 ]
 
 NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS".split()
-WIDE_NETS = {"VDD", "VSS", "OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
+WIDE_NETS = {"VDD", "VSS"}
+MEDIUM_NETS = {"OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
+
+
+def wire_width(net):
+    return WIDE if net in WIDE_NETS else MEDIUM if net in MEDIUM_NETS else PAD
 
 # The amplifier inputs, the range capacitors' free plates and the CMFB node are
 # high-impedance. Their tracks and trunks keep GUARD of extra space on both
@@ -153,16 +160,24 @@ WIDE_NETS = {"VDD", "VSS", "OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
 SENSITIVE_NETS = ["PM", "INX", "INP", "INN", "RP", "RN", "CMFB"]
 QUIET_NETS = ["VSS", "VCM", "VDD", "VCTL", "VBN", "VBP", "VBNC", "VBPC"]
 GUARD = 2.0
+OUTPUT_GUARD = 1.0
+
+
+def guard_space(net):
+    return GUARD if net in SENSITIVE_NETS else OUTPUT_GUARD if net in ("OUTP", "OUTN") else 0.0
 
 # Nets of the two sides, P first. Each pair runs on neighbouring tracks with a
 # VSS shield track on either side, so that both nets of a pair see the same
-# neighbours over the same run. Both get the longer of their two spans.
+# neighbours over the same run. Both get the longer of their two spans. The
+# outputs and the OTA's inner nodes also get a shield between them, because the
+# coupling of two long neighbouring tracks loads the differential mode twice over.
 PAIRS = [
     ("PM", "INX"), ("INP", "INN"), ("RP", "RN"), ("OUTN", "OUTP"),
     ("FN", "FP"), ("SN", "SP"), ("SAN", "SAP"), ("SBN", "SBP"),
 ]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 SHIELD = "VSS"
+SPLIT = {"OUTN", "FN", "SN"}
 
 
 def ordered(nets, shields=False):
@@ -183,6 +198,8 @@ def ordered(nets, shields=False):
     for a, b in PAIRS:
         pair = [net for net in (a, b) if net in nets]
         if pair and (shields or any(net in SENSITIVE_NETS for net in pair)):
+            if shields and a in SPLIT and len(pair) == 2:
+                pair = [a, SHIELD, b]
             order += pair + shield()
     if "CMFB" in nets:
         order += ["CMFB"] + shield()
@@ -426,8 +443,8 @@ class Builder:
             nets = ordered({net for item in row.items for net in self.item_nets(item)} | supply | {SHIELD}, shields=True)
             channel = []
             for net in nets:
-                height = WIDE if net in WIDE_NETS else PAD
-                guard = GUARD if net in SENSITIVE_NETS else 0.0
+                height = wire_width(net)
+                guard = guard_space(net)
                 y += guard
                 channel.append((net, y + height / 2, height))
                 y += height + TRACK_PITCH - PAD + guard
@@ -450,8 +467,8 @@ class Builder:
         trunk_x = {}
         x = -3.0
         for net in reversed(trunk_nets):
-            width = WIDE if net in WIDE_NETS else PAD
-            guard = GUARD if net in SENSITIVE_NETS else 0.0
+            width = wire_width(net)
+            guard = guard_space(net)
             x -= width / 2 + guard
             trunk_x[net] = (x, width)
             x -= width / 2 + TRUNK_PITCH - PAD + guard
@@ -476,7 +493,7 @@ class Builder:
                     lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
                 if net in trunk_x:
                     tx, tw = trunk_x[net]
-                    for dx in ((-0.25, 0.25) if tw > PAD else (0,)):
+                    for dx in ((-0.25, 0.25) if tw >= WIDE else (0,)):
                         drawing.via(4, 5, tx + dx, centre)
                     spans.setdefault(net, []).append(centre)
                 drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
