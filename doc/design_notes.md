@@ -243,12 +243,15 @@ The nets of the two sides run in pairs (PM and INX, RP and RN, OUTN and OUTP
 and so on) on neighbouring tracks with a VSS shield track on either side, and
 both nets of a pair get the same span. PM, INX, RP, RN, the OTA inputs and CMFB
 keep 2 um of extra space, and their trunks have quiet nets (VSS, VCM, VDD, VCTL
-or the bias lines) beside them.
+or the bias lines) beside them. OUTN and OUTP, FN and FP, and SN and SP have a
+further shield track between them, and the outputs keep 1 um of extra space.
+The OTA's rows are ordered so that each inner node's rows lie together (tail,
+pair, folding sources, PMOS cascodes, NMOS cascodes, sinks).
 
 | Cell | Size (um) | Area (um2) | DRC | LVS | Wiring (fF) |
 |---|---|---|---|---|---|
-| ota_fc | 83.6 x 365.9 | 30,581 | clean | match | 1,251 |
-| ca_network | 390.5 x 407.0 | 158,918 | clean | match | 3,116 |
+| ota_fc | 84.1 x 385.5 | 32,406 | clean | match | 1,212 |
+| ca_network | 393.5 x 420.2 | 165,333 | clean | match | 2,926 |
 
 The figures are from `signoff run signoff/ca_core.toml`, which ends with
 SIGNOFF PASS. `signoff extract` takes about 2 s a cell.
@@ -276,7 +279,7 @@ ran beside PRE (11 fF) and PARK_B (13.5 fF), PM beside OUTP (42 fF), and CMFB
 beside OUTN (19.7 fF against 1.3 fF to OUTP). Each switching edge of PARK_B put
 about 16 fC on PM after the reset opened. Fix: the guard space and quiet
 neighbours above. The start-up bench then gave 3.33 mV at tt with the outputs
-0.36 mV apart.
+0.36 mV apart, and 6.2 mV, as on the schematic, with the final layout.
 
 **Feedback sides 0.23% apart in the coarse range.** With the guard space alone
 the P side's coarse feedback was 0.9977 of the N side's, because RN ran beside
@@ -285,20 +288,33 @@ OUTP (80.6 fF) while RP ran 47.5 fF beside OUTN, and RP and RN each coupled
 middle of each channel moved the error to the fine range (1.005), because a
 stub that drops from a row crosses every track above its own, so a mirrored
 order is not mirrored for the stubs. Fix: each pair on neighbouring tracks
-between VSS shields, with equal spans. PM to OUTN and INX to OUTP are now 32.3
-and 31.9 fF, RP to OUTN and RN to OUTP 51.6 and 52.2 fF, and the ratio is
-within 0.033% in both ranges at every corner.
+between VSS shields, with equal spans. PM to OUTN and INX to OUTP are now 33.5
+and 31.8 fF, RP to OUTN and RN to OUTP 52.1 and 52.0 fF, and the ratio is
+within 0.073% in both ranges at every corner.
+
+**Coarse settling 0.517 mV at slow_cold.** With the shields in place the
+settle bench gave 0.517 mV against 0.5 mV in the coarse range at slow_cold
+(0.50 on the schematic). Each output carried about 740 fF of wiring, 171 fF of
+it to the other output, which loads the differential mode twice, and FN and FP
+carried 274 fF each, because their trunk ran the whole height of ota_fc from
+the pair's rows to the folding sources. Fix: the OTA rows reordered so that
+each inner node's rows lie together, signal tracks of 0.5 um in place of 1 um,
+and a shield between the two nets of the output and inner-node pairs. OUTN now
+carries 444 fF in ca_network and 105 fF in ota_fc, with 48 fF to OUTP, and the
+bench gives 0.452 mV at slow_cold.
 
 **Area of the first floorplan.** Rows stacked one above the other gave
 ca_network a box of 599 x 339 um (0.203 mm2), mostly empty beside the narrow
 transistor rows. Fix: the small capacitors and the dummy sensor units sit in
 the transistor rows, symmetric about a common axis, which brought the box to
-382 x 362 um before the shields and 390 x 407 um with them.
+382 x 362 um before the shields and 394 x 420 um with them.
 
 **Extracted simulation time.** Magic extracts one device a finger, so ota_fc
 becomes 278 MOS instances and ca_network 104 (12 and 58 in the schematics), with
-about 500 capacitors. One settle run at tt took 229 s of CPU extracted against
-103 s on the schematic.
+about 500 capacitors. One settle run at tt took 214 s of CPU extracted against
+103 s on the schematic. A copy of the two netlists with the fingers of each
+device merged into one instance (same nodes, ng the count, areas summed) took
+118 s, but it is not used.
 
 Results of the drawn cells, extracted, at tt unless a corner is named. The rows
 of the layout's own configuration come from `signoff run signoff/ca_core.toml`,
@@ -307,14 +323,15 @@ the others from `signoff sim signoff/abbacap.toml BENCH --corner CORNER`.
 | Figure | Extracted | Schematic |
 |---|---|---|
 | OTA DC gain, tt / slow_hot / slow_cold / fast_cold (dB) | 52.5 / 49.9 / 49.2 / 54.9 | |
-| Feedback P over N, fine, tt / fast_cold | 1.00029 / 1.00033 | |
-| Feedback P over N, coarse, tt / fast_cold | 0.999972 / 0.999969 | |
-| Settling error, fine / coarse (mV) | 0.084 / 0.0043 | 0.027 / 0.0056 |
+| Feedback P over N, fine, tt / fast_cold | 1.00066 / 1.00073 | |
+| Feedback P over N, coarse, tt / fast_cold | 1.00011 / 1.00013 | |
+| Settling error, fine / coarse (mV) | 0.063 / 0.0041 | 0.027 / 0.0056 |
+| Settling error at slow_cold, fine / coarse (mV) | 0.305 / 0.452 | 0.18 / 0.50 |
 | Start-up common-mode error (mV) | 6.2 | 6.1 |
 | Start-up common-mode error at slow_cold (mV) | 8.5 | 7.8 |
-| Phase margin, reset / fine / coarse / common mode (deg) | 82.4 / 96.9 / 90.0 / 73.0 | 85 / 98 / 91 / 73 |
-| Fine input noise, estimate (fF rms) | 0.434 | 0.445 |
-| CPU time of one settle run (s) | 229 | 103 |
+| Phase margin, reset / fine / coarse / common mode (deg) | 83.5 / 97.4 / 90.3 / 73.0 | 85 / 98 / 91 / 73 |
+| Fine input noise, estimate (fF rms) | 0.438 | 0.445 |
+| CPU time of one settle run (s) | 214 | 103 |
 
 The schematic figures of settling and start-up at tt are from runs with
 `--schematic` after the wire loads left ca_network. The other schematic
