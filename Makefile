@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot slow_cold fast_cold
 RANGE ?= fine
 SIM := signoff sim signoff/abbacap.toml
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := settle startup stability dac_pairs sweep_fine
@@ -50,7 +51,7 @@ crossings: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -63,9 +64,20 @@ results:
 	$(PYTHON) doc/results_table.py signoff/abbacap.limits.toml $(RUN) "$(RUN_NAME)" README.md
 
 # build everything, then the unit tests, then sign-off
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
-layout extract model logic datasheet:
+# draw the charge amplifier core with the kit's PCells
+# It always runs, because it takes seconds and a patched copy must never keep an old GDS.
+layout:
+	@mkdir -p build/layout
+	@echo "drawing the charge amplifier core"
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core.py
+
+# match both drawn cells and write their extracted netlists
+extract: layout
+	signoff extract signoff/ca_core.toml ota_fc ca_network
+
+model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
