@@ -14,6 +14,8 @@ Vrsts rsts 0 0
 Vpres pres 0 0
 Erngs rngs 0 vdd 0 0
 Xbrst rst rsts vdd 0 sg13g2_buf_2
+Xbrstw rstw rsts vdd 0 sg13g2_buf_2
+Xbrfsh rfsh rsts vdd 0 sg13g2_buf_2
 Xbpre pre pres vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
 
@@ -24,7 +26,7 @@ Voutp outp 0 dc 0.62 ac 0
 Voutn outn 0 dc 0.62 ac 1
 
 * device under test
-Xnet pm inx outp outn cmfb dt db vcm rst rng pre vctl vdd 0 ca_network
+Xnet pm inx outp outn cmfb dt db vcm rst rstw rng pre rfsh vctl vdd 0 ca_network
 
 .options method=gear reltol=1e-4 rshunt=1e12
 

@@ -79,6 +79,7 @@ NETWORK_INVERTERS = [
     ("XRSTB", "RST_B", "RST", 0.5, 1),
     ("XRNGB", "RNG_B", "RNG", 0.5, 1),
     ("XPREB", "PRE_B", "PRE", 0.5, 1),
+    ("XRFSHB", "RFSH_B", "RFSH", 0.5, 1),
     ("XRSCB", "RSTC", "RSTC_B", 0.5, 1),
     ("XPARKB", "PARK_B", "PARK", 0.5, 1),
     ("XSHORTB", "SHORT_B", "SHORT", 0.5, 1),
@@ -88,8 +89,10 @@ NETWORK_SINGLES = [
     # name, kind, drain, gate, source, w, l, ng
     ("XRSCN1", "nmos", "RSTC_B", "RST", "RSTCM", 1, 0.13, 1),
     ("XRSCN2", "nmos", "RSTCM", "RNG", "VSS", 1, 0.13, 1),
+    ("XRSCN3", "nmos", "RSTCM", "RSTW", "VSS", 1, 0.13, 1),
     ("XRSCP1", "pmos", "RSTC_B", "RST", "VDD", 1, 0.13, 1),
-    ("XRSCP2", "pmos", "RSTC_B", "RNG", "VDD", 1, 0.13, 1),
+    ("XRSCP2", "pmos", "RSTC_B", "RNG", "RSCPM", 2, 0.13, 1),
+    ("XRSCP3", "pmos", "RSCPM", "RSTW", "VDD", 2, 0.13, 1),
     ("XPARKN1", "nmos", "PARK", "RST_B", "VSS", 0.5, 0.13, 1),
     ("XPARKN2", "nmos", "PARK", "RNG", "VSS", 0.5, 0.13, 1),
     ("XPARKP1", "pmos", "PARKM", "RST_B", "VDD", 2, 0.13, 1),
@@ -98,10 +101,10 @@ NETWORK_SINGLES = [
     ("XSHORTN2", "nmos", "SHORT", "RNG", "VSS", 0.5, 0.13, 1),
     ("XSHORTP1", "pmos", "SHORTM", "RST", "VDD", 2, 0.13, 1),
     ("XSHORTP2", "pmos", "SHORT", "RNG", "SHORTM", 2, 0.13, 1),
-    ("XSCP", "nmos", "SBP", "RST_B", "CMFB", 4, 0.13, 2),
-    ("XSRP", "nmos", "SBP", "RST", "VCTL", 1, 0.13, 1),
-    ("XSCN", "nmos", "SBN", "RST_B", "CMFB", 4, 0.13, 2),
-    ("XSRN", "nmos", "SBN", "RST", "VCTL", 1, 0.13, 1),
+    ("XSCP", "nmos", "SBP", "RFSH_B", "CMFB", 4, 0.13, 2),
+    ("XSRP", "nmos", "SBP", "RFSH", "VCTL", 1, 0.13, 1),
+    ("XSCN", "nmos", "SBN", "RFSH_B", "CMFB", 4, 0.13, 2),
+    ("XSRN", "nmos", "SBN", "RFSH", "VCTL", 1, 0.13, 1),
 ]
 
 NETWORK_GATES = [
@@ -116,10 +119,10 @@ NETWORK_GATES = [
     ("XRCN", "RN", "INX", "RNG", "RNG_B", 8, 16, (4, 8)),
     ("XRFN", "RN", "VCM", "PARK", "PARK_B", 1, 2, (1, 1)),
     ("XRON", "RN", "OUTP", "SHORT", "SHORT_B", 1, 2, (1, 1)),
-    ("XSOP", "SAP", "OUTP", "RST_B", "RST", 4, 8, (2, 4)),
-    ("XSVP", "SAP", "VCM", "RST", "RST_B", 1, 2, (1, 1)),
-    ("XSON", "SAN", "OUTN", "RST_B", "RST", 4, 8, (2, 4)),
-    ("XSVN", "SAN", "VCM", "RST", "RST_B", 1, 2, (1, 1)),
+    ("XSOP", "SAP", "OUTP", "RFSH_B", "RFSH", 4, 8, (2, 4)),
+    ("XSVP", "SAP", "VCM", "RFSH", "RFSH_B", 1, 2, (1, 1)),
+    ("XSON", "SAN", "OUTN", "RFSH_B", "RFSH", 4, 8, (2, 4)),
+    ("XSVN", "SAN", "VCM", "RFSH", "RFSH_B", 1, 2, (1, 1)),
     ("XPRE", "CMFB", "VCTL", "PRE", "PRE_B", 2, 2, (1, 1)),
 ]
 
@@ -145,7 +148,7 @@ SMALL_CAPS = [
     ("XCCN", "CMFB", "OUTN", 11.55), ("XCSN", "SBN", "SAN", 28.28), ("XCLN", "OUTN", "VSS", 40),
 ]
 
-NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RNG PRE VCTL VDD VSS".split()
+NETWORK_PORTS = "PM INX OUTP OUTN CMFB DT DB VCM RST RSTW RNG PRE RFSH VCTL VDD VSS".split()
 WIDE_NETS = {"VDD", "VSS"}
 MEDIUM_NETS = {"OUTP", "OUTN", "TAIL", "FN", "FP", "SN", "SP"}
 
