@@ -276,3 +276,51 @@ a fine reset.
 
 The two controls change the ports of ca_core and ca_network. RSTW follows RST
 and RFSH follows PRE in both port lists.
+
+## DAC reference pairs at fast_cold
+
+**The comparator's input charge made the wide pairs 0.7% strong.** The coarse
+sweep at fast_cold missed by 1.17 steps in exponents 1 and 2 while its
+exponent-0 points stayed within 0.56 step. The DAC pair bench (benches/dac_pairs.sp:
+ladder, sampling switches, DAC and comparator, each pair's step found from the
+input that code 100 balances) gave the (REFP, REFN) pair 0.68 step and the
+(T6, T2) pair 0.77 step above four and two times the (T5, T3) pair, in steps of
+128 at full code. The ladder taps were exact within 0.05%. Code 25 on the
+(REFP, REFN) pair with the small input of the (T5, T3) run gave exactly four times
+its step, and with the comparator replaced by a linear 80 fF the three pairs were
+exact for every input. The error was therefore the preamplifier pair's gate
+charge, which changes as the pair steers, and which the top plates carried from
+the sampled voltage back to balance. Fix: the preamplifier gates are held at
+VCM while SMP is high and join the top plates through a transmission gate about
+1 ns after the sampling switches open (1.3 ns at fast_cold, 2.1 ns at
+slow_cold, against 0.08 and 0.17 ns for the sampling switch to open). Their
+charge is then the same at the start of a conversion and at its end, and the
+comparator's input capacitance drops out of the gain. The comparator gained the
+ports SMP and VCM.
+
+| Attempt | Change | ref_error_steps / half_error_steps | Kept |
+|---|---|---|---|
+| 0 | none | 0.68 / 0.77 (fast_cold) | |
+| 1 | gates held at VCM while tracking, 4/8 um connecting gate | 0.025 / -0.013 (fast_cold) | no, preamplifier noise 57 uV against 45 uV at tt |
+| 2 | attempt 1 with a 12/24 um connecting gate | 0.022 / -0.012 (fast_cold), 0.026 / -0.006 (slow_cold) | yes |
+
+Attempt 1 also gave 0.019 / -0.008 at tt and 0.013 / -0.005 at slow_hot. The
+runs were `signoff sim` of benches/dac_pairs.sp on a scratch configuration,
+schematic. The connecting gate's resistance adds to the preamplifier's input
+noise, which the noise bench sees because its preamplifier instance connects
+through the gate.
+
+With both fixes in place (schematic):
+
+| Run | Corner | Figure |
+|---|---|---|
+| `signoff sim signoff/abbacap.toml sweep_coarse --corner fast_cold` | fast_cold | transfer_error_steps 0.456 (was 1.17) |
+| `signoff sim signoff/abbacap.toml sweep_fine --corner slow_cold` | slow_cold | transfer_error_steps 0.662 (was 1.67) |
+| `signoff sim signoff/abbacap.toml noise --corner tt` | tt | input_rms_ff 0.4465 (was 0.4447) |
+| `signoff sim signoff/abbacap.toml noise --corner slow_hot` | slow_hot | input_rms_ff 0.5266 (was 0.532) |
+| `signoff sim signoff/abbacap.toml startup --corner slow_cold` | slow_cold | cm_error_mv 4.13 (was 7.8), before the comparator change |
+| `signoff sim signoff/abbacap.toml stability --corner tt` | tt | pm_reset 82.7, pm_fine 98.4, pm_coarse 91.1, pm_cm 73.2 deg |
+
+The held gates sample kT/C on about 80 fF, which reaches the top plates
+divided by about 30 and is left out of the noise estimate (under 10 uV
+differential).
