@@ -324,3 +324,36 @@ With both fixes in place (schematic):
 The held gates sample kT/C on about 80 fF, which reaches the top plates
 divided by about 30 and is left out of the noise estimate (under 10 uV
 differential).
+
+## Crossings
+
+The crossings of the specification's ranges were run once with `make crossings`
+(benches/crossings.toml), schematic, after the reset and comparator changes.
+The short benches were not run at slow_cold here, because slow_cold is a corner
+of the locked file and CI runs them there.
+
+| Crossing | Corner | Bench | Figures |
+|---|---|---|---|
+| slow and cold | ss, 1.08 V, -40 C, res and cap wcs | sweep_fine | transfer_error_steps 0.66, function_errors 0 |
+| fast and hot at low supply | ff, 1.08 V, 85 C, res and cap bcs | sweep_fine | transfer_error_steps 1.08 (-0.9 pF, exponent 2; +0.9 pF at 0.15), function_errors 0 |
+| | | settle | error_fine_mv 0.057, error_coarse_mv 0.088, tail Vds 353 / 296 mV |
+| | | startup | cm_error_mv 23.5 |
+| | | stability | pm_reset 84.4, pm_fine 98.6, pm_coarse 92.0, pm_cm 73.4 deg |
+| | | dac_pairs | ref_error_steps 0.035, half_error_steps -0.005 |
+| slow transistors, fast passives | ss, 1.08 V, 27 C, res and cap bcs | sweep_fine | transfer_error_steps 0.56, function_errors 0 |
+| | | settle | error_fine_mv 0.113, error_coarse_mv 0.044, tail Vds 257 / 197 mV |
+| | | startup | cm_error_mv 0.76 |
+| | | stability | pm_reset 81.8, pm_fine 93.6, pm_coarse 83.6, pm_cm 64.7 deg |
+| | | dac_pairs | ref_error_steps 0.011, half_error_steps -0.007 |
+| fast transistors, slow passives | ff, 1.32 V, 27 C, res and cap wcs | sweep_fine | transfer_error_steps 0.53, function_errors 0 |
+| | | settle | error_fine_mv 0.021, error_coarse_mv 0.007, tail Vds 331 / 281 mV |
+| | | startup | cm_error_mv 13.2 |
+| | | stability | pm_reset 83.4, pm_fine 92.4, pm_coarse 89.5, pm_cm 73.5 deg |
+| | | dac_pairs | ref_error_steps 0.021, half_error_steps -0.009 |
+
+Two crossings miss. The start-up error exceeds 10 mV with fast transistors (23.5 mV
+hot at low supply, 13.2 mV at 1.32 V with slow passives), because the CMFB's bias
+replica is a trim at tt (see Start-up and stability at the corners), and the
+replica that also copies the tail is the fix still to be made. The fine sweep
+misses by 1.08 steps at -0.9 pF when fast and hot at low supply, while +0.9 pF
+is within 0.15 step. That point has not been looked into yet.
