@@ -16,8 +16,18 @@ Rexl exl_source EXL 10
 Ibias VDD IBIAS 10u
 Ribias VDD IBIAS 10meg
 
-* precharge level, set by the control section
-Vlevel level_source 0 0.3
+* precharge level, held by a DC servo
+* The servo raises the level by 1000 times the output common-mode error, so the
+* output common mode sits within about 0.1 mV of VCM in both states. Its 1 F pole
+* near 2e-10 Hz keeps it out of every AC and noise run, and all its parts are
+* noiseless. A bisection of a fixed level failed here: on the extracted core the
+* reset state's operating point fell back to ngspice's transient op, which does
+* not settle through 1 Gohm, and the bisection ended 20 mV from VCM.
+Vlevel level_base 0 0.3
+Bservo servo_error 0 V = 1000 * ((v(outp) + v(outn)) / 2 - 0.62)
+Rservo servo_error servo_slow 1g noisy=0
+Cservo servo_slow 0 1
+Eservo level_source level_base servo_slow 0 1
 Rlevel level_source LEVEL 100
 
 * PRE is low as after start-up, and a noiseless 1 Gohm path gives the CMFB node its DC
@@ -97,25 +107,8 @@ Eheld_n4 held_n held_n3 DB 0 0
 .control
 let target_cm = 0.62
 
-* set the precharge level until the output common mode sits at VCM
-let level_low = 0.05
-let level_high = 0.7
-let step = 0
-while step < 30
-  let level = (level_low + level_high) / 2
-  alter vlevel dc = $&level
-  op
-  let cm_error = (v(outp) + v(outn)) / 2 - target_cm
-  if cm_error > 0
-    let level_low = level
-  else
-    let level_high = level
-  end
-  if abs(cm_error) < 0.002
-    break
-  end
-  let step = step + 1
-end
+* settle the output common mode at VCM
+op
 let amplify_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 let amplify_input_cm = (v(pm) + v(xamplifier.inx)) / 2
 let amplify_output_cm = (v(outp) + v(outn)) / 2
@@ -171,24 +164,7 @@ alter eheld_n4 gain = $&dummy_gain
 alter ereset gain = 1
 alter eexcite gain = 0
 alter esample gain = 0
-let level_low = 0.05
-let level_high = 0.7
-let step = 0
-while step < 30
-  let level = (level_low + level_high) / 2
-  alter vlevel dc = $&level
-  op
-  let cm_error = (v(outp) + v(outn)) / 2 - target_cm
-  if cm_error > 0
-    let level_low = level
-  else
-    let level_high = level
-  end
-  if abs(cm_error) < 0.002
-    break
-  end
-  let step = step + 1
-end
+op
 let reset_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 echo "reset_cm_error_mv = $&reset_cm_error_mv"
 noise v(held_p, held_n) vprobe dec 20 10k 10g

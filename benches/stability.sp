@@ -45,9 +45,19 @@ Iproben 0 an dc 0 ac 0 180
 
 * CMFB level for the common-mode loop, through a noiseless 1 Gohm path
 * In amplify the CMFB switches are static and nothing sets the node's DC level.
-* The control section bisects this level while the precharge switch is off.
-Vholds holds 0 0.29
+* The differential configurations bisect this level together with VCTL; the
+* common-mode configurations let a DC servo set it while the precharge switch is off.
+Vholds hold_base 0 0.29
 Rhold holds cmfb 1g noisy=0
+* DC servo of that level, switched in by the gain of Eservo
+* A fixed level through 1 Gohm puts the common-mode loop on a knife edge, where the
+* operating point of the extracted core failed at slow_cold. The servo raises the
+* level by 1000 times the output common-mode error, and its 1 F pole near 2e-10 Hz
+* keeps it out of every AC run.
+Bservo servo_error 0 V = 1000 * ((v(outp) + v(outn)) / 2 - 0.62)
+Rservo servo_error servo_slow 1g noisy=0
+Cservo servo_slow 0 1
+Eservo holds hold_base servo_slow 0 0
 
 * whole ca_core for the common-mode step
 Xamp pm2 dt db outp2 outn2 vcm rstt 0 0 pret 0 vbn vbnc vbp vbpc vctlt vdd 0 ca_core
@@ -122,34 +132,38 @@ while config < configs
     echo configuration differential, reset $&rst_now coarse $&rng_now
   end
 
-  * bisect the CMFB level until the output common mode sits at VCM
-  * Both sources move together, so Rhold carries no current while PRE holds the node.
-  * Through Rhold the level also has to carry the node's leakage, which moves it
-  * by some tens of mV at tt and by more than 0.2 V at fast_cold, so the
-  * common-mode search spans a wider range.
   if cm_now = 1
-    let level_low = -1.5
-    let level_high = 2
-  else
-    let level_low = 0.1
-    let level_high = 0.7
-  end
-  let search_step = 0
-  while search_step < 24
-    let level = (level_low + level_high) / 2
+    * let the servo set the level behind Rhold, from the fine differential level
+    * Through Rhold the level also carries the node's leakage, which moves it by
+    * some tens of mV at tt and by more than 0.2 V at fast_cold.
+    let level = levels[2]
     alter vctls dc = $&level
     alter vholds dc = $&level
+    alter eservo gain = 1
     op
-    let cm_error = (v(outp) + v(outn)) / 2 - vcm_target
-    if cm_error > 0
-      let level_low = level
-    else
-      let level_high = level
+    let level = v(holds)
+  else
+    * bisect the CMFB level until the output common mode sits at VCM
+    * Both sources move together, so Rhold carries no current while PRE holds the node.
+    let level_low = 0.1
+    let level_high = 0.7
+    let search_step = 0
+    while search_step < 24
+      let level = (level_low + level_high) / 2
+      alter vctls dc = $&level
+      alter vholds dc = $&level
+      op
+      let cm_error = (v(outp) + v(outn)) / 2 - vcm_target
+      if cm_error > 0
+        let level_low = level
+      else
+        let level_high = level
+      end
+      if abs(cm_error) < 0.002
+        break
+      end
+      let search_step = search_step + 1
     end
-    if abs(cm_error) < 0.002
-      break
-    end
-    let search_step = search_step + 1
   end
   let out_now = (v(outp) + v(outn)) / 2
   let in_now = (v(pm) + v(inx)) / 2
@@ -222,6 +236,7 @@ end
 * final value. Where that run dominates the small step (slow_cold), the formula
 * reads the recovery as overshoot, so the overshoot of the recovery itself, after
 * the switch has opened, is printed beside it.
+alter eservo gain = 0
 alter vprobep acmag = 0
 alter vproben acmag = 0
 alter erstdc gain = 0

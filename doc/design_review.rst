@@ -180,3 +180,14 @@ fault would give a wrong answer, and a note otherwise.
      - moderate
      - Simulator settings that keep the transfer figures within 0.1 step.
      - conversion_cpu_s in the sweeps and the README.
+   * - D7
+     - On the extracted core the operating points that hold a node through
+       1 Gohm fell back to ngspice's transient op: the stability bench ran out
+       of its 30 minutes at slow_cold and took 27 minutes at tt, and the noise
+       bench's reset state ended 20.6 mV from VCM at tt, which voids the row.
+     - moderate
+     - A DC servo behind the 1 Gohm path, with a 1 F pole that keeps it out of
+       every AC and noise run, sets the CMFB or precharge level in one
+       operating point.
+     - pm_common_mode at every corner and noise_fine at tt and slow_hot, on
+       the extracted core.

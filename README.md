@@ -21,32 +21,29 @@ ones.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire
-loads, no layout yet) in one whole `signoff run signoff/abbacap.toml` (the run
-that `make test` makes) at the four corners of the specification: tt (typical,
+The table below is written by `doc/results_table.py` (`make results`) from the
+spec/values.csv of one whole `signoff run signoff/abbacap.toml`, the run that
+`make test` makes, at the four corners of the specification: tt (typical,
 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
-signoff gives them. The limits are the specification's. A figure in bold misses
-its limit, and its row stands in `signoff/pending` with the reason.
+signoff gives them. In that run the charge amplifier's two drawn cells, ota_fc
+and ca_network, are simulated from their extracted layouts (Magic, with
+capacitance), and the other blocks (bias, ref_ladder, exc_driver, boot_switch,
+cdac, comparator and the kit's buffers) from their schematics. signoff's
+netlist column says "schematic" for every row while any block is still
+simulated from its schematic. The limits are the specification's. A figure in
+bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
-| Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
-|---|---|---|---|---|---|
-| Fine sweep function errors | 0 | 0 | 0 | 0 | 0 |
-| Fine transfer error after trim (steps) | 0.79 | 0.77 | **1.67** | 0.97 | 1.0 |
-| Coarse transfer error after trim (steps) | 0.54 | 0.77 | **1.16** | **1.17** | 1.0 |
-| Fine input noise, estimate (fF rms) | 0.445 | **0.532** | | | 0.5 |
-| Fine offset before trim, 3 sigma of 30 (fF) | 12.8 | | | | 40 |
-| Phase margin, reset / fine / coarse (deg) | 85 / 98 / 91 | 84 / 94 / 86 | 79 / 95 / 83 | 83 / 93 / 90 | 55 |
-| CMFB phase margin (deg) | 73 | 76 | **19.9** | 73 | 45 |
-| Settling error, fine / coarse (mV) | 0.03 / 0.01 | 0.25 / 0.02 | 0.18 / 0.50 | 0.01 / 0.01 | 0.5 |
-| Start-up common-mode error (mV) | 6.1 | 5.3 | 7.8 | 2.4 | 10 |
-| Power, supply and reference pins (mW) | 0.645 | | | | 0.8 |
-| CPU time of one conversion (s) | 30 | 28 | 32 | 33 | 15 planned |
+<!-- results table: begin -->
+<!-- results table: end -->
 
-The CPU time is the sweep's ngspice analysis time over its 18 conversions, in
-the whole run with eight simulations sharing the cores. The fine sweep alone
-at tt took 18 s a conversion (`signoff sim signoff/abbacap.toml sweep_fine
---corner tt`), above the 15 s of the plan.
+The CPU time is the sweep's ngspice analysis time over its conversions in the
+whole run, with eight simulations sharing the cores. Alone at tt, a conversion
+takes more (see the design notes, "Simulation time"); the plan's 8 s is not met.
+
+`signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
+the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the
+same four corners.
 
 ## Use
 

@@ -179,6 +179,23 @@ gain falls from 7.3 to 3.7. The bench adds the low-frequency noise of the reset
 and amplify runs, which cancels in practice, so the figure is about 35 uV
 pessimistic below 160 kHz.
 
+**Bisection ended 20 mV from VCM on the extracted core.** The first whole run on
+the extracted core voided the noise figure at tt: the bisection of the precharge
+level ended with the reset state's outputs 20.6 mV from VCM, and the bench took
+10 minutes. Scratch copies of the deck showed why. From the fourth step of the
+reset bisection on, each operating point failed gmin and source stepping and fell
+back to ngspice's transient op, which does not settle through 1 Gohm, so the
+bisection chased a moving answer. The same steps converged in a copy without
+the held-charge sources (Eheld) set to their gains; with them set, even ideal
+gains given in the netlist or behavioural sources in their place failed.
+Raising rshunt to 1e12 did not help, nor did the command `reset` before the reset
+state. Fix: a DC servo sets the precharge level, raising it by 1000 times the
+output common-mode error through a 1 F pole near 2e-10 Hz, and one operating
+point settles each state. In a scratch copy of the tt run the common-mode error
+fell to 0.05 mV in both states, the OTA output noise (136.2 uV) and the preamplifier
+noise (49.05 uV) were unchanged to four digits, the held reset noise moved from
+25.83 to 25.85 uV, and the bench took 39 s in place of 10 minutes.
+
 ## Start-up and stability at the corners
 
 **Start-up error at slow_cold.** After the OTA current moved into the pair, the
@@ -279,6 +296,24 @@ the node voltage beside the level. The differential searches keep their range.
 The cross-check depends on the VCTL level the step starts from. A first run that
 took the level from the common-mode configuration (10 mV higher) read a -9.3 mV
 step and 8.5 degrees at slow_cold, while the loop gain was the same.
+
+**Bisection failed on the extracted core at slow_cold.** The first whole run on
+the extracted ota_fc and ca_network ran out of its 30 minutes in the stability
+testbench at slow_cold. Both common-mode configurations fell back to ngspice's
+transient op on nearly every step of the bisection, some steps failed outright
+('timestep too small'), and the fine one ended with the outputs at 0.742 V,
+122 mV from VCM. The schematic at the same corner converged on every step. The
+loop's DC gain from the hold level to the output common mode is in the
+thousands, so a fixed level sits on a knife edge, and the transient op does not
+settle through 1 Gohm. Fix: the common-mode configurations no longer bisect. A
+DC servo behind the same 1 Gohm path raises the level by 1000 times the output
+common-mode error, through a 1 F pole near 2e-10 Hz that keeps it out of every
+AC run, and one operating point finds the level. The differential
+configurations keep their bisection, which converged. With the servo
+(`signoff sim signoff/abbacap.toml stability --corner slow_cold`, extracted core)
+the output common mode sat 0.02 mV from VCM, and the margins were 76.0 degrees
+fine and 85.8 degrees coarse at 28.3 and 27.0 MHz, against 79.3 and 88.5 degrees
+from the schematic in a run beside it.
 
 ## Testbenches
 
