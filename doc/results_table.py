@@ -20,7 +20,7 @@ def read_limits(path):
 
 
 def read_values(path):
-    """Read values.csv into {row: {where: (value, netlist)}}."""
+    """Read values.csv into {row: {where: [(value, netlist), ...]}}."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -32,10 +32,21 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 raise ValueError(f"{path}: row {line['row']} has no number: {line['value']!r}") from None
-            values.setdefault(line["row"], {})[line["where"]] = (value, line["netlist"])
+            values.setdefault(line["row"], {}).setdefault(line["where"], []).append((value, line["netlist"]))
     if not values:
         raise ValueError(f"{path}: no values")
     return values
+
+
+def by_corner(name, found, corners):
+    """Group a row's places by corner, keeping what follows the corner's name."""
+    grouped = {}
+    for where, entries in found.items():
+        corner, _, detail = (part.strip() for part in where.partition(","))
+        if corner not in corners:
+            raise ValueError(f"row {name}: unknown place {where!r}")
+        grouped.setdefault(corner, []).append((detail, entries))
+    return grouped
 
 
 def misses(spec, value):
@@ -54,12 +65,17 @@ def limit_text(spec):
     return " ".join(parts + [unit]).strip()
 
 
-def cell(spec, found):
-    if found is None:
+def cell(spec, places):
+    if not places:
         return ""
-    value, _ = found
-    text = f"{value:.3g}"
-    return f"**{text}**" if misses(spec, value) and not spec.get("stretch") else text
+    texts = []
+    for detail, entries in places:
+        numbers = []
+        for value, _ in sorted(entries):
+            text = f"{value:.3g}"
+            numbers.append(f"**{text}**" if misses(spec, value) and not spec.get("stretch") else text)
+        texts.append(" / ".join(numbers) + (f" ({detail})" if detail else ""))
+    return "; ".join(texts)
 
 
 def table(corners, specs, values):
@@ -67,12 +83,10 @@ def table(corners, specs, values):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for spec in specs:
         found = values.get(spec["name"], {})
-        others = [where for where in found if where not in corners]
-        if others:
-            raise ValueError(f"row {spec['name']}: unknown place {others[0]!r}")
-        netlists = sorted({netlist for _, netlist in found.values()})
+        grouped = by_corner(spec["name"], found, corners)
+        netlists = sorted({netlist for entries in found.values() for _, netlist in entries})
         label = spec.get("about", spec["name"])
-        cells = [cell(spec, found.get(corner)) for corner in corners]
+        cells = [cell(spec, grouped.get(corner)) for corner in corners]
         lines.append("| " + " | ".join([label, *cells, limit_text(spec), ", ".join(netlists) or "not run"]) + " |")
     return "\n".join(lines)
 

@@ -88,3 +88,28 @@ def test_reads_conversion_cpu_from_post_logs(tmp_path):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("function_errors = 0\nconversion_cpu_s = 7.25\n")
     assert results_table.conversion_cpu(tmp_path, ["tt", "slow_cold"]) == {("sweep_fine", "tt"): 7.25}
+
+
+def test_statistic_place_goes_under_its_corner_with_both_values():
+    line = rows()["Offset, 3 sigma"]
+    assert "| **-41.5** / 12.5 (3sigma of 30 samples) |" in line
+    assert line.endswith("| -40 to 40 fF | extracted |")
+
+
+def test_statistic_miss_is_marked_in_either_order(tmp_path):
+    corners, specs = results_table.read_limits(LIMITS)
+    for first, second in (("12.5", "-41.5"), ("-41.5", "12.5")):
+        values = tmp_path / "values.csv"
+        values.write_text("row,where,value,unit,netlist\n"
+                          f'offset_fine,"tt, 3sigma of 30 samples",{first},fF,extracted\n'
+                          f'offset_fine,"tt, 3sigma of 30 samples",{second},fF,extracted\n')
+        text = results_table.table(corners, specs, results_table.read_values(values))
+        assert "**-41.5** / 12.5" in text
+
+
+def test_statistic_place_of_unknown_corner_fails(tmp_path):
+    bad = tmp_path / "values.csv"
+    bad.write_text('row,where,value,unit,netlist\noffset_fine,"warm, 3sigma of 30 samples",12,fF,extracted\n')
+    corners, specs = results_table.read_limits(LIMITS)
+    with pytest.raises(ValueError, match="unknown place"):
+        results_table.table(corners, specs, results_table.read_values(bad))

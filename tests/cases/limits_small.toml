@@ -41,3 +41,13 @@ figure = "power.total_mw"
 max = 0.8
 unit = "mW"
 about = "Power"
+
+[[spec]]
+name = "offset_fine"
+figure = "offset.input_ff"
+min = -40
+max = 40
+unit = "fF"
+about = "Offset, 3 sigma"
+samples = 30
+statistic = "3sigma"

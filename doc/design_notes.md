@@ -404,6 +404,40 @@ conversion, a quarter less. The sweeps now run with attempt 10. No setting that
 kept the transfer figures came near 8 s, because the time is set by the number of
 transistor evaluations at the clock edges.
 
+**Extracted core three times slower.** On the extracted ota_fc and ca_network a
+fine sweep at tt took 33.5 s of CPU a conversion (`signoff sim
+signoff/abbacap.toml sweep_fine --corner tt`, 614.8 s of analysis, transfer error
+0.502 steps), against 17.0 s for the schematic in a run beside it (0.498 steps).
+Magic writes every finger as its own transistor, so the extracted ota_fc holds
+278 PSP instances where the schematic holds 11, and ca_network 108 where it
+holds 62. A scratch copy of the same extracted netlist with each set of parallel
+fingers merged into one instance (same W, L, junction areas and every parasitic
+capacitor) took 344.4 s, or 18.7 s a conversion, with the same words. The
+device count is the whole difference, and the parasitic capacitors cost almost
+nothing. The schematic took 17.0 s in that run, against 10.9 s in the runs
+above, which were made before the two reset controls, the refresh and the
+comparator's held gates were added. The two were not run side by side, so how
+much of the difference is circuit and how much is load is not known. Either way
+the plan's 8 s is out of reach with these netlists and settings, and the
+drawn OTA's finger count is the largest part of what can still be cut.
+
+**Wider OTA fingers, attempt 13.** A scratch branch drew the OTA with the same
+total widths in fewer, wider fingers (tail 11 um x 5 a piece, pair 25 um x 2,
+folding sources 38 um x 10, PMOS cascodes 40 um x 2, NMOS cascodes 16 um x 1,
+sinks 24 um x 1), which would have cut the extracted ota_fc from 278 to 130
+instances. It failed twice. The 38 and 40 um PMOS fingers broke LU.a (P+ active
+more than 20 um from an NWell tie), and the OTA found no bias point, in the
+extracted layout and in the schematic with the new finger counts alike. The
+tail, folding sources, cascodes and sinks are copies of unit devices in the bias
+cell, and the kit's model gives a finger's current per um a strong dependence on
+its width. Single-transistor runs at tt gave 0.52 uA/um for a 10 um PMOS finger
+at the VBP gate voltage, 0.28 uA/um at 20 um and 0.008 uA/um at 38 um, and the
+gate voltage at a fixed current per um moved by -17 to -33 mV for the NMOS
+widths above. These finger widths are tied to the bias cell's units. Widening
+the input pair alone (25 um x 2, 254 instances) passed DRC, LVS and the OTA gain
+rows, but a fine sweep at tt took 34.3 s a conversion against 33.5 s on a loaded
+machine, with the same transfer error, so it was not kept.
+
 ## Reset at slow_cold
 
 **Input common mode charged through the quarter gate.** The fine sweep at
@@ -649,4 +683,15 @@ hot at low supply, 13.2 mV at 1.32 V with slow passives), because the CMFB's bia
 replica is a trim at tt (see Start-up and stability at the corners), and the
 replica that also copies the tail is the fix still to be made. The fine sweep
 misses by 1.08 steps at -0.9 pF when fast and hot at low supply, while +0.9 pF
-is within 0.15 step. That point has not been looked into yet.
+is within 0.15 step.
+
+**Fine sweep fast and hot at low supply.** A second run on the schematic after the
+servo change (`signoff sim benches/crossings.toml sweep_fine --corner
+fast_hot_low`) gave the same 1.08 steps. Every other pair of points converts to
+mirror words (mantissa 45, 113 and 113 on both signs), but -0.9 pF gives
+mantissa 101 and +0.9 pF gives 102, so the largest negative input reads one
+exponent-2 code low (decoded -0.9516 pF against +0.9609 pF). Offset alone would
+move both signs alike, and the trim removes it, so this is a gain that depends
+on the sign at the largest swing, which points at the OTA output or the
+sampling switch near the 1.08 V rail when hot. The cause has not been found, and
+the case stays in the pending list.
