@@ -14,7 +14,7 @@ Xcontrol CLK RST_N RANGE COMP RST RSTW EXC SMP RNG PRE RFSH CMP SEL2 SEL1 SEL0
 + VDD VSS abbacap_ctrl
 
 * bias and references
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD VSS bias
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD VSS bias
 Xladder REFP REFN VCM T2 T3 T5 T6 VSS ref_ladder
 
 * excitation and charge amplifier

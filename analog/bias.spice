@@ -1,5 +1,5 @@
 * Bias for the charge amplifier and comparator
-.subckt bias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD VSS
+.subckt bias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD VSS
 
 * input diode
 XMREF IBIAS VBCMP VSS VSS sg13_lv_nmos w=2u l=1u ; comparator tail reference, 10 uA
@@ -24,9 +24,14 @@ XMPKS PK VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; 5 uA copy
 XMPK VBNC VBPC PK VDD sg13_lv_pmos w=20u l=0.3u
 XMKD VBNC VBNC VSS VSS sg13_lv_nmos w=0.7u l=1u ; leaves about 0.14 V across the output sinks
 
-* CMFB replica
-XMPTS PT VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; 5 uA copy, one nineteenth of an output sink
-XMPT VCTL VBPC PT VDD sg13_lv_pmos w=20u l=0.3u
-XMTC VCTL VBNC TS VSS sg13_lv_nmos w=4u l=0.3u ; unit of the OTA NMOS cascode
-XMTB TS VCTL VSS VSS sg13_lv_nmos w=6.2u l=0.5u ; 3 % over one sink unit, balances the output CM error of tt against slow_cold
+* CMFB replica, half of one OTA side
+* Each OTA sink carries 38 folding-source units less 22 tail units over 16, so the
+* replica copies all three at 19 : 11 : 8 and tracks the tail against the folding
+* sources at every corner. A lone source unit into a sink unit missed by up to 18 mV.
+XMRS FR VBP VDD VDD sg13_lv_pmos w=380u l=0.5u ng=19 ; 19 folding-source units, 95 uA
+XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; half an input device, holds the tail at its Vds
+XMRT TR VBN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11 ; 11 tail units, 55 uA
+XMRC VCTL VBPC FR VDD sg13_lv_pmos w=160u l=0.3u ng=8 ; half a PMOS cascode
+XMRN VCTL VBNC RS VSS sg13_lv_nmos w=32u l=0.3u ng=8 ; half an NMOS cascode
+XMRB RS VCTL VSS VSS sg13_lv_nmos w=48u l=0.5u ng=8 ; half a sink, 40 uA
 .ends bias

@@ -67,7 +67,7 @@ Xbuffer_bh2 BH2 code_in VDD 0 sg13g2_buf_2
 Xbuffer_low LOW 0 VDD 0 sg13g2_buf_2
 
 * ladder, sampling switches, DAC and the comparator as its load
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD 0 bias
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD 0 bias
 Xladder REFP REFN VCM T2 T3 T5 T6 0 ref_ladder
 Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch

@@ -50,7 +50,7 @@ Xbuffer_sel2 SEL2 VDD VDD 0 sg13g2_buf_2
 Xbuffer_low TIED_LOW 0 VDD 0 sg13g2_buf_2
 
 * charge amplifier, excited, with its sampling load
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VDD 0 bias
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD 0 bias
 Xladder REFP REFN VCM T2 T3 T5 T6 0 ref_ladder
 Xexcite EXC EXH EXL EXT EXB DT DB VDD 0 exc_driver
 Xamplifier PM DT DB OUTP OUTN VCM RST TIED_LOW RNG PRE TIED_LOW VBN VBNC VBP VBPC LEVEL VDD 0 ca_core

@@ -7,13 +7,14 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Ibias 0 ibias 10u
 Rbias ibias 0 100meg
+Vcm vcm 0 0.62
 
 * CMFB level, bisected by the control section
 Vctls vctls 0 0.29
 Rctl vctls cmfb 100
 
 * device under test
-Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vdd 0 bias
+Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm vdd 0 bias
 Xota inp inn outp outn cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
 
 * Close each side through 1 Gohm for the operating point and drive the inputs

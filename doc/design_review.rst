@@ -191,3 +191,13 @@ fault would give a wrong answer, and a note otherwise.
        operating point.
      - pm_common_mode at every corner and noise_fine at tt and slow_hot, on
        the extracted core.
+   * - D8
+     - The CMFB's bias replica copied one folding-source unit into one sink
+       unit, which missed the OTA's sink gate voltage by -17.7 mV with fast
+       transistors, hot, at 1.08 V, so start-up read 23.5 mV there.
+     - serious
+     - A half-circuit replica at 19 : 11 : 8 folding-source, tail and sink
+       units, with half an input device at VCM, so the tail is copied at its
+       own Vds.
+     - startup at the four corners, and startup_crossings in
+       ``signoff/startup_crossings.toml`` at the three crossings.

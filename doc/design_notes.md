@@ -205,7 +205,8 @@ difference between the sink gate voltage the OTA needs and VCTL, and it moved
 by 7.6 mV at tt and 5.0 mV at slow_cold between a replica sink of 6.8 um and one
 of 6.0 um. With 6.2 um the start-up bench gave 6.1 mV (tt), 5.3 mV (slow_hot),
 7.8 mV (slow_cold) and 2.4 mV (fast_cold). This is still a trim. A replica that
-also copies the tail at its own Vds would track the corners instead.
+also copies the tail at its own Vds would track the corners instead. That replica was
+built after the crossings (see Crossings).
 
 **No operating point in the stability bench at slow_cold.** Every operating
 point failed, gmin and source stepping included, because the switch and
@@ -678,12 +679,51 @@ of the locked file and CI runs them there.
 | | | stability | pm_reset 83.4, pm_fine 92.4, pm_coarse 89.5, pm_cm 73.5 deg |
 | | | dac_pairs | ref_error_steps 0.021, half_error_steps -0.009 |
 
-Two crossings miss. The start-up error exceeds 10 mV with fast transistors (23.5 mV
+Two crossings missed. The start-up error exceeded 10 mV with fast transistors (23.5 mV
 hot at low supply, 13.2 mV at 1.32 V with slow passives), because the CMFB's bias
-replica is a trim at tt (see Start-up and stability at the corners), and the
-replica that also copies the tail is the fix still to be made. The fine sweep
+replica was a trim at tt (see Start-up and stability at the corners). The replica
+now copies the tail as well (see below). The fine sweep
 misses by 1.08 steps at -0.9 pF when fast and hot at low supply, while +0.9 pF
 is within 0.15 step.
+
+**Start-up with fast transistors.** A scratch deck (bias cell and ota_fc from
+the schematic, OTA in its reset connection with the inputs tied to the opposite
+outputs, CMFB gate swept by a source) compares VCTL with the sink gate voltage
+that puts the output common mode at 0.62 V. In steady state the switched-capacitor
+CMFB leaves the output common mode off by exactly that difference.
+
+| Corner | VCTL (V) | Needed (V) | Needed - VCTL (mV) | startup cm_error_mv |
+|---|---|---|---|---|
+| tt | 0.2858 | 0.2835 | -2.3 | 4.33 |
+| slow_hot | 0.2883 | 0.2863 | -2.0 | 4.76 |
+| slow_cold | 0.3750 | 0.3825 | +7.4 | 4.08 |
+| fast_cold | 0.2880 | 0.2863 | -1.7 | 4.17 |
+| ff, 1.08 V, 85 C, bcs | 0.1979 | 0.1802 | -17.7 | 23.5 |
+| ff, 1.32 V, 27 C, wcs | 0.2431 | 0.2346 | -8.5 | 13.2 |
+| ss, 1.08 V, 27 C, bcs | 0.3310 | 0.3347 | +3.7 | 0.76 |
+
+The start-up figures are the whole run's (extracted core, first four rows) and
+the crossing runs' (schematic). The difference spans 25 mV, so no size of the
+replica sink brings both ends within 10 mV. The replica copies one folding-source
+unit into one sink unit, but each OTA sink carries (38 I_source - 22 I_tail)/16 of
+the unit currents, so any drift of the tail against the folding source reaches
+the sinks 2.4 times over, and the tail's reference diode sits at a lower Vds than
+the tail. A replica that tracks needs the tail in it: a half-circuit copy at the
+ratio 19 : 11 : 8 (folding source, tail and sink units, 95 uA more from the
+supply and within the power row at tt), or a tail reference held at the tail's
+own Vds, which needs VCM in the bias cell.
+
+Fix: the bias cell's replica is now the half-circuit copy, with half an input
+device whose gate sits at VCM (a new bias port), so the replica's tail runs at
+the tail's own Vds. In the same scratch deck the difference fell to -1.1 to
+-3.2 mV at all seven corners above. The start-up bench then gave 3.70 mV (tt),
+5.43 mV (slow_cold) and 3.87 mV (fast_cold) on the extracted core (`signoff sim
+signoff/abbacap.toml startup --corner CORNER`), and 8.88 mV (ff, 1.08 V, 85 C)
+and 6.47 mV (ff, 1.32 V, wcs) on the schematic (`signoff sim
+benches/crossings.toml startup --corner CORNER`). The power at tt rose from
+0.647 to 0.757 mW against 0.8 mW (`signoff sim signoff/abbacap.toml power`).
+signoff/startup_crossings.toml now holds start-up within 10 mV at the three
+crossings outside the locked corners, on the extracted core, in every CI run.
 
 **Fine sweep fast and hot at low supply.** A second run on the schematic after the
 servo change (`signoff sim benches/crossings.toml sweep_fine --corner
@@ -693,5 +733,13 @@ mantissa 101 and +0.9 pF gives 102, so the largest negative input reads one
 exponent-2 code low (decoded -0.9516 pF against +0.9609 pF). Offset alone would
 move both signs alike, and the trim removes it, so this is a gain that depends
 on the sign at the largest swing, which points at the OTA output or the
-sampling switch near the 1.08 V rail when hot. The cause has not been found, and
-the case stays in the pending list.
+sampling switch near the 1.08 V rail when hot.
+
+After the bias replica was mended (see below) the same run gave mantissa 101 on
+both signs, so the asymmetry came from the output common mode, which sat 23 mV
+low at this crossing. The error is still 1.08 steps, now on both ±0.9 pF points.
+After the trim the points read 0.3% (0.1 pF), 0.5% (0.25 and 0.5 pF) and 1.1%
+(0.9 pF) low, which is a compression of the largest output swing (±0.225 V
+around 0.62 V on each output, so 0.85 V on the high side against a 1.08 V
+supply). The likely cause is the PMOS cascode of the OTA near triode at that
+swing, but no run has confirmed it, and the case stays in the pending list.
