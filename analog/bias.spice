@@ -33,5 +33,5 @@ XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; half an input device, hold
 XMRT TR VBN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11 ; 11 tail units, 55 uA
 XMRC VCTL VBPC FR VDD sg13_lv_pmos w=160u l=0.3u ng=8 ; half a PMOS cascode
 XMRN VCTL VBNC RS VSS sg13_lv_nmos w=32u l=0.3u ng=8 ; half an NMOS cascode
-XMRB RS VCTL VSS VSS sg13_lv_nmos w=48u l=0.5u ng=8 ; half a sink, 40 uA
+XMRB RS VCTL VSS VSS sg13_lv_nmos w=56u l=0.5u ng=8 ; 17 % over half a sink, lifts the output common mode by about 10 mV for the tail's headroom at slow_cold
 .ends bias

@@ -95,7 +95,9 @@ then `signoff run` on every configuration in `signoff/`) with
 
     make test
 
-`make corners RANGE=fine` (or `RANGE=coarse`) runs one sweep at every corner.
+`make corners RANGE=fine` (or `RANGE=coarse`) runs one sweep at every corner,
+and `make crossings` runs each block's shortest bench once at the crossings of
+the specification's ranges, from the schematic, outside CI.
 `make layout` draws the charge amplifier's two leaf cells, ota_fc and
 ca_network, into `build/layout/`, and `make extract` matches them against their
 schematics and writes their extracted netlists to `build/extracted/`. The

@@ -716,12 +716,25 @@ own Vds, which needs VCM in the bias cell.
 Fix: the bias cell's replica is now the half-circuit copy, with half an input
 device whose gate sits at VCM (a new bias port), so the replica's tail runs at
 the tail's own Vds. In the same scratch deck the difference fell to -1.1 to
--3.2 mV at all seven corners above. The start-up bench then gave 3.70 mV (tt),
-5.43 mV (slow_cold) and 3.87 mV (fast_cold) on the extracted core (`signoff sim
-signoff/abbacap.toml startup --corner CORNER`), and 8.88 mV (ff, 1.08 V, 85 C)
-and 6.47 mV (ff, 1.32 V, wcs) on the schematic (`signoff sim
-benches/crossings.toml startup --corner CORNER`). The power at tt rose from
-0.647 to 0.757 mW against 0.8 mW (`signoff sim signoff/abbacap.toml power`).
+-3.2 mV at all seven corners above, and the power at tt rose from 0.647 to
+0.757 mW against 0.8 mW (`signoff sim signoff/abbacap.toml power`).
+
+**Coarse settling at slow_cold after the new replica.** With an exact half sink
+(48 um) the outputs sat 4 to 9 mV below VCM at every corner after start-up,
+an offset that the static check above does not include, where the old trimmed replica had held them
+about 4 mV above VCM at slow_cold. The whole run then gave 0.525 mV of coarse
+settling at slow_cold against 0.5 mV, because the -FS step pulls the input
+common mode down and the tail's Vds fell from 166 to 159 mV. The same bench
+(`signoff sim signoff/abbacap.toml settle --corner slow_cold`, extracted core)
+gave 0.147 mV with the old replica, 0.528 mV with 48 um and 0.280 mV with the
+replica sink 17% wider (56 um), with the tail at 169 mV. The 56 um sink lifts
+the output common mode by about 10 mV at every corner. Start-up then read
+4.71 mV (slow_cold) and 6.73 mV (fast_cold) on the extracted core, and the
+crossings configuration below gave 7.89 mV (tt), 5.48 mV (ff, 1.08 V, 85 C),
+6.34 mV (ss, bcs) and 7.22 mV (ff, 1.32 V, wcs). The start-up error now lies on
+the positive side everywhere, which costs margin at tt against the old 4.3 mV,
+and the coarse settling at slow_cold is the row that sets the trim.
+
 signoff/startup_crossings.toml now holds start-up within 10 mV at the three
 crossings outside the locked corners, on the extracted core, in every CI run.
 
