@@ -35,7 +35,7 @@ simulated from its schematic. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit fb0fde8 on 2026-12-22`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22 (31.5 minutes for the whole CI on 8 cores)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
@@ -45,15 +45,15 @@ Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by 
 | Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.459 | at most 1 steps | schematic |
 | Fine-range input noise, rms | 0.439 | **0.519** |  |  | at most 0.5 fF | schematic |
 | Fine-range input noise, rms (stretch) | 0.439 | 0.519 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -11 / 11.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -11.8 / 13.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
 | Charge-amplifier phase margin, reset | 80.5 | 81 | 79.1 | 79.9 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, fine range | 97.4 | 94.2 | 95.5 | 92.6 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, coarse range | 90.3 | 85 | 81.9 | 89 | at least 55 deg | schematic |
-| Common-mode feedback loop phase margin | 96.7 | 87.7 | 76 | 97.4 | at least 45 deg | schematic |
-| Settling error 250 ns after a full-scale step, fine | 0.0606 | 0.47 | 0.353 | 0.0106 | at most 0.5 mV | schematic |
-| Settling error 250 ns after a full-scale step, coarse | 0.00414 | 0.029 | 0.149 | 0.00669 | at most 0.5 mV | schematic |
-| Output common-mode error at the second conversion after power-up | 4.33 | 4.76 | 4.08 | 4.17 | at most 10 mV | schematic |
-| Power at 250 kS/s, supply and reference pins | 0.647 |  |  |  | at most 0.8 mW | schematic |
+| Common-mode feedback loop phase margin | 96.5 | 87.5 | 75.7 | 97.3 | at least 45 deg | schematic |
+| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.416 | 0.347 | 0.00999 | at most 0.5 mV | schematic |
+| Settling error 250 ns after a full-scale step, coarse | 0.00587 | 0.0248 | 0.28 | 0.0163 | at most 0.5 mV | schematic |
+| Output common-mode error at the second conversion after power-up | 7.89 | 7.79 | 4.71 | 6.73 | at most 10 mV | schematic |
+| Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | schematic |
 | Model against transistors at the fine sweep points |  |  |  |  | at most 1 steps | not run |
 | Self-checking bench of the conversion control |  |  |  |  | at most 0 checks | not run |
 | Outputs unknown after reset in Icarus |  |  |  |  | at most 0 outputs | not run |
@@ -65,8 +65,8 @@ CPU seconds of one conversion, from the same run with the sweeps sharing the cor
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 36.7 | 34.1 | 36.8 | 38.2 |
-| sweep_coarse | 34.8 | 33.1 | 36.0 | 38.2 |
+| sweep_fine | 37.4 | 36.2 | 38.0 | 38.3 |
+| sweep_coarse | 36.7 | 34.6 | 35.6 | 39.4 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the
