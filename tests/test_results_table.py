@@ -61,9 +61,13 @@ def test_missing_column_fails(tmp_path):
         results_table.read_values(bad)
 
 
-def test_unknown_corner_fails(tmp_path):
+@pytest.mark.parametrize("line", [
+    "pm_reset,warm,80,deg,extracted",
+    'offset_fine,"warm, 3sigma of 30 samples",12,fF,extracted',
+])
+def test_unknown_corner_fails(tmp_path, line):
     bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value,unit,netlist\npm_reset,warm,80,deg,extracted\n")
+    bad.write_text(f"row,where,value,unit,netlist\n{line}\n")
     corners, specs = results_table.read_limits(LIMITS)
     with pytest.raises(ValueError, match="unknown place"):
         results_table.table(corners, specs, results_table.read_values(bad))
@@ -105,11 +109,3 @@ def test_statistic_miss_is_marked_in_either_order(tmp_path):
                           f'offset_fine,"tt, 3sigma of 30 samples",{second},fF,extracted\n')
         text = results_table.table(corners, specs, results_table.read_values(values))
         assert "**-41.5** / 12.5" in text
-
-
-def test_statistic_place_of_unknown_corner_fails(tmp_path):
-    bad = tmp_path / "values.csv"
-    bad.write_text('row,where,value,unit,netlist\noffset_fine,"warm, 3sigma of 30 samples",12,fF,extracted\n')
-    corners, specs = results_table.read_limits(LIMITS)
-    with pytest.raises(ValueError, match="unknown place"):
-        results_table.table(corners, specs, results_table.read_values(bad))
