@@ -36,6 +36,7 @@ Xdac topp topn vcm refp refn t6 t2 t5 t3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 * Give every node 1 Tohm to ground. The floating switch and bootstrap nodes leave
 * the operating point near singular at slow_cold, where gmin stepping then fails.
 * trtol=1 in place of 7: the settling run at tt once stopped with 'timestep too
-* small' at the reset edge on the extracted core, and a tighter truncation limit
-* runs through with the same output to 1 uV.
+* small' at the reset edge on the extracted core. The tighter truncation limit runs
+* through, and three other changes that also ran through gave the same output
+* within 1 uV.
 .options method=gear reltol=1e-4 rshunt=1e12 trtol=1

@@ -242,6 +242,17 @@ drives the sensor's dC capacitor. Fix: 10 ohm between that source and the
 capacitor (a 20 ps time constant), after which the run goes through
 (1.17 steps) and all 30 offset samples run (3 sigma 12.8 fF).
 
+**Settling run stopped at the reset edge.** After the bias replica change the
+whole run lost settling at tt: the fine +FS run stopped at 4.4994 us, 0.4 ns into
+the second reset's falling edge, with 'timestep too small' at node vdd, and the
+other three runs at tt went through. A copy of that one run stopped at the same
+time. With trtol=1 in place of ngspice's 7, with 100 pF on vdd, with abstol
+1e-10, or with a 0.5 ns step limit, it ran through, and all four gave the same
+differential output within 1 uV (0.48628 V early, 0.486321 V late). Fix: trtol=1
+in the amplifier fixture, the only one of the four that tightens accuracy
+instead of easing it or changing the circuit. It costs about a third more time
+in the settle, start-up and stability runs (98 s against 73 s for the copy).
+
 ## Common-mode loop margin
 
 **Margin from a formula instead of the loop.** The stability testbench took
