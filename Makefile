@@ -27,7 +27,7 @@ typical: rtl
 	@for range in fine coarse; do \
 	  echo "sweep_$$range at tt"; \
 	  $(SIM) sweep_$$range --corner tt || exit 1; \
-	  $(PYTHON) -m abbacap.sweep report $$range build/signoff/abbacap.sim.sweep_$$range/spec/sweep_$$range/tt || exit 1; \
+	  $(PYTHON) -m benches.measure.sweep report $$range build/signoff/abbacap.sim.sweep_$$range/spec/sweep_$$range/tt || exit 1; \
 	done
 
 # run one range's sweep at every corner
@@ -35,7 +35,7 @@ corners: rtl
 	@for corner in $(CORNERS); do \
 	  echo "sweep_$(RANGE) at $$corner"; \
 	  $(SIM) sweep_$(RANGE) --corner $$corner || exit 1; \
-	  $(PYTHON) -m abbacap.sweep report $(RANGE) build/signoff/abbacap.sim.sweep_$(RANGE)/spec/sweep_$(RANGE)/$$corner || exit 1; \
+	  $(PYTHON) -m benches.measure.sweep report $(RANGE) build/signoff/abbacap.sim.sweep_$(RANGE)/spec/sweep_$(RANGE)/$$corner || exit 1; \
 	done
 
 # run each block's shortest bench once at the crossing corners, outside CI

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from abbacap import noise
+from benches.measure import noise
 
 
 def known_terms(**changes):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from abbacap import quantise, picofarads_to_volts
-from abbacap.offset import offset_ff
+from benches.measure.offset import offset_ff
 from test_sweep import VDD, waves_for
 
 

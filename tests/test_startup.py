@@ -2,8 +2,8 @@
 
 import pytest
 
-from abbacap.startup import cm_error_mv
-from abbacap.figures import read_figures
+from benches.measure.startup import cm_error_mv
+from benches.measure.figures import read_figures
 
 
 @pytest.mark.parametrize("outp, outn, expected", [(0.63, 0.63, 10.0), (0.61, 0.61, 10.0),

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from abbacap import decode, encode, picofarads_to_volts, quantise
-from abbacap.sweep import conversions, evaluate, read_wrdata, BITS
+from benches.measure.sweep import conversions, evaluate, read_wrdata, BITS
 
 FINE = [-0.9, 0.1, -0.9, 0.9, -0.1, 0.5, -0.5, 0.25, -0.25, 0.0,
         0.1991211, -0.2008789, 0.199707, -0.200293, 0.200293, -0.199707, 0.2008789, -0.1991211]

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .decoder import GarbledWord, decode, finest_step, volts_to_picofarads
-from .trim import TRIM_PF, fit_trim
+from abbacap.decoder import GarbledWord, decode, finest_step, volts_to_picofarads
+from abbacap.trim import TRIM_PF, fit_trim
 
 CONVERSION_S = 4e-6
 SIGN_LIMIT_PF = 0.1
@@ -184,7 +184,7 @@ def main(argv):
     elif len(argv) == 3 and argv[0] == "report":
         run(argv[1], argv[2], False)
     else:
-        raise SystemExit("usage: python3 -m abbacap.sweep post fine|coarse | report fine|coarse RUN_FOLDER")
+        raise SystemExit("usage: python3 -m benches.measure.sweep post fine|coarse | report fine|coarse RUN_FOLDER")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .decoder import decode
+from abbacap.decoder import decode
 from .sweep import conversions, read_wrdata
 
 

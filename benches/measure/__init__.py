@@ -1,0 +1,1 @@
+"""abbacap bench measurements"""
