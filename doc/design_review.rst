@@ -116,6 +116,18 @@ fault would give a wrong answer, and a note otherwise.
        sits at VCM and is void beyond 20 mV.
      - pm_common_mode at every corner, with the common modes that
        ``benches/stability.sp`` prints beside it.
+   * - T2
+     - The model had no charge-to-code gain at the corner. At fast_cold, cap
+       bcs, +0.9 pF gives 0.50 V on a Cf of 3.24 pF against a DAC reach of
+       0.6 V x 0.939, mantissa 113 in exponent 2. With the OTA's gain but
+       nominal Cf and C_T the model converts 0.45 V against 0.567 V and gives
+       mantissa 101, 12 steps off.
+     - serious
+     - The model bench measures the whole gain chain at its corner (output
+       volts per femtofarad with the sampling DAC as load, and one DAC step
+       of each reference pair at the comparator input) and gives it to the
+       model.
+     - model_agreement at every corner.
    * - T3
      - The CI budget left out the fault reruns, the configuration of the drawn
        core and the doubling from eight runs sharing the cores, so a whole run
@@ -125,6 +137,17 @@ fault would give a wrong answer, and a note otherwise.
        to 8 s of CPU alone at tt.
      - The sweeps print conversion_cpu_s, and the README gives it from the run
        that made its table.
+   * - T4
+     - No check showed the model following a circuit fault. The tail fault
+       reran the settle bench alone, and a model with a typed-in settling
+       time constant passes every row, because sampling falls about seven
+       time constants after the step even at a quarter of the tail current.
+     - moderate
+     - The model bench prints its fitted tau_ns, the project's row
+       model_settling_tau holds it at 29 ns or less, and a second fault entry
+       with the tail patch names that row.
+     - The faults check on tail_mirror_ratio (settling_coarse and
+       model_settling_tau).
    * - T5
      - A rule that every slip in a drawn cell patches the schematic and the
        layout alike would let LVS match on feedback_unit_missing, so that
