@@ -45,6 +45,9 @@ Cbot exb pm 9p
 .save v(outp) v(outn) v(xamp.xota.tail)
 
 .control
+set wr_singlescale
+set wr_vecnames
+set range_names = ( fine coarse )
 let errors = vector(4)
 let tails = vector(4)
 let index = 0
@@ -63,6 +66,16 @@ foreach range 0 1
     tran 1n 6.4u
     linearize v(outp) v(outn) v(xamp.xota.tail)
     let vdiff = v(outp) - v(outn)
+
+    * keep the differential output for the datasheet's settling plot
+    let position = $range + 1
+    set range_name = $range_names[$&position]
+    if $sign = 1
+      wrdata settle_{$range_name}_plus.txt vdiff
+    else
+      wrdata settle_{$range_name}_minus.txt vdiff
+    end
+
     let early = vdiff[floor(4.875u / 1n + 0.5)]
     let late = vdiff[floor(6.375u / 1n + 0.5)]
     let errors[index] = abs(early - late)

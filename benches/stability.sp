@@ -83,6 +83,9 @@ Vsmps smps 0 {vdd}
 .nodeset v(xsample_p2.bt)=1.8 v(xsample_p2.g)=1.8 v(xsample_n2.bt)=1.8 v(xsample_n2.g)=1.8
 
 .control
+set wr_singlescale
+set wr_vecnames
+set loop_names = ( reset_fine reset_coarse fine coarse common_mode_fine common_mode_coarse )
 let vcm_target = 0.62
 let configs = 6
 let rst_list = vector(6) * 0
@@ -219,6 +222,12 @@ while config < configs
   let dc_gain = mag[0]
   let margin_now = margin[config]
   echo unity gain $&ugf Hz, gain at 10 kHz $&dc_gain, margin $&margin_now deg
+
+  * keep the loop gain for the datasheet's plot
+  let position = config + 1
+  set loop_name = $loop_names[$&position]
+  wrdata loop_gain_{$loop_name}.txt mag phase
+
   alter vprobep acmag = 1
   alter vproben acmag = 1
   alter iprobep acmag = 0
