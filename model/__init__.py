@@ -1,0 +1,1 @@
+"""abbacap real-number model scripts"""
