@@ -77,7 +77,17 @@ layout:
 extract: layout
 	signoff extract signoff/ca_core.toml ota_fc ca_network
 
-model logic datasheet:
+# long records of the model at tt and their noise floor
+PARAMETERS ?=
+model:
+	$(PYTHON) -m model.records $(if $(PARAMETERS),--parameters $(PARAMETERS)) --plot doc/noise_floor.png
+
+# datasheet table and curves from a whole run, with any missing bench run at tt
+datasheet: rtl layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core_picture.py
+	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)" --simulate $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+logic:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -78,8 +78,13 @@ def cell(spec, places):
     return "; ".join(texts)
 
 
-def table(corners, specs, values):
-    header = ["Row", *corners, "Limit", "Netlist"]
+def netlist_text(spec, netlists):
+    return ", ".join(netlists) or "not run"
+
+
+def table(corners, specs, values, source=netlist_text, source_header="Netlist"):
+    """Markdown table of every row; source(spec, netlists) names where each row's figures come from."""
+    header = ["Row", *corners, "Limit", source_header]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for spec in specs:
         found = values.get(spec["name"], {})
@@ -87,7 +92,7 @@ def table(corners, specs, values):
         netlists = sorted({netlist for entries in found.values() for _, netlist in entries})
         label = spec.get("about", spec["name"])
         cells = [cell(spec, grouped.get(corner)) for corner in corners]
-        lines.append("| " + " | ".join([label, *cells, limit_text(spec), ", ".join(netlists) or "not run"]) + " |")
+        lines.append("| " + " | ".join([label, *cells, limit_text(spec), source(spec, netlists)]) + " |")
     return "\n".join(lines)
 
 
@@ -112,13 +117,13 @@ def cpu_table(corners, found):
     return "\n".join(lines)
 
 
-def write_between_markers(path, text):
+def write_between_markers(path, text, begin=BEGIN, end=END):
     document = Path(path).read_text()
-    if BEGIN not in document or END not in document:
-        raise ValueError(f"{path}: no results table markers")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(path).write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+    if document.count(begin) != 1 or document.count(end) != 1 or document.index(begin) > document.index(end):
+        raise ValueError(f"{path}: no single pair of markers {begin} and {end}")
+    head, rest = document.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(head + begin + "\n" + text + "\n" + end + tail)
 
 
 def main(argv):

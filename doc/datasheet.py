@@ -1,0 +1,326 @@
+"""Datasheet generator"""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+
+import curves  # noqa: E402
+import results_table  # noqa: E402
+from model import records  # noqa: E402
+
+CONFIG = "signoff/abbacap.toml"
+LIMITS = "signoff/abbacap.limits.toml"
+PENDING = "signoff/pending"
+DOCUMENT = "doc/datasheet.md"
+
+OPEN_BEGIN, OPEN_END = "<!-- open items: begin -->", "<!-- open items: end -->"
+CURVES_BEGIN, CURVES_END = "<!-- curves: begin -->", "<!-- curves: end -->"
+NOISE_BEGIN, NOISE_END = "<!-- noise floor: begin -->", "<!-- noise floor: end -->"
+
+# Amplitudes of the noise-floor table, from under a step to full scale
+TABLE_AMPLITUDES_PF = [0.001, 0.01, 0.1, 0.25, 0.5, 1.0]
+
+
+# rows and their sources
+def corner_supplies(limits_path):
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: float(corner["vdd"]) for corner in limits.get("corner", [])}
+
+
+def project_specs(config_path):
+    """The project's own rows, which the configuration adds to the locked ones."""
+    with open(config_path, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
+def extracted_cells(folder):
+    cells = Path(folder, "cells")
+    return sorted(entry.name for entry in cells.iterdir() if entry.is_dir()) if cells.is_dir() else []
+
+
+def netlist_words(netlists, extracted, short=False):
+    if not netlists:
+        return "not run"
+    if set(netlists) == {"schematic"} and extracted:
+        if short:
+            return "extracted core"
+        return f"extracted core ({', '.join(extracted)}), other blocks schematic"
+    return ", ".join(netlists)
+
+
+def source_for(extracted):
+    """Name where a row's figures come from, for the results table."""
+    def source(spec, netlists):
+        bench = spec.get("figure", "").split(".")[0]
+        if not netlists:
+            return "not run"
+        if bench == "model":
+            return f"model against transistors, {netlist_words(netlists, extracted, short=True)}"
+        if bench == "logic":
+            return "RTL and model in Icarus"
+        if bench == "flow":
+            return "routed control logic"
+        return netlist_words(netlists, extracted, short=True)
+    return source
+
+
+def judged_figure(spec, found):
+    """The figure furthest toward the row's limit over every corner and place."""
+    values = [value for entries in found.values() for value, _ in entries]
+    if not values:
+        return None
+    if "max" in spec and "min" in spec:
+        middle = (spec["max"] + spec["min"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    if "min" in spec:
+        return min(values)
+    return max(values)
+
+
+# open items
+def read_pending(path):
+    items = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ValueError(f"{path}:{number}: an entry without a reason")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def open_items(pending, specs, values):
+    by_name = {spec["name"]: spec for spec in specs}
+    lines = ["| Item | Best figure | Reason |", "|---|---|---|"]
+    for key, reason in pending:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and parts[2] in by_name:
+            spec = by_name[parts[2]]
+            figure = judged_figure(spec, values.get(spec["name"], {}))
+            best = f"{figure:.3g} {spec.get('unit', '')}".strip() if figure is not None else "not run"
+            lines.append(f"| {spec.get('about', spec['name'])} | {best} | {reason} |")
+        else:
+            lines.append(f"| {key} | | {reason} |")
+    return "\n".join(lines)
+
+
+# bench data, from the run or from a run at tt made here
+def bench_folder(run_folder, run_name, bench, corner, files, simulate):
+    """Return the folder that holds a bench's files and a caption for it."""
+    folder = Path(run_folder, "spec", bench, corner)
+    if all((folder / name).exists() for name in files):
+        return folder, f"{bench} at {corner} in {run_name}", Path(run_folder)
+
+    sim_root = ROOT / "build" / "signoff" / f"abbacap.sim.{bench}"
+    folder = sim_root / "spec" / bench / "tt"
+    caption = f"signoff sim {CONFIG} {bench} --corner tt"
+    if not all((folder / name).exists() for name in files):
+        if not simulate:
+            raise FileNotFoundError(f"{run_folder} has no {', '.join(files)} from {bench} at {corner}; "
+                                    f"run {caption}, or give --simulate")
+        print(f"{run_folder} lacks {bench} data, running {caption}", flush=True)
+        subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, check=True)
+        if not all((folder / name).exists() for name in files):
+            raise FileNotFoundError(f"{caption} left no {', '.join(files)} in {folder}")
+    print(f"{run_folder} lacks {bench} data, using {folder.relative_to(ROOT)}")
+    return folder, caption, sim_root
+
+
+def limit_of(specs, name, key):
+    for spec in specs:
+        if spec["name"] == name and key in spec:
+            return spec[key]
+    raise ValueError(f"no {key} limit for the row {name}")
+
+
+def transfer_figure(run_folder, run_name, supplies, simulate, png_path, limit_steps):
+    errors, sources, extracted = {}, {}, []
+    for range_name in ("fine", "coarse"):
+        bench = f"sweep_{range_name}"
+        found = {corner: Path(run_folder, "spec", bench, corner) for corner in supplies
+                 if Path(run_folder, "spec", bench, corner, "words.txt").exists()}
+        root = Path(run_folder)
+        where = f"in {run_name}"
+        if not found:
+            folder, where, root = bench_folder(run_folder, run_name, bench, "tt", ["words.txt"], simulate)
+            found = {"tt": folder}
+        sources.setdefault((", ".join(found), where), []).append(bench)
+        extracted = extracted or extracted_cells(root)
+        errors[range_name] = {}
+        for corner, folder in found.items():
+            points = curves.transfer_errors(folder / "words.txt", range_name, supplies[corner])
+            errors[range_name][corner] = points
+            place, error = curves.worst(points)
+            print(f"  {bench} at {corner}: worst {error:+.3f} steps at {place:+.2f} pF")
+    phrases = []
+    for (corners, where), benches in sources.items():
+        if where.startswith("in "):
+            phrases.append(f"{' and '.join(benches)} at {corners} {where}")
+        else:
+            phrases.append(where)
+    caption = (f"Written by doc/datasheet.py from the words of {'; '.join(phrases)}, decoded and trimmed "
+               f"with the abbacap package ({netlist_words(['schematic'], extracted)}). "
+               f"The red lines mark the limit.")
+    curves.plot_transfer(errors, png_path, caption, limit_steps)
+    return caption
+
+
+def settling_figure(run_folder, run_name, simulate, png_path, limit_mv):
+    names = [f"settle_{range_name}_{sign}.txt" for range_name, sign in curves.SETTLE_RUNS]
+    folder, where, root = bench_folder(run_folder, run_name, "settle", "tt", names, simulate)
+    waveforms, errors = {}, {"fine": 0.0, "coarse": 0.0}
+    for (range_name, sign), name in zip(curves.SETTLE_RUNS, names):
+        time, vdiff = curves.settle_waveform(folder / name)
+        waveforms[(range_name, sign)] = (time, vdiff)
+        errors[range_name] = max(errors[range_name], curves.settling_error_mv(time, vdiff))
+    check_against_log(folder / "run.log", {"error_fine_mv": errors["fine"],
+                                           "error_coarse_mv": errors["coarse"]}, relative=0.01)
+    print(f"  settle at tt: {errors['fine']:.4f} mV fine, {errors['coarse']:.4f} mV coarse")
+    caption = (f"Written by doc/datasheet.py from {where} ({netlist_words(['schematic'], extracted_cells(root))}). "
+               f"Error 250 ns after the edge: {errors['fine']:.3g} mV fine, {errors['coarse']:.3g} mV coarse. "
+               f"The red line marks the limit.")
+    curves.plot_settling(waveforms, png_path, caption, limit_mv)
+    return caption
+
+
+def loop_gain_figure(run_folder, run_name, simulate, png_path, limit_deg):
+    names = [f"loop_gain_{name}.txt" for name in curves.LOOPS]
+    folder, where, root = bench_folder(run_folder, run_name, "stability", "tt", names, simulate)
+    loops, margins = {}, {}
+    for name, file_name in zip(curves.LOOPS, names):
+        loops[name] = curves.read_loop_gain(folder / file_name)
+        _, margins[name] = curves.phase_margin(*loops[name])
+    reset = curves.lowest_margin({name: margins[name] for name in ("reset_fine", "reset_coarse")})[1]
+    check_against_log(folder / "run.log", {"pm_reset_deg": reset, "pm_fine_deg": margins["fine"],
+                                           "pm_coarse_deg": margins["coarse"]}, absolute=0.1)
+    print(f"  stability at tt: reset {reset:.1f}, fine {margins['fine']:.1f}, coarse {margins['coarse']:.1f} deg")
+    caption = (f"Written by doc/datasheet.py from {where} "
+               f"({netlist_words(['schematic'], extracted_cells(root))}). "
+               f"The red line marks the phase at the limit of the margin.")
+    curves.plot_loop_gain(loops, png_path, caption, limit_deg)
+    return caption
+
+
+def check_against_log(log_path, figures, relative=None, absolute=None):
+    """Fail when a figure read from the data disagrees with the one the bench printed."""
+    from benches.measure.figures import read_figures
+    printed = read_figures(log_path, list(figures))
+    for name, value in figures.items():
+        tolerance = absolute if absolute is not None else relative * abs(printed[name])
+        if abs(value - printed[name]) > tolerance:
+            raise ValueError(f"{log_path}: {name} reads {value:.5g} from the data, "
+                             f"but the bench printed {printed[name]:.5g}")
+
+
+def noise_floor_figure(run_folder, parameters, png_path):
+    arguments = ["--reuse", "--plot", str(png_path)]
+    if parameters:
+        arguments += ["--parameters", str(parameters)]
+    elif Path(run_folder, "spec", "model", "tt", records.PARAMETER_FILE).exists():
+        arguments += ["--run", str(run_folder)]
+    if records.main(arguments) != 0:
+        raise RuntimeError("the model's long records failed")
+    return ROOT / "build/model/noise_floor.csv"
+
+
+def noise_floor_text(csv_path):
+    caption, amplitudes, floors = records.read_curve(csv_path)
+    lines = ["| Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) "
+             "| Uniform 8 bits over floating point |", "|---|---|---|---|---|"]
+    for amplitude in TABLE_AMPLITUDES_PF:
+        matches = [index for index, value in enumerate(amplitudes) if abs(value - amplitude) < 1e-12]
+        if not matches:
+            raise ValueError(f"{csv_path}: no point at {amplitude} pF")
+        index = matches[0]
+        values = [floors[name][index] for name in records.QUANTISERS]
+        lines.append(f"| {amplitude:g} | {values[0]:.2f} | {values[1]:.2f} | {values[2]:.2f} "
+                     f"| {values[2] / values[0]:.2f} |")
+    return f"{caption[0].upper()}{caption[1:]}.\n\n" + "\n".join(lines)
+
+
+def folder_words(run_folder):
+    """Name a run folder inside the project, and leave out one elsewhere."""
+    try:
+        return f" ({Path(run_folder).resolve().relative_to(ROOT)})"
+    except ValueError:
+        return ""
+
+
+def figure_block(entries):
+    blocks = []
+    for title, image, caption in entries:
+        blocks.append(f"**{title}.** {caption}\n\n![{title}]({image})")
+    return "\n\n".join(blocks)
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(prog="python3 doc/datasheet.py",
+                                      description="Write the datasheet's table and curves from a run")
+    options.add_argument("run", help="folder of a whole sign-off run (build/signoff/abbacap)")
+    options.add_argument("--run-name", default=f"signoff run {CONFIG}",
+                         help="how the run was made, for the captions")
+    options.add_argument("--simulate", action="store_true",
+                         help="run a bench at tt with signoff sim where the run lacks its data")
+    options.add_argument("--parameters", help="model parameter file in place of the run's model bench")
+    arguments = options.parse_args(argv)
+    run_folder, run_name = Path(arguments.run), arguments.run_name
+    document = ROOT / DOCUMENT
+
+    # results table
+    print(f"reading {run_folder}/spec/values.csv")
+    corners, specs = results_table.read_limits(ROOT / LIMITS)
+    specs = specs + project_specs(ROOT / CONFIG)
+    values = results_table.read_values(run_folder / "spec" / "values.csv")
+    extracted = extracted_cells(run_folder)
+    text = "\n".join([
+        f"Written by doc/datasheet.py from `{run_name}`{folder_words(run_folder)}. "
+        f"A figure in bold misses its limit.",
+        "",
+        results_table.table(corners, specs, values, source_for(extracted), "Source"),
+    ])
+    results_table.write_between_markers(document, text)
+    pending = read_pending(ROOT / PENDING)
+    results_table.write_between_markers(document, open_items(pending, specs, values), OPEN_BEGIN, OPEN_END)
+    print(f"wrote the results table and {len(pending)} open items into {DOCUMENT}")
+
+    # curves
+    supplies = corner_supplies(ROOT / LIMITS)
+    entries = []
+    print("transfer error")
+    caption = transfer_figure(run_folder, run_name, supplies, arguments.simulate, ROOT / "doc/transfer_error.png",
+                              limit_of(specs, "transfer_fine", "max"))
+    entries.append(("Transfer error after trim", "transfer_error.png", caption))
+    print("settling")
+    caption = settling_figure(run_folder, run_name, arguments.simulate, ROOT / "doc/settling.png",
+                              limit_of(specs, "settling_fine", "max"))
+    entries.append(("Settling after a full-scale step", "settling.png", caption))
+    print("loop gain")
+    caption = loop_gain_figure(run_folder, run_name, arguments.simulate, ROOT / "doc/loop_gain.png",
+                               limit_of(specs, "pm_fine", "min"))
+    entries.append(("Loop gain of the charge amplifier", "loop_gain.png", caption))
+    print("noise floor")
+    curve = noise_floor_figure(run_folder, arguments.parameters, ROOT / "doc/noise_floor.png")
+    caption, _, _ = records.read_curve(curve)
+    entries.append(("Noise floor against amplitude", "noise_floor.png",
+                    f"{caption[0].upper()}{caption[1:]}."))
+    results_table.write_between_markers(document, figure_block(entries), CURVES_BEGIN, CURVES_END)
+    results_table.write_between_markers(document, noise_floor_text(curve), NOISE_BEGIN, NOISE_END)
+    print("wrote doc/transfer_error.png, doc/settling.png, doc/loop_gain.png and doc/noise_floor.png")
+    print(f"wrote the curves and the noise-floor table into {DOCUMENT}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, RuntimeError, subprocess.CalledProcessError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -101,15 +101,22 @@ the specification's ranges, from the schematic, outside CI.
 `make layout` draws the charge amplifier's two leaf cells, ota_fc and
 ca_network, into `build/layout/`, and `make extract` matches them against their
 schematics and writes their extracted netlists to `build/extracted/`. The
-benches simulate these netlists in place of the schematics. `make model`,
-`make logic` and `make datasheet` are not built yet and say so.
+benches simulate these netlists in place of the schematics. `make model` runs
+the real-number model's long records at tt and plots their noise floor, and
+`make datasheet` rewrites the [datasheet](doc/datasheet.md) from a whole run
+(`RUN=folder`, by default `build/signoff/abbacap`). `make logic` is not built
+yet and says so.
+
+The datasheet is the user guide. It gives the ports and timing, how to decode a
+word and trim a range with the `abbacap` command (`pip install .`), the results
+and the main curves.
 
 ## Tools
 
 The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Python 3.11 with numpy and
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. The last line of `signoff run` decides, and only SIGNOFF PASS is
+pytest (and matplotlib for the datasheet's plots), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` decides, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which is not a sign-off.
 
@@ -119,9 +126,10 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 |---|---|
 | analog/ | one block a file, and the top netlist abbacap.spice |
 | rtl/ | the conversion control and its d_cosim wrapper |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches and their measurements |
 | layout/ | the script that draws the charge amplifier core, and its picture's generator |
-| abbacap/ | Python decoder, trim and the benches' measurements |
+| abbacap/ | Python decoder and trim, installed with its command by `pip install .` |
+| model/ | real-number SystemVerilog model and its long records |
 | signoff/ | sign-off configuration, the copied limits and the pending list |
 | tests/ | pytest tests, the control testbench and planted faults |
-| doc/ | design review table and design notes |
+| doc/ | datasheet and its generator, design review table and design notes |

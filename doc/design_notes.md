@@ -767,3 +767,38 @@ After the trim the points read 0.3% (0.1 pF), 0.5% (0.25 and 0.5 pF) and 1.1%
 around 0.62 V on each output, so 0.85 V on the high side against a 1.08 V
 supply). The likely cause is the PMOS cascode of the OTA near triode at that
 swing, but no run has confirmed it, and the case stays in the pending list.
+
+## Datasheet and long records
+
+**Noise floor of the model against amplitude.** `python3 -m model.records
+--parameters tests/cases/model_parameters_tt.json` ran the model in Icarus with
+typed-in tt parameters (OTA gain 422, 0.590 V reference pair, 116 fF top-plate
+parasitic, 0.22 mV of noise at sampling, which is 0.44 fF), because the model
+bench that fits them had not landed. It took 523 s of Icarus CPU for 16 points
+of 10^5 conversions, two at a time. The fitted gain was 1.046 for every
+quantiser, which is the decoder's nominal step read against the DAC's reach.
+
+| Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) |
+|---|---|---|---|
+| 0.001 | 0.793 | 0.793 | 1.200 |
+| 0.01 | 0.791 | 0.791 | 2.605 |
+| 0.25 | 0.787 | 0.786 | 2.642 |
+| 0.5 | 1.197 | 0.786 | 2.618 |
+| 1.0 | 2.142 | 0.787 | 2.602 |
+
+The floating-point word equals a uniform 10-bit quantiser of the same full
+scale up to 0.25 pF and is worse above, 2.7 times at full scale, because its
+exponent-1 and exponent-2 steps are 2 and 4 times the uniform step. It never
+beats a uniform 10-bit word. Against the uniform 8-bit quantiser (sign and
+seven, the same DAC) it is 3.3 to 3.4 times lower from 0.01 to 0.25 pF and 1.22 times
+at full scale. Table 1 of "A New Type Capacitive MEMS Accelerometer Digital
+Interface Circuit Design" (Acta Electronica Sinica, 2016), section 5, gives the
+same ordering with ratios of 1.95, 1.20 and 1.05 at 4, 6 and 8 bits for the
+in-band noise of its closed sigma-delta loop. The ratio here is larger because
+the 2.34 fF step (0.68 fF rms) outweighs the 0.44 fF of circuit noise, which
+makes abbacap's case like the paper's 4-bit one. The figures must be rerun with
+the model bench's fitted parameters (`make model`).
+
+**Stale picture of the core.** `make datasheet` redraws doc/ca_core_layout.png
+from build/layout/ca_core.gds, and the committed picture differed from the
+current layout, which had changed since the picture was last drawn.

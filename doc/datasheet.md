@@ -1,0 +1,290 @@
+# abbacap datasheet
+
+abbacap is a hard macro on IHP SG13G2 at 1.2 V that reads a differential
+capacitive MEMS accelerometer. A reset charge amplifier turns the charge of one
+0.9 V excitation step into a differential voltage, a bootstrapped switch samples
+it onto a binary capacitor DAC, and an instantaneous floating-point SAR converts
+it. The SAR takes the sign first, then picks Vref, Vref/2 or Vref/4 with up to two
+comparisons, and resolves a 7-bit mantissa against that reference. Inputs near
+zero therefore get 10-bit steps and large inputs coarser ones. One conversion
+takes 16 clocks, so at 4 MHz the macro delivers 250 kS/s.
+
+You choose one of two ranges for every conversion. The fine range uses 3.6 pF of
+feedback for a full scale of ±1 pF per side, and the coarse range adds 10.8 pF
+for ±4 pF. Both map full scale to ±0.5 V differential at the charge amplifier.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | single supply |
+| CLK | in | 4 MHz | conversion clock |
+| RST_N | in | logic | asynchronous reset, after which conversions run freely |
+| RANGE | in | logic | 0 fine (3.6 pF), 1 coarse (14.4 pF), taken at the start of a conversion |
+| CODE[10:0] | out | logic | {range, sign, exponent[1:0], mantissa[6:0]} of the last conversion |
+| VALID | out | logic | high for one clock once per conversion, when CODE is updated |
+| PM | analog in | about VCM | proof mass, charge amplifier input |
+| EXT, EXB | analog out | EXL or EXH | stator drives of the sensor |
+| EXH, EXL | reference in | 1.05 V, 0.15 V | excitation levels, 0.9 V apart |
+| REFP, REFN | reference in | 0.92 V, 0.32 V | Vref = 0.6 V, centred on VCM = 0.62 V |
+| IBIAS | in | 10 µA into the pin | bias current |
+
+The sensor's two stators connect to EXT and EXB and its proof mass to PM. The
+macro contains a dummy sensor of two 10 pF capacitors on the other amplifier
+input, so the sensor must have about 10 pF per side at rest.
+
+## Conversion and timing
+
+| Clocks | Phase | Action |
+|---|---|---|
+| 0 to 1 | reset | The feedback capacitors are shorted and the amplifier stores its offset. The stators return to rest (EXT at EXL, EXB at EXH). |
+| 2 to 3 | excite | Reset opens on the rising edge of clock 2, and the stators step on its falling edge, EXT up and EXB down by 0.9 V. The output settles for 375 ns. |
+| 4 to 5 | sample | The sampling switches track the amplifier outputs and open at the rising edge of clock 6. |
+| 6 | sign | The comparator fires on the falling edge, and the logic takes the result on the next rising edge. |
+| 7 to 8 | exponent | Up to two comparisons choose Vref (exponent 2), Vref/2 (1) or Vref/4 (0). Clock 8 is idle when exponent 2 is chosen. |
+| 9 to 15 | mantissa | Seven comparisons resolve the mantissa against the chosen reference, MSB first. |
+
+RANGE is taken at the rising edge that starts a conversion. CODE and VALID update
+at the rising edge that starts the next conversion, and VALID stays high for that
+one clock. The first word after RST_N is released appears 16 clocks after the
+first rising edge of CLK. CODE[10] holds the range that the reported conversion
+used, so a word always decodes with the right gain, even when RANGE changed just
+before.
+
+## Reading a word
+
+| Bits | Field | Meaning |
+|---|---|---|
+| CODE[10] | range | 0 fine, 1 coarse |
+| CODE[9] | sign | 1 for a negative input |
+| CODE[8:7] | exponent | reference of the mantissa: 2 for Vref, 1 for Vref/2, 0 for Vref/4 |
+| CODE[6:0] | mantissa | 7-bit magnitude against that reference |
+
+The word decodes to volts as (-1)^sign x (mantissa + 1/2) x Vref_e / 128, with
+Vref_2 = 0.6 V, Vref_1 = 0.3 V and Vref_0 = 0.15 V. The capacitance change per
+side is volts x Cf / 1.8 V, with Cf = 3.6 pF (fine) or 14.4 pF (coarse), before
+the trim. The SAR never produces exponent 3, or exponent 1 or 2 with a mantissa
+below 32, and the decoder rejects such words as garbled.
+
+| Exponent | Input span, fine | Step, fine | Input span, coarse | Step, coarse |
+|---|---|---|---|---|
+| 0 | 0 to 0.3 pF | 2.34 fF | 0 to 1.2 pF | 9.38 fF |
+| 1 | 0.3 to 0.6 pF | 4.69 fF | 1.2 to 2.4 pF | 18.8 fF |
+| 2 | 0.6 to 1.2 pF | 9.38 fF | 2.4 to 4.8 pF | 37.5 fF |
+
+The spans are the decoder's nominal ones. The DAC's top-plate parasitic scales
+its reach by about 0.95, and the trim takes that up along with the gain of the
+charge amplifier.
+
+## Decoding and trimming with the abbacap package
+
+The decoder and the trim are a Python package in this repository. You install it
+with its command `abbacap` from a clone:
+
+    pip install .
+
+`abbacap decode` prints the fields, the volts, the capacitance and the step of
+each word. Words may be decimal, 0x or 0b, and with no words (or `-`) the command
+reads them from standard input.
+
+    $ abbacap decode 0x15f 0x22a 0x561 0x1a3
+      word  range sign exp mant      volts        pF  step fF
+    0x15f   fine    0   2   95   0.447656   0.89531    9.375
+    0x22a   fine    1   0   42  -0.049805  -0.09961    2.344
+    0x561 coarse    0   2   97   0.457031   3.65625   37.500
+     0x1a3 garbled: word 0x1a3 has exponent 3
+
+The command exits with status 1 when a word is garbled.
+
+Each range gets a gain and offset trim from two trim points in its finest
+segment, ±0.2 pF (fine) or ±0.8 pF (coarse). At each point you convert four
+times with the input offset by -3/8, -1/8, +1/8 and +3/8 of the finest step
+(0.88 and 0.29 fF on the fine range), because a single word would carry half a
+step of its own quantisation into every trimmed point. `abbacap fit` takes the
+eight words and prints the trim. The words below are the fine trim conversions
+of a sweep at tt.
+
+    $ abbacap fit --range fine --words-at-minus 0x255 0x255 0x254 0x254 \
+          --words-at-plus 0x054 0x054 0x055 0x055
+    trim fine: gain 0.996094, offset +0.000 fF (fitted at ±0.2 pF)
+    apply it with: abbacap trim --range fine --gain 0.996094 --offset-ff 0.000 WORD...
+
+`abbacap trim` applies a stored trim to words, or fits one from trim words given
+in the same command. Put the words to trim before the options or after `--`.
+
+    $ abbacap trim --range fine --gain 0.996094 --offset-ff 0.0 0x15f 0x22a
+      word  decoded pF  trimmed pF  step fF
+    0x15f     0.89531     0.89882    9.412
+    0x22a    -0.09961    -0.10000    2.353
+
+A word of the other range is rejected and the command exits with status 1. In
+Python the same steps are `abbacap.decode(word)`, `abbacap.fit_trim(range_bit,
+minus_words, plus_words)` and `Trim.apply_word(word)`.
+
+## Results
+
+The table is written by `doc/datasheet.py` from the spec/values.csv of a whole
+sign-off run, at the four corners that the specification names: tt (typical,
+1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
+go with them (wcs at the slow corners, bcs at fast_cold). The Source column says
+which netlist produced each figure. "Extracted core" means that the charge
+amplifier's two drawn cells, ota_fc and ca_network, are simulated from their
+extracted layouts and every other block from its schematic. Every limit of the specification has a
+row here, met or not, and a figure in bold misses its limit. The stretch row is
+printed and gates nothing.
+
+<!-- results table: begin -->
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22`. A figure in bold misses its limit.
+
+| Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
+| Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | extracted core |
+| Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.459 | at most 1 steps | extracted core |
+| Fine-range input noise, rms | 0.439 | **0.519** |  |  | at most 0.5 fF | extracted core |
+| Fine-range input noise, rms (stretch) | 0.439 | 0.519 |  |  | at most 0.3 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -11.8 / 13.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Charge-amplifier phase margin, reset | 80.5 | 81 | 79.1 | 79.9 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, fine range | 97.4 | 94.2 | 95.5 | 92.6 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, coarse range | 90.3 | 85 | 81.9 | 89 | at least 55 deg | extracted core |
+| Common-mode feedback loop phase margin | 96.5 | 87.5 | 75.7 | 97.3 | at least 45 deg | extracted core |
+| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.416 | 0.347 | 0.00999 | at most 0.5 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00587 | 0.0248 | 0.28 | 0.0163 | at most 0.5 mV | extracted core |
+| Output common-mode error at the second conversion after power-up | 7.89 | 7.79 | 4.71 | 6.73 | at most 10 mV | extracted core |
+| Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | extracted core |
+| Model against transistors at the fine sweep points |  |  |  |  | at most 1 steps | not run |
+| Self-checking bench of the conversion control |  |  |  |  | at most 0 checks | not run |
+| Outputs unknown after reset in Icarus |  |  |  |  | at most 0 outputs | not run |
+| Routed control logic, detailed-route violations |  |  |  |  | at most 0 violations | not run |
+| Setup slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
+| Hold slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
+<!-- results table: end -->
+
+The noise row is an estimate from .noise plus kT/C, because ngspice has no
+periodic noise analysis. Rows that show "not run" have no bench in the run yet.
+
+## Open items
+
+Every entry of `signoff/pending` is listed below with its reason. A row of the
+table that misses its limit or has not run stands here, with its figure at the
+worst corner of the run.
+
+<!-- open items: begin -->
+| Item | Best figure | Reason |
+|---|---|---|
+| Fine-range input noise, rms | 0.519 fF | estimate 0.519 fF at slow_hot against 0.5 fF on the extracted core (0.527 fF on the schematic) after three recorded attempts; met at tt |
+| Model against transistors at the fine sweep points | not run | the real-number model is not built yet |
+| Self-checking bench of the conversion control | not run | the logic bench around the model is not built yet |
+| Outputs unknown after reset in Icarus | not run | the logic bench around the model is not built yet |
+| Routed control logic, detailed-route violations | not run | the OpenROAD flow of the control logic is not built yet |
+| Setup slack at slow and fast corners, 5% derate | not run | the OpenROAD flow of the control logic is not built yet |
+| Hold slack at slow and fast corners, 5% derate | not run | the OpenROAD flow of the control logic is not built yet |
+| model | | the real-number SystemVerilog model and its parameter fit are not built yet |
+| logic_bench | | the self-checking logic bench around the RTL and the model is not built yet |
+| flow | | the OpenROAD flow script for the control logic is not built yet |
+| fault_tail_mirror_ratio | | planted fault that comes with the model, not built yet |
+| model_settling_tau | | the project's row that holds the model bench's fitted tau_ns at 29 ns or less comes with the model, not built yet |
+| fault_exponent_order | | planted logic fault that comes with the logic bench, not built yet |
+| crossing_sweep_fine_fast_hot | | fine sweep 1.08 steps at ff 85 C 1.08 V: both ±0.9 pF points read 1.1% low after the trim, a compression of the largest output swing; cause not confirmed |
+| conversion_cpu_time | | a fine conversion takes 33.5 s of CPU at tt on the extracted core (17.0 s on the schematic) against the plan's 8 s; thirteen recorded attempts in the design notes, Simulation time |
+<!-- open items: end -->
+
+## Curves
+
+The curves below are drawn from the same run's data, except where a caption
+names another run.
+
+<!-- curves: begin -->
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22, decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+
+![Transfer error after trim](transfer_error.png)
+
+**Settling after a full-scale step.** Written by doc/datasheet.py from signoff sim signoff/abbacap.toml settle --corner tt (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00587 mV coarse. The red line marks the limit.
+
+![Settling after a full-scale step](settling.png)
+
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from signoff sim signoff/abbacap.toml stability --corner tt (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+
+![Loop gain of the charge amplifier](loop_gain.png)
+
+**Noise floor against amplitude.** Written by model/records.py from parameter file tests/cases/model_parameters_tt.json: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.440 fF rms.
+
+![Noise floor against amplitude](noise_floor.png)
+<!-- curves: end -->
+
+**Drawn core.** The charge amplifier's OTA (left) and its feedback network with
+the dummy sensor (right), as placed by `layout/ca_core.py` and drawn by
+`layout/ca_core_picture.py`.
+
+![Drawn core](ca_core_layout.png)
+
+## Noise floor against amplitude
+
+The real-number model (`model/abbacap_model.sv`, the product's own conversion
+control around a model of the front end) converts long records in Icarus at tt,
+with its seeded Gaussian noise at the sampling instant. Each point is a sine of
+the given amplitude on the fine range, with the golden ratio's fraction of a
+cycle from one conversion to the next, so no two conversions of a record meet
+the sine at the same phase. Every record's words are decoded with the abbacap
+package. The uniform quantisers convert the same sampled voltages, comparator
+offset included, over the same full scale as the DAC's reach (±128 steps of
+Vref). The noise floor is the rms error of a record at the input, after one
+least-squares gain for all records of a quantiser and each record's own mean.
+Below about one step the error cannot exceed the signal itself, so the curves
+fall there.
+
+<!-- noise floor: begin -->
+Written by model/records.py from parameter file tests/cases/model_parameters_tt.json: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.440 fF rms.
+
+| Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
+|---|---|---|---|---|
+| 0.001 | 0.79 | 0.79 | 1.20 | 1.51 |
+| 0.01 | 0.79 | 0.79 | 2.60 | 3.29 |
+| 0.1 | 0.79 | 0.79 | 2.67 | 3.38 |
+| 0.25 | 0.79 | 0.79 | 2.64 | 3.36 |
+| 0.5 | 1.20 | 0.79 | 2.62 | 2.19 |
+| 1 | 2.14 | 0.79 | 2.60 | 1.22 |
+<!-- noise floor: end -->
+
+The floating-point word matches a uniform 10-bit quantiser of the same full
+scale for amplitudes up to a quarter of full scale, where the exponent stays 0
+and the step is the same 2.34 fF. Above that its step doubles and doubles again,
+and at full scale its floor approaches that of a uniform 8-bit quantiser. A
+10-bit floating-point word therefore never reads better than a uniform 10-bit
+one. What it saves is the DAC, which needs only the sign and seven bits.
+
+That is the comparison of table 1 in "A New Type Capacitive MEMS Accelerometer
+Digital Interface Circuit Design" (Acta Electronica Sinica, 2016), section 5,
+which sets the floating-point ADC against a uniform and a non-uniform ADC of the
+same number of bits. At 4, 6 and 8 bits the table gives a system noise floor of
+125.89, 65.31 and 55.59 ng/√Hz for the uniform ADC, 84.14, 55.58 and 54.33 for
+the non-uniform ADC, and 64.57, 54.34 and 53.09 for the floating-point ADC, so
+the uniform ADC's floor is 1.95, 1.20 and 1.05 times that of the floating-point
+ADC. Those figures are the in-band noise of a closed sigma-delta loop, and the
+ones here are the rms errors of single conversions, so only the ordering and the
+rough ratio compare. The ordering is the same. From an amplitude of about half a
+step upward the floating-point word reads below the uniform 8-bit quantiser,
+and the last column gives the ratio. It is largest at small amplitudes and
+falls toward full scale, where the signal spends most of its time in the
+coarsest segment. The ratio is larger than the paper's 8-bit figure because in
+abbacap the 2.34 fF step (0.68 fF rms of quantisation) outweighs the circuit
+noise of about 0.44 fF, whereas the paper's 8-bit system is limited by its
+sensor and amplifier noise. Its 4-bit case, which is limited by quantisation,
+is the closer one.
+
+## Regenerating this datasheet
+
+`make datasheet` rewrites the results table, the open items, the curves and the
+noise-floor table from a whole run:
+
+    make datasheet RUN=build/signoff/abbacap RUN_NAME="signoff run signoff/abbacap.toml"
+
+RUN defaults to the last whole run in `build/signoff/abbacap`. Where the run
+lacks a curve's data (a run made before the settle and stability benches wrote
+their waveforms, for example), the target runs that bench at tt with `signoff
+sim` and the caption names that run. The noise floor takes the model's
+parameters from the run's model bench at tt, and `make model` runs the same
+records alone (about 10 minutes of CPU for 16 points of 10^5 conversions).
+`PARAMETERS=FILE` gives a parameter file in their place.
