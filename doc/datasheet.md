@@ -113,6 +113,7 @@ of a sweep at tt.
 in the same command. Put the words to trim before the options or after `--`.
 
     $ abbacap trim --range fine --gain 0.996094 --offset-ff 0.0 0x15f 0x22a
+    trim fine: gain 0.996094, offset +0.000 fF (given)
       word  decoded pF  trimmed pF  step fF
     0x15f     0.89531     0.89882    9.412
     0x22a    -0.09961    -0.10000    2.353
@@ -130,9 +131,9 @@ fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
 go with them (wcs at the slow corners, bcs at fast_cold). The Source column says
 which netlist produced each figure. "Extracted core" means that the charge
 amplifier's two drawn cells, ota_fc and ca_network, are simulated from their
-extracted layouts and every other block from its schematic. Every limit of the specification has a
-row here, met or not, and a figure in bold misses its limit. The stretch row is
-printed and gates nothing.
+extracted layouts and every other block from its schematic. Every limit of the
+specification has a row here, met or not, and a figure in bold misses its limit.
+The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
 Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22`. A figure in bold misses its limit.
@@ -287,8 +288,12 @@ noise-floor table from a whole run:
 
 RUN defaults to the last whole run in `build/signoff/abbacap`. Where the run
 lacks a curve's data (a run made before the settle and stability benches wrote
-their waveforms, for example), the target runs that bench at tt with `signoff
-sim` and the caption names that run. The noise floor takes the model's
-parameters from the run's model bench at tt, and `make model` runs the same
-records alone (about 10 minutes of CPU for 16 points of 10^5 conversions).
-`PARAMETERS=FILE` gives a parameter file in their place.
+their waveforms, for example), the target takes it from an earlier `signoff sim`
+of that bench at tt in `build/signoff`, or runs one, and the caption names that
+run. The noise floor takes the model's parameters from the run's model bench at
+tt. Without one, it runs the model bench at tt, and it fails when there is no
+model bench. `PARAMETERS=FILE` gives a parameter file in their place. The
+records are kept in `build/model` and rerun only when the parameters change.
+`make model` runs them alone, which takes about 9 minutes of CPU for 16 points
+of 10^5 conversions. The target also redraws the picture of the drawn core from
+`build/layout`.
