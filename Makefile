@@ -78,9 +78,12 @@ extract: layout
 	signoff extract signoff/ca_core.toml ota_fc ca_network
 
 # long records of the model at tt and their noise floor
+# The parameters come from PARAMETERS, else from a RUN given on the command line,
+# else from the last run of the model bench, which is run at tt when there is none.
 PARAMETERS ?=
 model:
-	$(PYTHON) -m model.records $(if $(PARAMETERS),--parameters $(PARAMETERS)) --plot doc/noise_floor.png
+	$(PYTHON) -m model.records $(if $(PARAMETERS),--parameters $(PARAMETERS)) \
+	  $(if $(filter command line,$(origin RUN)),--run $(RUN)) --plot doc/noise_floor.png
 
 # datasheet table and curves from a whole run, with any missing bench run at tt
 datasheet: rtl layout
