@@ -776,7 +776,8 @@ typed-in tt parameters (OTA gain 422, 0.590 V reference pair, 116 fF top-plate
 parasitic, 0.22 mV of noise at sampling, which is 0.44 fF), because the model
 bench that fits them had not landed. It took 523 s of Icarus CPU for 16 points
 of 10^5 conversions, two at a time. The fitted gain was 1.046 for every
-quantiser, which is the decoder's nominal step read against the DAC's reach.
+quantiser, which is the ratio of the decoder's nominal step to the DAC's
+smaller one (1.063) times the amplifier's closed-loop gain (0.984).
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) |
 |---|---|---|---|
