@@ -122,7 +122,7 @@ def bench_folder(run_folder, run_name, bench, corner, files, simulate):
     sim_root = ROOT / "build" / "signoff" / f"abbacap.sim.{bench}"
     folder = sim_root / "spec" / bench / "tt"
     caption = f"signoff sim {CONFIG} {bench} --corner tt"
-    if not all((folder / name).exists() for name in files):
+    if not all((folder / name).exists() for name in files) or not is_current(folder, bench):
         if not simulate:
             raise FileNotFoundError(f"{run_folder} has no {', '.join(files)} from {bench} at {corner}; "
                                     f"run {caption}, or give --simulate")
@@ -132,6 +132,18 @@ def bench_folder(run_folder, run_name, bench, corner, files, simulate):
             raise FileNotFoundError(f"{caption} left no {', '.join(files)} in {folder}")
     print(f"{run_folder} lacks {bench} data, using {folder.relative_to(ROOT)}")
     return folder, caption, sim_root
+
+
+def is_current(folder, bench):
+    """True when a run of the bench is newer than every circuit, deck and layout script."""
+    log = Path(folder, "run.log")
+    if not log.exists():
+        return False
+    sources = [ROOT / "benches" / f"{bench}.sp", ROOT / "layout" / "ca_core.py"]
+    for pattern in ("analog/*.spice", "benches/*.inc", "rtl/*.sv"):
+        sources += ROOT.glob(pattern)
+    newest = max(source.stat().st_mtime for source in sources if source.exists())
+    return log.stat().st_mtime > newest
 
 
 def limit_of(specs, name, key):

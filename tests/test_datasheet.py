@@ -157,3 +157,16 @@ def test_datasheet_holds_every_marker_once():
     for marker in (results_table.BEGIN, results_table.END, datasheet.OPEN_BEGIN, datasheet.OPEN_END,
                    datasheet.CURVES_BEGIN, datasheet.CURVES_END, datasheet.NOISE_BEGIN, datasheet.NOISE_END):
         assert text.count(marker) == 1, marker
+
+
+def test_an_earlier_bench_run_counts_only_when_newer_than_the_circuit(tmp_path):
+    import os
+    import time
+    assert not datasheet.is_current(tmp_path, "settle")
+    log = tmp_path / "run.log"
+    log.write_text("error_fine_mv = 0.05\n")
+    os.utime(log, (0, 0))
+    assert not datasheet.is_current(tmp_path, "settle")
+    later = time.time() + 3600
+    os.utime(log, (later, later))
+    assert datasheet.is_current(tmp_path, "settle")
