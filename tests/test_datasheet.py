@@ -1,7 +1,9 @@
 # Datasheet generator tests
 
 import importlib.util
+import os
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -160,8 +162,6 @@ def test_datasheet_holds_every_marker_once():
 
 
 def test_an_earlier_bench_run_counts_only_when_newer_than_the_circuit(tmp_path):
-    import os
-    import time
     assert not datasheet.is_current(tmp_path, "settle")
     log = tmp_path / "run.log"
     log.write_text("error_fine_mv = 0.05\n")
