@@ -77,7 +77,20 @@ layout:
 extract: layout
 	signoff extract signoff/ca_core.toml ota_fc ca_network
 
-model logic datasheet:
+# long records of the model at tt and their noise floor
+# The parameters come from PARAMETERS, else from a RUN given on the command line,
+# else from the last run of the model bench, which is run at tt when there is none.
+PARAMETERS ?=
+model:
+	$(PYTHON) -m model.records $(if $(PARAMETERS),--parameters $(PARAMETERS)) \
+	  $(if $(filter command line,$(origin RUN)),--run $(RUN)) --plot doc/noise_floor.png
+
+# datasheet table and curves from a whole run, with any missing bench run at tt
+datasheet: rtl layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core_picture.py
+	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)" --simulate $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+logic:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
