@@ -10,7 +10,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := settle startup stability dac_pairs sweep_fine
 
-.PHONY: all rtl typical corners crossings test pytest signoff results layout extract model logic datasheet clean
+.PHONY: all rtl typical corners crossings test pytest signoff results layout extract model logic flow datasheet clean
 
 all: rtl
 
@@ -77,7 +77,15 @@ layout:
 extract: layout
 	signoff extract signoff/ca_core.toml ota_fc ca_network
 
-model logic datasheet:
+# run the logic bench and the reset test in Icarus
+logic:
+	$(PYTHON) -m benches.logic.run
+
+# place and route the conversion control with the kit's OpenROAD flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
