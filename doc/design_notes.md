@@ -767,3 +767,78 @@ After the trim the points read 0.3% (0.1 pF), 0.5% (0.25 and 0.5 pF) and 1.1%
 around 0.62 V on each output, so 0.85 V on the high side against a 1.08 V
 supply). The likely cause is the PMOS cascode of the OTA near triode at that
 swing, but no run has confirmed it, and the case stays in the pending list.
+
+## Conversion control sign-off
+
+The conversion control met its bench, its reset test and its flow on the first
+run, so this section records how each of them sees the logic rather than a
+failure and its fix.
+
+### Logic bench and reset test
+
+`make logic` (or `signoff sim signoff/abbacap.toml logic --corner tt`) writes 66
+conversions and their ideal words from the decoder's `quantise` into the run
+folder, then runs two Icarus benches. The logic bench converts them through
+`abbacap_model` with noise, offset and settling off and exact DAC steps, so every
+word is known. It covers both ranges and both signs, each side of the Vref/2 and
+Vref/4 edges and of both mantissa ends, zero, inputs above full scale and 24
+seeded inputs, with RANGE changed between 1 ns and 3999 ns before the start of
+the conversion that takes it. The reset test asserts RST_N 65 times at the
+control with the model's front end, in every clock of the conversion, in both
+halves, exactly on and one picosecond beside each edge, and checks the reset
+state, every output for X or Z, and the first two words after each release.
+
+| Run | failures | unknown_outputs | Wall time |
+|---|---|---|---|
+| `signoff sim ... logic --corner tt` | 0 | 0 | 1.6 s |
+| the same with tests/faults/exponent_order.patch applied to a copy | 36 | 0 | 1.6 s |
+
+A release exactly on a rising edge races that edge in Icarus, and the conversion
+started at that edge in every such case here. The reset test reads the counter
+after the release and expects the first VALID 16 edges later instead of 17.
+
+### Flow
+
+`make flow` runs flow/run_flow.py, which takes the stock ORFS flow through
+routing in build/flow with CORNERS slow and fast. It then times the routed
+database once for each corner with only that corner's Liberty loaded,
+propagated clocks, and parasitics from the flow's RCX rules scaled by 1.11
+(slow) or 0.89 (fast). The constraints derate every cell and net by 5%, early
+and late. The figures below come from `signoff sim signoff/abbacap.toml flow
+--corner tt` with NUM_CORES=2, which took 125 s.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | 24.474 ns | 24.791 ns |
+| Hold slack | 0.421 ns | 0.174 ns |
+| Detailed-route violations | 0 | |
+
+Synthesis gave 255 cells (4724 µm²), placed in a 151 µm square die at 41%
+utilisation. The worst setup path is RST_N to rst_wide, which has half a period
+against the falling edge. The worst hold path is bits[5] to code[5] at fast.
+
+### How the flow sees the clock-gate style ANDs
+
+`cmp` is the inverted clock gated by strobe_window, and yosys maps it to one
+sg13g2_nor2b_1. OpenSTA infers a clock gating check only where the gated clock
+reaches a register, so it infers none here. The constraints find the gate behind
+any port buffers and put two data checks on its pins instead. strobe_window must
+arrive before clk falls at the gate (setup, on the falling edge after the launch)
+and may change only after clk rises there (hold, on the launching edge). Both use
+the propagated clock at the gate's own pin, so the clock tree's skew between the
+gate and the strobe_window register is in them. At slow the hold check has
+0.56 ns of slack and the setup check 124.3 ns. The cmp port carries a generated
+clock (strobe, clk inverted), and the comparator's decision on comp is
+constrained 62.5 ns after that clock rises, which leaves it about 60 ns before the
+next rising edge.
+
+`exc` (excite_window & excite_late) and `rst_wide` (rst_ca & ~(reset_late &
+rst_n)) are left as ordinary data paths. Each term comes from a register on one
+clock edge, and the outputs carry a 50 ns output delay against both edges, so
+every term must settle within its half period. That is what keeps the two terms
+of each AND from switching together.
+
+The checks cover the gate's inputs and the ports. They leave out what lies
+beyond the ports: the cmp port has no output delay, so OpenSTA lists it as one
+unconstrained endpoint, and neither the pulse width at the comparator nor the
+loads of the analog switches are timed, because no port load is set.
