@@ -826,11 +826,12 @@ any port buffers and put two data checks on its pins instead. strobe_window must
 arrive before clk falls at the gate (setup, on the falling edge after the launch)
 and may change only after clk rises there (hold, on the launching edge). Both use
 the propagated clock at the gate's own pin, so the clock tree's skew between the
-gate and the strobe_window register is in them. At slow the hold check has
-0.56 ns of slack and the setup check 124.3 ns. The cmp port carries a generated
-clock (strobe, clk inverted), and the comparator's decision on comp is
-constrained 62.5 ns after that clock rises, which leaves it about 60 ns before the
-next rising edge.
+gate and the strobe_window register is in them, and both count in the worst
+slacks above. In the same run the hold check had 0.56 ns of slack at slow and
+0.23 ns at fast, and the setup check 124.3 ns and 124.7 ns. The cmp port carries
+a generated clock (strobe, clk inverted), and the comparator's decision on comp
+is constrained 62.5 ns after that clock rises, which left 60.8 ns of setup slack
+at slow.
 
 `exc` (excite_window & excite_late) and `rst_wide` (rst_ca & ~(reset_late &
 rst_n)) are left as ordinary data paths. Each term comes from a register on one
