@@ -19,11 +19,12 @@ from benches.measure.sweep import conversions, read_wrdata
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "model"
 
-# amplifier run: conversion k starts at k x 1.6 us, edge at 625 ns, sampling at 1.5 us
-AMPLIFIER_PERIOD_S = 1.6e-6
+# amplifier run: the warm-up and five conversions, each with its edge at 625 ns and
+# its sampling instant at 1.5 us
+AMPLIFIER_STARTS_S = (0.0, 4.0e-6, 5.6e-6, 7.2e-6, 8.8e-6, 10.4e-6)
 EDGE_S = 625e-9
 SAMPLE_S = 1.5e-6
-AMPLIFIER_POINTS = ((0, 0.9), (0, -0.9), (0, 0.0), (1, 3.6), (1, -3.6))
+AMPLIFIER_POINTS = ((0, -0.9), (0, 0.9), (0, -0.9), (0, 0.0), (1, 3.6), (1, -3.6))
 
 # DAC run: residue 950 ns into each 1 us sample, pairs from the widest
 DAC_READ_S = tuple(sample * 1e-6 + 0.95e-6 for sample in range(6))
@@ -155,22 +156,22 @@ def amplifier(context):
     # check each conversion's range and dC, then read its output at the sampling instant
     outputs = []
     for index, (range_bit, picofarads) in enumerate(AMPLIFIER_POINTS):
-        read = index * AMPLIFIER_PERIOD_S + SAMPLE_S
+        read = AMPLIFIER_STARTS_S[index] + SAMPLE_S
         if abs(fit.sample(waves, "dcap", read) - picofarads) > 1e-6 or \
                 (fit.sample(waves, "rng", read) > vdd / 2) != bool(range_bit):
             raise BenchFailure(f"amplifier conversion {index} is not range {range_bit} at {picofarads} pF")
         outputs.append(fit.sample(waves, "vdiff", read))
-    fine = fit.gain_and_offset(outputs[0], outputs[1], AMPLIFIER_POINTS[0][1])
-    coarse = fit.gain_and_offset(outputs[3], outputs[4], AMPLIFIER_POINTS[3][1])
+    fine = fit.gain_and_offset(outputs[1], outputs[2], AMPLIFIER_POINTS[1][1])
+    coarse = fit.gain_and_offset(outputs[4], outputs[5], AMPLIFIER_POINTS[4][1])
 
     # Take the offset at 0 pF, where the finest steps lie. The mean of the two
     # full-scale outputs also holds the amplifier's even-order error (0.25 mV at tt).
-    offset = outputs[2]
+    offset = outputs[3]
 
     # The fine range has the smaller feedback factor, so it settles slowest and its
     # time constant stands for both ranges. The slower sign is kept.
-    taus = [fit.fit_tau_ns(waves["time"], waves["vdiff"], index * AMPLIFIER_PERIOD_S + EDGE_S,
-                           index * AMPLIFIER_PERIOD_S + SAMPLE_S) for index in (0, 1)]
+    taus = [fit.fit_tau_ns(waves["time"], waves["vdiff"], AMPLIFIER_STARTS_S[index] + EDGE_S,
+                           AMPLIFIER_STARTS_S[index] + SAMPLE_S) for index in (1, 2)]
     print(f"  fine {fine[0]:.5f} V/pF, offset {1e3 * offset:+.4f} mV at 0 pF and {1e3 * fine[1]:+.4f} mV "
           f"from full scale, tau {taus[0]:.2f} and {taus[1]:.2f} ns")
     print(f"  coarse {coarse[0]:.5f} V/pF, offset {1e3 * coarse[1]:+.4f} mV from full scale")
