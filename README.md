@@ -104,8 +104,11 @@ schematics and writes their extracted netlists to `build/extracted/`. The
 benches simulate these netlists in place of the schematics. `make model` runs
 the real-number model's long records at tt and plots their noise floor, and
 `make datasheet` rewrites the [datasheet](doc/datasheet.md) from a whole run
-(`RUN=folder`, by default `build/signoff/abbacap`). `make logic` is not built
-yet and says so.
+(`RUN=folder`, by default `build/signoff/abbacap`). `make logic` runs the
+self-checking logic bench and the reset test of the conversion control in Icarus,
+and `make flow` places and routes the conversion control with the kit's stock
+OpenROAD flow and prints its route violations and its worst setup and hold slack
+over the slow and fast corners.
 
 The datasheet is the user guide. It gives the ports and timing, how to decode a
 word and trim a range with the `abbacap` command (`pip install .`), the results
@@ -116,8 +119,10 @@ and the main curves.
 The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Python 3.11 with numpy and
 pytest (and matplotlib for the datasheet's plots), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` decides, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in
+`$PDK_ROOT`, KLayout and Magic for the drawn core, OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD and Yosys for the control's flow, and `signoff`, the
+project's sign-off tool. The last line of `signoff run` decides, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which is not a sign-off.
 
 ## Layout of the repository
@@ -126,7 +131,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 |---|---|
 | analog/ | one block a file, and the top netlist abbacap.spice |
 | rtl/ | the conversion control and its d_cosim wrapper |
-| benches/ | ngspice testbenches and their measurements |
+| benches/ | ngspice testbenches, the model bench, the logic benches and their measurements |
+| flow/ | OpenROAD flow configuration, constraints and the flow script of the conversion control |
 | layout/ | the script that draws the charge amplifier core, and its picture's generator |
 | abbacap/ | Python decoder and trim, installed with its command by `pip install .` |
 | model/ | real-number SystemVerilog model and its long records |
