@@ -35,7 +35,7 @@ simulated from its schematic. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22 (31.5 minutes for the whole CI on 8 cores)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
@@ -54,19 +54,19 @@ Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by 
 | Settling error 250 ns after a full-scale step, coarse | 0.00587 | 0.0248 | 0.28 | 0.0163 | at most 0.5 mV | schematic |
 | Output common-mode error at the second conversion after power-up | 7.89 | 7.79 | 4.71 | 6.73 | at most 10 mV | schematic |
 | Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | schematic |
-| Model against transistors at the fine sweep points |  |  |  |  | at most 1 steps | not run |
-| Self-checking bench of the conversion control |  |  |  |  | at most 0 checks | not run |
-| Outputs unknown after reset in Icarus |  |  |  |  | at most 0 outputs | not run |
-| Routed control logic, detailed-route violations |  |  |  |  | at most 0 violations | not run |
-| Setup slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
-| Hold slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
+| Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | schematic |
+| Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
+| Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | configured |
+| Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | configured |
+| Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | configured |
+| Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | configured |
 
 CPU seconds of one conversion, from the same run with the sweeps sharing the cores:
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 37.4 | 36.2 | 38.0 | 38.3 |
-| sweep_coarse | 36.7 | 34.6 | 35.6 | 39.4 |
+| sweep_fine | 48.1 | 47.4 | 50.0 | 51.6 |
+| sweep_coarse | 47.7 | 45.0 | 46.9 | 52.0 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the

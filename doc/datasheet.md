@@ -136,7 +136,7 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -155,12 +155,13 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 | Settling error 250 ns after a full-scale step, coarse | 0.00587 | 0.0248 | 0.28 | 0.0163 | at most 0.5 mV | extracted core |
 | Output common-mode error at the second conversion after power-up | 7.89 | 7.79 | 4.71 | 6.73 | at most 10 mV | extracted core |
 | Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | extracted core |
-| Model against transistors at the fine sweep points |  |  |  |  | at most 1 steps | not run |
-| Self-checking bench of the conversion control |  |  |  |  | at most 0 checks | not run |
-| Outputs unknown after reset in Icarus |  |  |  |  | at most 0 outputs | not run |
-| Routed control logic, detailed-route violations |  |  |  |  | at most 0 violations | not run |
-| Setup slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
-| Hold slack at slow and fast corners, 5% derate |  |  |  |  | at least 0 ns | not run |
+| Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | model against transistors, extracted core |
+| Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
+| Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | RTL and model in Icarus |
+| Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
+| Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | routed control logic |
+| Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | routed control logic |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 26.3 | **34.8** | **33.5** | 18.7 | at most 29 ns | model against transistors, extracted core |
 <!-- results table: end -->
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
@@ -180,18 +181,8 @@ worst corner of the run.
 | Item | Best figure | Reason |
 |---|---|---|
 | Fine-range input noise, rms | 0.519 fF | estimate 0.519 fF at slow_hot against 0.5 fF on the extracted core (0.527 fF on the schematic) after three recorded attempts; met at tt |
-| Model against transistors at the fine sweep points | not run | the real-number model is not built yet |
-| Self-checking bench of the conversion control | not run | the logic bench around the model is not built yet |
-| Outputs unknown after reset in Icarus | not run | the logic bench around the model is not built yet |
-| Routed control logic, detailed-route violations | not run | the OpenROAD flow of the control logic is not built yet |
-| Setup slack at slow and fast corners, 5% derate | not run | the OpenROAD flow of the control logic is not built yet |
-| Hold slack at slow and fast corners, 5% derate | not run | the OpenROAD flow of the control logic is not built yet |
-| model | | the real-number SystemVerilog model and its parameter fit are not built yet |
-| logic_bench | | the self-checking logic bench around the RTL and the model is not built yet |
-| flow | | the OpenROAD flow script for the control logic is not built yet |
-| fault_tail_mirror_ratio | | planted fault that comes with the model, not built yet |
-| model_settling_tau | | the project's row that holds the model bench's fitted tau_ns at 29 ns or less comes with the model, not built yet |
-| fault_exponent_order | | planted logic fault that comes with the logic bench, not built yet |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 34.8 ns | fitted 34.8 ns at slow_hot and 33.5 ns at slow_cold against the plan's 29 ns bound (tt 26.3 ns, fast_cold 18.7 ns), while settling_fine and settling_coarse are met there; no sizing attempt made yet |
+| abbacap:faults:tail_mirror_ratio_model | | its row model_settling_tau already misses at slow_hot and slow_cold without the fault, so signoff counts no catch; with the fault the fitted tau reads 118 to 224 ns over the four corners against 18.7 to 34.8 ns without it |
 | crossing_sweep_fine_fast_hot | | fine sweep 1.08 steps at ff 85 C 1.08 V: both ±0.9 pF points read 1.1% low after the trim, a compression of the largest output swing; cause not confirmed |
 | conversion_cpu_time | | a fine conversion takes 33.5 s of CPU at tt on the extracted core (17.0 s on the schematic) against the plan's 8 s; thirteen recorded attempts in the design notes, Simulation time |
 <!-- open items: end -->
@@ -202,19 +193,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit f29fe39 on 2026-12-22, decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from signoff sim signoff/abbacap.toml settle --corner tt (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00587 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00587 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from signoff sim signoff/abbacap.toml stability --corner tt (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from parameter file tests/cases/model_parameters_tt.json: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.440 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of the clean-clone run of commit bde5c62: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.427 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -241,16 +232,16 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from parameter file tests/cases/model_parameters_tt.json: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.440 fF rms.
+Written by model/records.py from the model bench at tt of the clean-clone run of commit bde5c62: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.427 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.79 | 0.79 | 1.20 | 1.51 |
-| 0.01 | 0.79 | 0.79 | 2.60 | 3.29 |
-| 0.1 | 0.79 | 0.79 | 2.67 | 3.38 |
-| 0.25 | 0.79 | 0.79 | 2.64 | 3.36 |
-| 0.5 | 1.20 | 0.79 | 2.62 | 2.19 |
-| 1 | 2.14 | 0.79 | 2.60 | 1.22 |
+| 0.001 | 0.76 | 0.76 | 4.16 | 5.48 |
+| 0.01 | 0.85 | 0.85 | 3.32 | 3.90 |
+| 0.1 | 0.80 | 0.80 | 2.61 | 3.24 |
+| 0.25 | 0.82 | 0.82 | 2.68 | 3.26 |
+| 0.5 | 1.25 | 0.82 | 2.84 | 2.27 |
+| 1 | 2.32 | 0.81 | 2.82 | 1.21 |
 <!-- noise floor: end -->
 
 The floating-point word matches a uniform 10-bit quantiser of the same full

@@ -879,3 +879,55 @@ The checks cover the gate's inputs and the ports. They leave out what lies
 beyond the ports: the cmp port has no output delay, so OpenSTA lists it as one
 unconstrained endpoint, and neither the pulse width at the comparator nor the
 loads of the analog switches are timed, because no port load is set.
+
+## Model bench
+
+The model bench (`signoff sim signoff/abbacap.toml model --corner tt`) fits the
+real-number model to block runs at its corner and converts the fine sweep's
+first ten conversions with the transistors and with the model. The figures
+below come from the clean-clone run of commit bde5c62, with ota_fc and
+ca_network extracted and the other blocks as schematics.
+
+| Corner | tau_ns | OTA_GAIN | FEEDBACK_FINE_PF | disagreement_steps |
+|---|---|---|---|---|
+| tt | 26.3 | 419 | 3.65 | 1 |
+| slow_hot | 34.8 | 313 | 3.87 | 1 |
+| slow_cold | 33.5 | 287 | 3.86 | 1 |
+| fast_cold | 18.7 | 557 | 3.44 | 1 |
+
+The one step at every corner is the 0 pF point, whose sign falls on the
+residue's offset. In a scratch converter run at tt the top plates held +1.4 uV
+after sampling and the comparator decided negative, so the model's word there
+differs by one step (-1/2 against +1/2 of the finest step) whenever its offset
+falls on the other side. It cannot differ by more while the offset error stays
+under one finest step (1.14 mV).
+
+**Offset from the full-scale mean.** The first fit took OUTPUT_OFFSET_V as the
+mean of the amplifier outputs at +0.9 and -0.9 pF (+0.174 mV at tt). A scratch
+copy of the converter deck gave +437.73 and -437.06 mV at ±0.9 pF and +0.006 mV
+at 0 pF at the sampling instants, so the full-scale mean carries about 0.3 mV of
+even-order error. Fix: the amplifier run has a conversion at 0 pF, which gives
+the offset, while ±0.9 pF give the slope.
+
+**An amplifier run without a CMFB refresh hid the tail fault.** The first
+amplifier deck started from the operating point and never refreshed the CMFB.
+With tail_mirror_ratio planted (scratch copy, tt) its outputs sat at a common
+mode of 1.09 V, the fine gain fell to 0.072 V/pF and the fitted time constant
+read 21.4 ns, so the row held while the fault was in. Fix: a warm-up conversion
+in the converter's timing refreshes the CMFB in clocks 7 to 15 before the
+measured conversions, as the settle bench does. In the clean-clone run the
+fault then read 118 to 224 ns over the four corners.
+
+**tau_ns misses the plan's 29 ns at the slow corners.** The fitted time constant
+is 34.8 ns at slow_hot and 33.5 ns at slow_cold, where the OTA's gm is lowest,
+while settling_fine (0.416 and 0.347 mV) and settling_coarse still meet 0.5 mV
+there. No sizing attempt has been made yet, so the row stands in the pending
+list. Because the row fails without the fault, signoff counts no catch for the
+fault entry that names it, and that entry stands in the pending list too.
+
+**Whole CI time.** The clean-clone run of bde5c62 took 64 minutes on 8 cores:
+43 minutes for the specification rows and 21 minutes for the four fault
+entries, of which the two tail_mirror_ratio entries rerun the settle and the
+model benches at four corners. That is twice the plan's 30 minutes. The cost
+sits in the whole-converter conversions (48 to 52 s of CPU each with the cores
+shared, see Simulation time).
