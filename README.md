@@ -74,6 +74,9 @@ whole run, with eight simulations sharing the cores. A fine sweep at tt alone
 (`signoff sim signoff/abbacap.toml sweep_fine --corner tt`, extracted core) took
 33.5 s a conversion, and the same sweep on the schematic 17.0 s. The plan's 8 s
 is not met, and the design notes (section "Simulation time") give the attempts.
+The whole CI run of bde5c62 took 64 minutes on 8 cores, twice the plan's 30,
+because the model bench and the tail fault's two entries add whole-converter
+conversions (design notes, section "Model bench").
 
 `signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
 the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the
