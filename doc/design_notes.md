@@ -918,6 +918,14 @@ in the converter's timing refreshes the CMFB in clocks 7 to 15 before the
 measured conversions, as the settle bench does. In the clean-clone run the
 fault then read 118 to 224 ns over the four corners.
 
+**Offset of the amplifier run at slow_cold.** At slow_cold the amplifier run,
+on the settle bench's fixture, read -0.41 mV at 0 pF where the converter's own
+outputs read +0.03 mV. A scratch version that runs the amplifier in the
+converter fixture's source network, with the macro's DAC and comparator in
+place, read -0.077 mV. That version was not in the clean-clone run and is not
+merged. The 0 pF point decides the sign by its offset alone, and the run gave
+one step at every corner either way.
+
 **tau_ns misses the plan's 29 ns at the slow corners.** The fitted time constant
 is 34.8 ns at slow_hot and 33.5 ns at slow_cold, where the OTA's gm is lowest,
 while settling_fine (0.416 and 0.347 mV) and settling_coarse still meet 0.5 mV
