@@ -939,3 +939,48 @@ entries, of which the two tail_mirror_ratio entries rerun the settle and the
 model benches at four corners. That is twice the plan's 30 minutes. The cost
 sits in the whole-converter conversions (48 to 52 s of CPU each with the cores
 shared, see Simulation time).
+
+## Settling time constant at the slow corners
+
+**The fit is not the cause.** The model bench fits one exponential from the
+point where a tenth of the step is still to go. Refitting the clean-clone run's
+amplifier waveforms from 10%, 3%, 1% and 0.3% moved tau by at most 0.9 ns at
+any corner (slow_hot 34.0 to 33.4 ns and 34.8 to 34.1 ns for the two signs),
+so the response is one exponential after slewing. A scratch copy of the
+amplifier run with steps of 0.1, 0.45 and 0.9 pF (extracted, slow_hot) gave
+34.9, 34.9 and 34.0 ns, so the time constant is small-signal and not an output
+swing limit. The PMOS cascodes keep 0.10 V across them at +0.9 pF there. The
+stators settle within 15 ns of the edge.
+
+**Second method disagrees at the slow corners.** The stability bench's fine
+loop crosses over at 6.47, 6.22, 7.50 and 8.54 MHz (tt, slow_hot, slow_cold,
+fast_cold, same run), which for one dominant pole is 24.6, 25.6, 21.2 and
+18.6 ns. That matches the fitted 25.5 to 26.3 ns at tt and 18.0 to 18.7 ns at
+fast_cold, but not the 34 ns at slow_hot and 33 ns at slow_cold. Both slow
+corners run at 1.08 V. The cause of the difference was not found, and the row
+is judged on the fitted transient figure, which is what the model uses.
+
+**Three sizing attempts.** The supply current of the OTA is set by the two
+folding sources (190 uA each), and power reads 0.757 mW at tt against 0.8 mW,
+so the attempts moved current from the cascode branch into the input pair at
+the same supply current. Each was run as a scratch copy of the amplifier run on
+the schematic (`signoff sim` of a scratch configuration, `--schematic`), where
+the unchanged design gives 31.4 to 32.4 ns at slow_hot. The extracted core
+reads about 8% slower.
+
+| Attempt | Change | tau at slow_hot, schematic (ns) | Other figures | Kept |
+|---|---|---|---|---|
+| 1 | tail 56 units (140 uA a side, cascode branch 50 uA), CMFB replica tail 14 units | 28.3 to 28.8 | | no, about 31 ns extracted |
+| 2 | tail 64 units (160 uA a side, cascode branch 30 uA), replica 16 units | 27.6 to 29.3 | | no, the pair leaves weak inversion |
+| 3 | attempt 1 with the input pair doubled to 400 um a side, replica pair doubled | 26.3 to 26.7 (slow_cold 25.6 to 28.4) | ca_core sign-off passed with the redrawn pair and tail; settling_coarse 0.644 mV at slow_cold against 0.116 mV unchanged, start-up 4.24 mV | no, settling_coarse fails |
+
+In attempt 3 the coarse -FS step slews with 50 uA in each sink, where it had
+80 uA, and its recovery dips to -104 mV at 75 ns and crosses back late, so the
+250 ns reading fails. The unchanged design shows the same dip (-85 mV at
+100 ns) with more sink current. A tail larger than the folding sources
+starves the cascode branch during slewing, and more folding current costs power
+that the 0.8 mW row does not leave. With the current budget fixed, the input
+pair's gm at the slow corners cannot reach the plan's 29 ns without failing
+settling_coarse, so model_settling_tau stands as unmet with its best figure
+(34.8 ns at slow_hot, extracted) and the tail fault's model entry stays open
+with it.
