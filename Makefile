@@ -23,7 +23,7 @@ build/rtl/abbacap_cosim.vvp: rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
 	iverilog -g2012 -s abbacap_cosim -o $@ rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
 
 # run both sweeps at typical and print every point
-typical: rtl
+typical: rtl extract
 	@for range in fine coarse; do \
 	  echo "sweep_$$range at tt"; \
 	  $(SIM) sweep_$$range --corner tt || exit 1; \
@@ -31,7 +31,7 @@ typical: rtl
 	done
 
 # run one range's sweep at every corner
-corners: rtl
+corners: rtl extract
 	@for corner in $(CORNERS); do \
 	  echo "sweep_$(RANGE) at $$corner"; \
 	  $(SIM) sweep_$(RANGE) --corner $$corner || exit 1; \
@@ -51,7 +51,7 @@ crossings: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl layout
+signoff: rtl extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -64,7 +64,7 @@ results:
 	$(PYTHON) doc/results_table.py signoff/abbacap.limits.toml $(RUN) "$(RUN_NAME)" README.md
 
 # build everything, then the unit tests, then sign-off
-test: rtl layout pytest signoff
+test: rtl extract pytest signoff
 
 # draw the charge amplifier core with the kit's PCells
 # It always runs, because it takes seconds and a patched copy must never keep an old GDS.
@@ -73,9 +73,11 @@ layout:
 	@echo "drawing the charge amplifier core"
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core.py
 
-# match both drawn cells and write their extracted netlists
+# match both drawn cells, write Magic's netlists and merge their fingers
+# Every simulation of a drawn cell reads build/merged, so this always runs after the drawing.
 extract: layout
-	signoff extract signoff/ca_core.toml ota_fc ca_network
+	signoff extract signoff/ca_core.toml -D merged= ota_fc ca_network
+	$(PYTHON) layout/merge_fingers.py --to build/merged build/extracted/ota_fc.spice build/extracted/ca_network.spice
 
 # long records of the model at tt and their noise floor
 # The parameters come from PARAMETERS, else from a RUN given on the command line,
@@ -86,7 +88,7 @@ model:
 	  $(if $(filter command line,$(origin RUN)),--run $(RUN)) --plot doc/noise_floor.png
 
 # datasheet table and curves from a whole run, with any missing bench run at tt
-datasheet: rtl layout
+datasheet: rtl extract
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core_picture.py
 	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)" --simulate $(if $(PARAMETERS),--parameters $(PARAMETERS))
 

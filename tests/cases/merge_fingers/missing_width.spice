@@ -1,0 +1,4 @@
+* pair, extracted by Magic
+.subckt pair A B G VSS
+X0 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u l=0.13u pre_layout=0
+.ends pair

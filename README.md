@@ -103,8 +103,10 @@ and `make crossings` runs each block's shortest bench once at the crossings of
 the specification's ranges, from the schematic, outside CI.
 `make layout` draws the charge amplifier's two leaf cells, ota_fc and
 ca_network, into `build/layout/`, and `make extract` matches them against their
-schematics and writes their extracted netlists to `build/extracted/`. The
-benches simulate these netlists in place of the schematics. `make model` runs
+schematics, writes Magic's netlists to `build/extracted/` and merges each set of
+parallel fingers into one instance in `build/merged/` (layout/merge_fingers.py).
+The benches simulate the merged netlists in place of the schematics, so run
+`make extract` before `signoff sim` after every change to the layout. `make model` runs
 the real-number model's long records at tt and plots their noise floor, and
 `make datasheet` rewrites the [datasheet](doc/datasheet.md) from a whole run
 (`RUN=folder`, by default `build/signoff/abbacap`). `make logic` runs the

@@ -939,3 +939,88 @@ entries, of which the two tail_mirror_ratio entries rerun the settle and the
 model benches at four corners. That is twice the plan's 30 minutes. The cost
 sits in the whole-converter conversions (48 to 52 s of CPU each with the cores
 shared, see Simulation time).
+
+## Merged extracted netlists
+
+Magic writes every finger of a drawn transistor as its own instance, and the
+PSP model costs the same for each. `make extract` therefore passes Magic's
+netlists in `build/extracted/` through layout/merge_fingers.py, which writes
+`build/merged/`, and every configuration simulates the merged netlists
+(`extracted = "$merged"` in each drawn cell's entry). You can simulate Magic's
+own netlists instead with `-D merged=` on any `signoff sim` or `signoff run`.
+
+The script merges instances of the kit's MOS subcircuits that share the model,
+gate, bulk, the same pair of drain and source nets in either order, w, l and
+every other parameter. The merged instance takes m equal to the number of
+fingers, and its ad, as, pd and ps are the means over the fingers, so that m
+times each equals the sum. A finger whose drain and source are the other way
+round brings its areas with it, swapped. Fingers whose as is zero, for which the
+kit computes all four values itself, are never merged with fingers that give
+them. Dummies with all four terminals on one net are dropped. Capacitors, MIM
+units and every other line pass through unchanged.
+
+The merge is exact in the typical models because the kit hands m to the PSP
+model as mult, which scales the junctions as well as the channel. With
+mismatch, delvto and factuo are drawn once for the merged instance with a
+spread divided by the square root of m w l, which is the spread of the mean of
+m fingers. The width and length draws (4 nm and 2 nm) are shared by the merged
+fingers instead of averaged, which is small against delvto. MIM units are not
+merged, although several are parallel, because the kit scales each unit's
+capacitance mismatch by its own area and one instance with m would share a
+single draw.
+
+| Cell | Transistors before | Shorted dummies | Transistors after | Capacitors kept | MIM units kept |
+|---|---|---|---|---|---|
+| ota_fc | 278 | 22 | 11 | 56 | 0 |
+| ca_network | 108 | 0 | 62 | 529 | 60 |
+
+Both counts after the merge equal the schematics' own (11 and 62).
+
+### Sign-off
+
+`signoff run signoff/ca_core.toml -j 2` gave SIGNOFF PASS with the merged
+netlists, in 16 s of wall time. pex read them as the project's own extraction
+with 1212 fF (ota_fc) and 3199 fF (ca_network) of wiring, the same as Magic's,
+and LVS matched 11 and 96 devices. The feedback_unit_missing fault was caught by
+lvs:ca_network.
+
+### Runs side by side
+
+Each pair below was run at the same time on the extracted layout, one thread
+each, on this machine while other simulations were running.
+
+| Run | Netlist | Result | CPU |
+|---|---|---|---|
+| `signoff sim signoff/abbacap.toml sweep_fine --corner tt` | merged | transfer_error_steps 0.502, function_errors 0 | 19.40 s a conversion, 356.1 s of analysis |
+| same, `-D merged=` | Magic's | transfer_error_steps 0.502, function_errors 0 | 31.98 s a conversion, 587.1 s of analysis |
+| `signoff sim signoff/abbacap.toml settle --corner slow_cold` | merged | error_fine_mv 0.34671, error_coarse_mv 0.27983 | 139.5 s |
+| same, `-D merged=` | Magic's | error_fine_mv 0.34660, error_coarse_mv 0.27997 | 278.7 s |
+
+The nine words of the fine sweep and their decoded and trimmed values are the
+same in both runs. The fine conversion is 1.65 times faster and the settle
+bench twice as fast.
+
+The small configuration's rows (`signoff run signoff/ca_core.toml --only
+pex,spec`, with and without `-D merged=`) gave the same feedback ratios at
+every corner. The OTA's DC gain read higher on the merged netlist.
+
+| Corner | ota_dc_gain merged (dB) | ota_dc_gain Magic's (dB) |
+|---|---|---|
+| tt | 52.622 | 52.450 |
+| slow_hot | 50.038 | 49.916 |
+| slow_cold | 49.352 | 49.155 |
+| fast_cold | 55.110 | 54.922 |
+
+**Gain difference from rshunt, not from the merge.** With every port held at
+the same voltages, the merged and unmerged ota_fc carried the same currents to
+within a few fA (scratch ngspice deck at tt). The difference comes from the
+bench's `rshunt=1e12`, which ngspice adds from every node to ground, including
+the internal nodes of each PSP instance. The OTA bench holds 127 equations with
+the merged netlist and 928 with Magic's, and the 801 extra nodes at about 0.6 V
+draw some 500 pA. The bench feeds the inputs through 1 Gohm, so at a fixed CMFB
+level of 0.2837 V the output common mode moved by 11 mV and the gain read
+52.532 dB merged against 52.580 dB unmerged. A scratch copy of the same deck
+with `rshunt=1e16` gave 52.5263 dB and 52.5264 dB, with the outputs 0.6 uV
+apart. The bench's bisection takes up most of the shift in the CMFB level, but
+stops anywhere within its 1 mV window, and what remains gives the table's
+spread. No row changes its verdict.
