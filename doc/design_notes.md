@@ -957,8 +957,26 @@ loop crosses over at 6.47, 6.22, 7.50 and 8.54 MHz (tt, slow_hot, slow_cold,
 fast_cold, same run), which for one dominant pole is 24.6, 25.6, 21.2 and
 18.6 ns. That matches the fitted 25.5 to 26.3 ns at tt and 18.0 to 18.7 ns at
 fast_cold, but not the 34 ns at slow_hot and 33 ns at slow_cold. Both slow
-corners run at 1.08 V. The cause of the difference was not found, and the row
-is judged on the fitted transient figure, which is what the model uses.
+corners run at 1.08 V. Scratch runs at slow_hot on Magic's extracted netlists
+narrowed it down without finding the cause:
+
+| Run | Time constant (ns) |
+|---|---|
+| closed-loop AC from a source in series with the top stator, stability bench's operating point, CMFB held by PRE | 21.2 (f3dB 7.5 MHz) |
+| the same with PRE off and the CMFB level set through Rhold | 22.5 |
+| 10 mV step of that source in a transient from the same operating point | 22.1 |
+| stator edge with 0.1 pF of imbalance in the same bench, CMFB held / free | 27.1 / 30.5 |
+| model bench's amplifier run (0.1 to 0.9 pF) | 34.0 to 35.1 |
+| the same with 200 pF on VBN, VBNC, VBP and VBPC | 33.8 to 35.1 |
+| the same with default abstol and vntol, and with a 1 ns maximum step | 34.0 to 35.1, 34.3 to 35.4 |
+
+The operating points agree within a few mV (VBN 294.6 mV, VBPC 487 mV, CMFB
+285.7 to 286.3 mV, folding nodes 931 mV in both), the sampling switches' top
+plates follow the outputs within 5 mV at the edge, and the OTA's differential
+input decays with the same 34 ns as the output. The stator edge itself slows the
+response: the input common mode jumps by some 150 mV for 5 ns, the tail by
+125 mV and the CMFB node by 28 mV. The row is judged on the fitted transient
+figure, which is what the model uses.
 
 **Three sizing attempts.** The supply current of the OTA is set by the two
 folding sources (190 uA each), and power reads 0.757 mW at tt against 0.8 mW,
