@@ -113,7 +113,7 @@ def compile_point(parameters, seed, output):
     defines = [f"-P{TOP}.{name}={parameters[name]!r}" for name in PARAMETERS
                if name in parameters and name != "SEED"]
     defines.append(f"-P{TOP}.SEED={seed}")
-    subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(output), *defines,
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", TOP, "-o", str(output), *defines,
                     *[str(ROOT / source) for source in SOURCES]], check=True)
 
 

@@ -113,7 +113,7 @@ def run_step(command, log, cwd):
 def run_bench(top, folder, cases_path):
     """Compile and run one bench, echo its output, and return its figures."""
     image = folder / f"{top}.vvp"
-    compiled = run_step(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image,
+    compiled = run_step(["iverilog", "-g2012", "-Wall", "-I", HERE, "-I", ROOT / "model", "-s", top, "-o", image,
                          *SOURCES, HERE / f"{top}.sv"], folder / f"{top}.compile.log", folder)
     if compiled.returncode != 0:
         sys.stdout.write(compiled.stdout + compiled.stderr)

@@ -194,7 +194,8 @@ def run_model(values, points, folder):
     program.unlink(missing_ok=True)
     log = folder / "model_run.log"
     with open(log, "w") as handle:
-        built = subprocess.run(["iverilog", "-g2012", "-s", "model_bench", "-o", str(program), *overrides,
+        built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "model_bench",
+                                "-o", str(program), *overrides,
                                 *(str(ROOT / source) for source in MODEL_SOURCES)],
                                stdout=handle, stderr=subprocess.STDOUT)
         if built.returncode:

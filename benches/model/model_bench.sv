@@ -3,20 +3,10 @@
 `timescale 1ns / 1ps
 
 module model_bench #(
-    parameter real CHARGE_VOLTS = 1.8,
-    parameter real INPUT_PF = 21.0,
-    parameter real FEEDBACK_FINE_PF = 3.6,
-    parameter real FEEDBACK_COARSE_PF = 14.4,
-    parameter real OTA_GAIN = 400.0,
-    parameter real TAU_NS = 15.0,
-    parameter real OUTPUT_OFFSET_V = 0.0,
-    parameter real NOISE_V = 0.0,
-    parameter integer SEED = 1,
-    parameter real COMPARATOR_OFFSET_V = 0.0,
-    parameter real STEP_FULL_V = 0.6 * 0.945 / 128.0,
-    parameter real STEP_HALF_V = 0.3 * 0.945 / 128.0,
-    parameter real STEP_QUARTER_V = 0.15 * 0.945 / 128.0
+    `include "abbacap_parameters.svh"
 );
+
+    `include "abbacap_harness.svh"
 
     // the transistor benches' timing
     localparam real RELEASE_NS = 1000.0;
@@ -24,37 +14,13 @@ module model_bench #(
     localparam real CONVERSION_NS = 4000.0;
     localparam integer MAX_POINTS = 64;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        range_in = 1'b0;
-    real         dcap_pf = 0.0;
-    logic [10:0] code;
-    logic        valid;
-
     real    points [0:MAX_POINTS-1];
     integer count = 0;
     integer words = 0;
 
     abbacap_model #(
-        .CHARGE_VOLTS(CHARGE_VOLTS), .INPUT_PF(INPUT_PF),
-        .FEEDBACK_FINE_PF(FEEDBACK_FINE_PF), .FEEDBACK_COARSE_PF(FEEDBACK_COARSE_PF),
-        .OTA_GAIN(OTA_GAIN), .TAU_NS(TAU_NS), .OUTPUT_OFFSET_V(OUTPUT_OFFSET_V),
-        .NOISE_V(NOISE_V), .SEED(SEED), .COMPARATOR_OFFSET_V(COMPARATOR_OFFSET_V),
-        .STEP_FULL_V(STEP_FULL_V), .STEP_HALF_V(STEP_HALF_V), .STEP_QUARTER_V(STEP_QUARTER_V)
-    ) model (
-        .clk(clk), .rst_n(rst_n), .range_in(range_in), .dcap_pf(dcap_pf),
-        .code(code), .valid(valid)
-    );
-
-    // 4 MHz clock, rising edges at 125 ns + k x 250 ns
-    initial begin
-        #125;
-        forever begin
-            clk = 1'b1;
-            #125 clk = 1'b0;
-            #125;
-        end
-    end
+        `include "abbacap_parameter_map.svh"
+    ) model (.*);
 
     // read the sensor points, one dC in pF a line
     initial begin
