@@ -4,26 +4,12 @@
 
 module logic_tb;
 
-    localparam real PERIOD = 250.0;
+    `include "abbacap_harness.svh"
+    `include "cases.svh"
+
     localparam real CONVERSION = 16 * PERIOD;
     localparam real FIRST_START = 875.0;
     localparam real DCAP_LEAD = 1500.0;
-    localparam int  MAX_CASES = 256;
-
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        range_in = 1'b0;
-    real         dcap_pf = 0.0;
-    logic [10:0] code;
-    logic        valid;
-
-    // conversions and their ideal words
-    int          count = 0;
-    real         dcaps [MAX_CASES];
-    real         volts [MAX_CASES];
-    logic        ranges [MAX_CASES];
-    logic [10:0] words [MAX_CASES];
-    real         leads [MAX_CASES];
 
     int          failures = 0;
     int          reported = 0;
@@ -35,12 +21,7 @@ module logic_tb;
         .OTA_GAIN(1.0e12), .TAU_NS(1.0e-3), .OUTPUT_OFFSET_V(0.0), .NOISE_V(0.0),
         .COMPARATOR_OFFSET_V(0.0),
         .STEP_FULL_V(0.6 / 128.0), .STEP_HALF_V(0.3 / 128.0), .STEP_QUARTER_V(0.15 / 128.0)
-    ) dut (
-        .clk(clk), .rst_n(rst_n), .range_in(range_in), .dcap_pf(dcap_pf),
-        .code(code), .valid(valid)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    ) dut (.*);
 
     function automatic real start_time(input int index);
         return FIRST_START + index * CONVERSION;
@@ -49,23 +30,6 @@ module logic_tb;
     task automatic fail(input string what);
         failures++;
         if (failures <= 30) $display("  FAIL at %t: %s", $time, what);
-    endtask
-
-    // read the conversions
-    task automatic read_cases();
-        string path;
-        int    file;
-        int    items;
-        if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases=FILE given");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "cannot open %s", path);
-        items = $fscanf(file, "%d\n", count);
-        if (items != 1 || count < 2 || count > MAX_CASES) $fatal(1, "bad case count in %s", path);
-        for (int n = 0; n < count; n++) begin
-            items = $fscanf(file, "%f %d %h %f %f\n", dcaps[n], ranges[n], words[n], leads[n], volts[n]);
-            if (items != 5) $fatal(1, "case %0d of %s is garbled", n, path);
-        end
-        $fclose(file);
     endtask
 
     // stimulus: input after the previous sample, range at its own lead

@@ -8,7 +8,8 @@ module reset_tb;
     localparam longint STEP = 1;
     localparam longint RISE_PS = PERIOD_PS / 2;
     localparam int  EPISODES = 64;
-    localparam int  MAX_CASES = 256;
+
+    `include "cases.svh"
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -19,14 +20,6 @@ module reset_tb;
     logic [2:0]  sel;
     logic [6:0]  bh, bl;
     logic [10:0] code;
-
-    // conversions and their ideal words
-    int          count = 0;
-    real         dcaps [MAX_CASES];
-    real         volts [MAX_CASES];
-    logic        ranges [MAX_CASES];
-    logic [10:0] words [MAX_CASES];
-    real         leads [MAX_CASES];
 
     int          failures = 0;
     int          unknown_outputs = 0;
@@ -134,23 +127,6 @@ module reset_tb;
             default: return "in a low half";
         endcase
     endfunction
-
-    // read the conversions
-    task automatic read_cases();
-        string path;
-        int    file;
-        int    items;
-        if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases=FILE given");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "cannot open %s", path);
-        items = $fscanf(file, "%d\n", count);
-        if (items != 1 || count < 2 || count > MAX_CASES) $fatal(1, "bad case count in %s", path);
-        for (int n = 0; n < count; n++) begin
-            items = $fscanf(file, "%f %d %h %f %f\n", dcaps[n], ranges[n], words[n], leads[n], volts[n]);
-            if (items != 5) $fatal(1, "case %0d of %s is garbled", n, path);
-        end
-        $fclose(file);
-    endtask
 
     // sample the outputs between edges, and hold the reset state while asserted
     initial begin : sampler
