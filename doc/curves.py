@@ -115,14 +115,31 @@ def _pyplot():
     return plt
 
 
-def _caption(figure, caption):
+def _figure(rows, columns, size, **options):
+    return _pyplot().subplots(rows, columns, figsize=size, dpi=100, **options)
+
+
+def _label(axis, xlabel=None, ylabel=None, which="major", legend=True):
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    if ylabel:
+        axis.set_ylabel(ylabel)
+    axis.grid(True, which=which, linewidth=0.3)
+    if legend:
+        axis.legend(fontsize=7)
+
+
+def _save(figure, png_path, caption, bottom=0.06):
+    """Put the caption under the plots, write the PNG and free the figure."""
     figure.text(0.01, 0.01, caption, fontsize=5.5, color="dimgrey", wrap=True)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(png_path)
+    _pyplot().close(figure)
 
 
 def plot_transfer(errors, png_path, caption, limit_steps=None):
     """errors: {range_name: {corner: [(input_pf, error_steps), ...]}}"""
-    plt = _pyplot()
-    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=100, sharey=True)
+    figure, axes = _figure(1, 2, (7.2, 3.4), sharey=True)
     markers = ["o", "s", "^", "v", "D", "x"]
     for axis, range_name in zip(axes, ("fine", "coarse")):
         for index, (corner, points) in enumerate(sorted(errors.get(range_name, {}).items())):
@@ -134,20 +151,14 @@ def plot_transfer(errors, png_path, caption, limit_steps=None):
             axis.axhline(-limit_steps, color="red", linewidth=0.8)
         axis.axhline(0.0, color="grey", linewidth=0.4)
         axis.set_title(f"{range_name} range", fontsize=9)
-        axis.set_xlabel("input (pF)")
-        axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=7)
+        _label(axis, "input (pF)")
     axes[0].set_ylabel("error after trim (steps of own segment)")
-    _caption(figure, caption)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(png_path)
-    plt.close(figure)
+    _save(figure, png_path, caption)
 
 
 def plot_settling(waveforms, png_path, caption, limit_mv=None):
     """waveforms: {(range_name, sign): (time, vdiff)}"""
-    plt = _pyplot()
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=100)
+    figure, (left, right) = _figure(1, 2, (7.2, 3.4))
     for (range_name, sign), (time, vdiff) in sorted(waveforms.items()):
         after = (time >= STATOR_EDGE_S - 50e-9) & (time <= LATE_S)
         since = (time[after] - STATOR_EDGE_S) * 1e9
@@ -156,28 +167,19 @@ def plot_settling(waveforms, png_path, caption, limit_mv=None):
         final = np.interp(LATE_S, time, vdiff)
         error = np.abs(vdiff[after] - final) * 1e3
         right.semilogy(since, np.maximum(error, 1e-4), linewidth=0.9, label=label)
-    left.set_xlabel("time after the stator edge (ns)")
-    left.set_ylabel("differential output (V)")
-    left.grid(True, linewidth=0.3)
-    left.legend(fontsize=7)
+    _label(left, "time after the stator edge (ns)", "differential output (V)")
     if limit_mv is not None:
         right.axhline(limit_mv, color="red", linewidth=0.8)
     right.axvline((EARLY_S - STATOR_EDGE_S) * 1e9, color="grey", linewidth=0.8)
     right.set_xlim(0, 600)
     right.set_ylim(1e-3, 1e3)
-    right.set_xlabel("time after the stator edge (ns)")
-    right.set_ylabel("distance from the final value (mV)")
-    right.grid(True, which="both", linewidth=0.3)
-    _caption(figure, caption)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(png_path)
-    plt.close(figure)
+    _label(right, "time after the stator edge (ns)", "distance from the final value (mV)", "both", legend=False)
+    _save(figure, png_path, caption)
 
 
 def plot_loop_gain(loops, png_path, caption, limit_deg=None):
     """loops: {name: (frequency, magnitude, phase_deg)}"""
-    plt = _pyplot()
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    figure, (upper, lower) = _figure(2, 1, (6.4, 4.8), sharex=True)
     for name in LOOPS:
         if name not in loops:
             continue
@@ -188,15 +190,8 @@ def plot_loop_gain(loops, png_path, caption, limit_deg=None):
         lower.semilogx(frequency, phase, linewidth=0.9, color=line.get_color())
         upper.plot([crossover], [0.0], "o", markersize=3, color=line.get_color())
     upper.axhline(0.0, color="grey", linewidth=0.6)
-    upper.set_ylabel("loop gain (dB)")
-    upper.grid(True, which="both", linewidth=0.3)
-    upper.legend(fontsize=7)
+    _label(upper, ylabel="loop gain (dB)", which="both")
     if limit_deg is not None:
         lower.axhline(-180.0 + limit_deg, color="red", linewidth=0.8)
-    lower.set_ylabel("phase (deg)")
-    lower.set_xlabel("frequency (Hz)")
-    lower.grid(True, which="both", linewidth=0.3)
-    _caption(figure, caption)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(png_path)
-    plt.close(figure)
+    _label(lower, "frequency (Hz)", "phase (deg)", "both", legend=False)
+    _save(figure, png_path, caption, bottom=0.05)

@@ -153,6 +153,14 @@ def limit_of(specs, name, key):
     raise ValueError(f"no {key} limit for the row {name}")
 
 
+def draw(plot, data, png_path, limit, source, extracted, *remarks):
+    """Plot one curve with a caption naming its data, and return the caption."""
+    caption = " ".join([f"Written by doc/datasheet.py from {source} ({netlist_words(['schematic'], extracted)}).",
+                        *remarks])
+    plot(data, png_path, caption, limit)
+    return caption
+
+
 def transfer_figure(run_folder, run_name, supplies, simulate, png_path, limit_steps):
     errors, sources, extracted = {}, {}, []
     for range_name in ("fine", "coarse"):
@@ -178,11 +186,9 @@ def transfer_figure(run_folder, run_name, supplies, simulate, png_path, limit_st
             phrases.append(f"{' and '.join(benches)} at {corners} {where}")
         else:
             phrases.append(where)
-    caption = (f"Written by doc/datasheet.py from the words of {'; '.join(phrases)}, decoded and trimmed "
-               f"with the abbacap package ({netlist_words(['schematic'], extracted)}). "
-               f"The red lines mark the limit.")
-    curves.plot_transfer(errors, png_path, caption, limit_steps)
-    return caption
+    return draw(curves.plot_transfer, errors, png_path, limit_steps,
+                f"the words of {'; '.join(phrases)}, decoded and trimmed with the abbacap package", extracted,
+                "The red lines mark the limit.")
 
 
 def settling_figure(run_folder, run_name, simulate, png_path, limit_mv):
@@ -196,11 +202,9 @@ def settling_figure(run_folder, run_name, simulate, png_path, limit_mv):
     check_against_log(folder / "run.log", {"error_fine_mv": errors["fine"],
                                            "error_coarse_mv": errors["coarse"]}, relative=0.01)
     print(f"  settle at tt: {errors['fine']:.4f} mV fine, {errors['coarse']:.4f} mV coarse")
-    caption = (f"Written by doc/datasheet.py from {where} ({netlist_words(['schematic'], extracted_cells(root))}). "
-               f"Error 250 ns after the edge: {errors['fine']:.3g} mV fine, {errors['coarse']:.3g} mV coarse. "
-               f"The red line marks the limit.")
-    curves.plot_settling(waveforms, png_path, caption, limit_mv)
-    return caption
+    return draw(curves.plot_settling, waveforms, png_path, limit_mv, where, extracted_cells(root),
+                f"Error 250 ns after the edge: {errors['fine']:.3g} mV fine, {errors['coarse']:.3g} mV coarse.",
+                "The red line marks the limit.")
 
 
 def loop_gain_figure(run_folder, run_name, simulate, png_path, limit_deg):
@@ -214,11 +218,8 @@ def loop_gain_figure(run_folder, run_name, simulate, png_path, limit_deg):
     check_against_log(folder / "run.log", {"pm_reset_deg": reset, "pm_fine_deg": margins["fine"],
                                            "pm_coarse_deg": margins["coarse"]}, absolute=0.1)
     print(f"  stability at tt: reset {reset:.1f}, fine {margins['fine']:.1f}, coarse {margins['coarse']:.1f} deg")
-    caption = (f"Written by doc/datasheet.py from {where} "
-               f"({netlist_words(['schematic'], extracted_cells(root))}). "
-               f"The red line marks the phase at the limit of the margin.")
-    curves.plot_loop_gain(loops, png_path, caption, limit_deg)
-    return caption
+    return draw(curves.plot_loop_gain, loops, png_path, limit_deg, where, extracted_cells(root),
+                "The red line marks the phase at the limit of the margin.")
 
 
 def check_against_log(log_path, figures, relative=None, absolute=None):
