@@ -69,6 +69,14 @@ Rdc_n xamplifier.inx OUTP 1g noisy=0
 Rhold_p TOPP VCM 1g noisy=0
 Rhold_n TOPN VCM 1g noisy=0
 
+* boosted gates of the tracking switches, held 0.9 VDD above the input as in
+* tracking, because the operating point cannot charge a boot capacitor and left
+* the switches half on at the slow corners
+Vboost_p boost_p xsample_p.bb dc {0.9*vdd}
+Rboost_p xsample_p.g boost_p 1 noisy=0
+Vboost_n boost_n xsample_n.bb dc {0.9*vdd}
+Rboost_n xsample_n.g boost_n 1 noisy=0
+
 * sensor at rest, and a 10 fF probe that measures the charge gain
 Csensor_top EXT PM 10p
 Csensor_bottom EXB PM 10p
@@ -164,6 +172,9 @@ alter eheld_n4 gain = $&dummy_gain
 alter ereset gain = 1
 alter eexcite gain = 0
 alter esample gain = 0
+* release the gates as SMP opens the switches
+alter rboost_p = 1e12
+alter rboost_n = 1e12
 op
 let reset_cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - target_cm)
 echo "reset_cm_error_mv = $&reset_cm_error_mv"

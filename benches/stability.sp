@@ -78,9 +78,16 @@ Cbot exb pm 10p
 * sampling switches tracking throughout
 Vsmps smps 0 {vdd}
 
-* boosted gates of the tracking switches, which hold no DC level of their own
-.nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
-.nodeset v(xsample_p2.bt)=1.8 v(xsample_p2.g)=1.8 v(xsample_n2.bt)=1.8 v(xsample_n2.g)=1.8
+* boosted gates of the tracking switches
+* The operating point cannot charge a boot capacitor, so a nodeset left each gate
+* near VDD, which at slow_hot is 0.41 V above the outputs. The switches then half
+* hid the DAC from the loop, and the fine loop crossed over at 6.2 MHz where a
+* transient kick settled with 35 ns. Each gate is held 0.9 VDD above its boot
+* capacitor's lower plate instead, as in tracking, and follows it in AC.
+Vboost_p xsample_p.g xsample_p.bb dc {0.9*vdd}
+Vboost_n xsample_n.g xsample_n.bb dc {0.9*vdd}
+Vboost_p2 xsample_p2.g xsample_p2.bb dc {0.9*vdd}
+Vboost_n2 xsample_n2.g xsample_n2.bb dc {0.9*vdd}
 
 .control
 set wr_singlescale

@@ -1087,3 +1087,44 @@ with `rshunt=1e16` gave 52.5263 dB and 52.5264 dB, with the outputs 0.6 uV
 apart. The bench's bisection takes up most of the shift in the CMFB level, but
 stops anywhere within its 1 mV window, and what remains gives the table's
 spread. No row changes its verdict.
+
+## Sampling switches in the small-signal benches
+
+**The stability and noise benches measured the loop with the DAC half
+disconnected.** A transient kick of 10 fF onto PM, 475 ns after the stator edge
+of a settled conversion (scratch copy of the model bench's amplifier run,
+Magic's extracted netlists), settled with 35.0 ns at slow_hot and 25.9 ns at
+tt, the same time constants as the full-scale step. So the slow settling at
+slow_hot is small-signal and belongs to the loop in its tracking state. The
+stability bench's operating point had each sampling switch's gate at 1.03 V
+(slow_hot) and 1.15 V (tt), because an operating point cannot charge a boot
+capacitor and the .nodeset on the gates did not hold. With the outputs at
+0.62 V that is 0.41 V of gate drive at slow_hot, where the transient's
+bootstrapped gate sits 0.97 V above the input. The switches' resistance then
+hid most of the DAC from the loop. Fix: in the stability bench each gate is
+held 0.9 VDD above its boot capacitor's lower plate by a source that follows
+it in AC, as in tracking, and the noise bench does the same while SMP is high.
+
+| Run (`signoff sim signoff/abbacap.toml BENCH --corner CORNER`, merged extracted netlists unless named) | Gate held | Fine crossover (MHz) | Time constant from it (ns) | Margins reset / fine / coarse / common mode (deg) |
+|---|---|---|---|---|
+| stability, slow_hot, clean-clone run of bde5c62, Magic's netlists | no | 6.22 | 25.6 | 81.0 / 94.2 / 85.0 / 87.5 |
+| stability, slow_hot | yes | 4.73 | 33.6 | 76.6 / 94.3 / 86.1 / 95.3 |
+| stability, slow_cold, clean-clone run of bde5c62, Magic's netlists | no | 7.50 | 21.2 | 79.1 / 95.5 / 81.9 / 75.7 |
+| stability, slow_cold | yes | 5.73 | 27.8 | 80.7 / 99.1 / 84.5 / 84.1 |
+
+The crossover at slow_hot now gives the 34 to 35 ns that the model bench fits.
+Every margin still meets its row. With the held gates the noise bench
+(`signoff sim signoff/abbacap.toml noise`, merged netlists) read 138.3 uV of
+OTA output noise at slow_hot where it had read 149 uV, and an input-referred
+0.5048 fF where it had read 0.519 fF, still over 0.5 fF. At tt it read
+0.4351 fF against 0.439 fF. In the reset run the gates are released through a
+1 Tohm resistor, because forcing them to the lower plate left that operating
+point without a solution on the merged netlists.
+
+This also explains the settling time constant at the slow corners. The plan
+sized gm1 for settling with the DAC as part of the load, and the loop-gain runs
+that seemed to show margin for it were taken with the DAC partly cut off. With
+the load in place, the fine loop at slow_hot has 4.7 MHz of crossover for the
+plan's 29 ns, which needs 5.5 MHz. More gm at the same current was tried
+(section above), and less load would raise noise_fine, which already misses at
+slow_hot.
