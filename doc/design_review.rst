@@ -224,3 +224,26 @@ fault would give a wrong answer, and a note otherwise.
        own Vds.
      - startup at the four corners, and startup_crossings in
        ``signoff/startup_crossings.toml`` at the three crossings.
+   * - D9
+     - The stability and noise benches' operating points left each sampling
+       switch's boosted gate near VDD, 0.41 V above the outputs at slow_hot,
+       so the loop was measured with the DAC half cut off: the fine loop
+       crossed over at 6.2 MHz there while a transient kick settled with
+       35 ns.
+     - serious
+     - Each gate is held 0.9 VDD above its boot capacitor's lower plate by a
+       source that follows it in AC, as in tracking. The noise bench releases
+       it for the reset run.
+     - pm_reset, pm_fine, pm_coarse, pm_common_mode and noise_fine at every
+       corner, and model_settling_tau, whose 34.8 ns at slow_hot the loop's
+       crossover now agrees with.
+   * - D10
+     - Magic writes one transistor a finger, so the extracted ota_fc held 278
+       instances for the schematic's 11 and a fine conversion took 32 s of
+       CPU at tt.
+     - moderate
+     - layout/merge_fingers.py merges parallel fingers with m and keeps every
+       capacitor; signoff takes the merged netlists as the project's own
+       extraction after matching them against the schematics.
+     - pex and lvs in ``signoff/ca_core.toml``; the same sweep words merged
+       and unmerged (design notes, Merged extracted netlists).
