@@ -136,24 +136,24 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | extracted core |
-| Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.459 | at most 1 steps | extracted core |
-| Fine-range input noise, rms | 0.439 | **0.519** |  |  | at most 0.5 fF | extracted core |
-| Fine-range input noise, rms (stretch) | 0.439 | 0.519 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -11.8 / 13.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
-| Charge-amplifier phase margin, reset | 80.5 | 81 | 79.1 | 79.9 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, fine range | 97.4 | 94.2 | 95.5 | 92.6 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, coarse range | 90.3 | 85 | 81.9 | 89 | at least 55 deg | extracted core |
-| Common-mode feedback loop phase margin | 96.5 | 87.5 | 75.7 | 97.3 | at least 45 deg | extracted core |
-| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.416 | 0.347 | 0.00999 | at most 0.5 mV | extracted core |
-| Settling error 250 ns after a full-scale step, coarse | 0.00587 | 0.0248 | 0.28 | 0.0163 | at most 0.5 mV | extracted core |
-| Output common-mode error at the second conversion after power-up | 7.89 | 7.79 | 4.71 | 6.73 | at most 10 mV | extracted core |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.668 | 0.471 | at most 1 steps | extracted core |
+| Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.344 | at most 1 steps | extracted core |
+| Fine-range input noise, rms | 0.435 | **0.505** |  |  | at most 0.5 fF | extracted core |
+| Fine-range input noise, rms (stretch) | 0.435 | 0.505 |  |  | at most 0.3 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -12.4 / 16.6 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Charge-amplifier phase margin, reset | 76.1 | 76.6 | 80.7 | 78.9 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, fine range | 92.7 | 94.3 | 99.1 | 91.6 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, coarse range | 86.8 | 86.1 | 84.5 | 87.8 | at least 55 deg | extracted core |
+| Common-mode feedback loop phase margin | 94.9 | 95.3 | 84.1 | 94.3 | at least 45 deg | extracted core |
+| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.417 | 0.347 | 0.01 | at most 0.5 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00586 | 0.0247 | 0.28 | 0.0161 | at most 0.5 mV | extracted core |
+| Output common-mode error at the second conversion after power-up | 7.88 | 7.78 | 4.7 | 6.72 | at most 10 mV | extracted core |
 | Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | extracted core |
 | Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
@@ -161,7 +161,7 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
 | Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | routed control logic |
 | Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | routed control logic |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 26.3 | **34.8** | **33.5** | 18.7 | at most 29 ns | model against transistors, extracted core |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 26.3 | **34.8** | **33.5** | 18.8 | at most 29 ns | model against transistors, extracted core |
 <!-- results table: end -->
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
@@ -180,11 +180,12 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| Fine-range input noise, rms | 0.519 fF | estimate 0.519 fF at slow_hot against 0.5 fF on the extracted core (0.527 fF on the schematic) after three recorded attempts; met at tt |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 34.8 ns | fitted 34.8 ns at slow_hot and 33.5 ns at slow_cold against the plan's 29 ns bound (tt 26.3 ns, fast_cold 18.7 ns), while settling_fine and settling_coarse are met there; no sizing attempt made yet |
+| Fine-range input noise, rms | 0.505 fF | estimate 0.505 fF at slow_hot against 0.5 fF on the merged extracted core with the sampling switches held on as in tracking (0.519 fF before that bench fix) after three recorded attempts; met at tt (0.435 fF) |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 34.8 ns | fitted 34.8 ns at slow_hot and 33.5 ns at slow_cold on the extracted core against the plan's 29 ns bound (tt 26.3 ns, fast_cold 18.7 ns); three recorded attempts in the design notes, Settling time constant at the slow corners, either missed it or failed settling_coarse within the 0.8 mW power row |
 | abbacap:faults:tail_mirror_ratio_model | | its row model_settling_tau already misses at slow_hot and slow_cold without the fault, so signoff counts no catch; with the fault the fitted tau reads 118 to 224 ns over the four corners against 18.7 to 34.8 ns without it |
 | crossing_sweep_fine_fast_hot | | fine sweep 1.08 steps at ff 85 C 1.08 V: both ±0.9 pF points read 1.1% low after the trim, a compression of the largest output swing; cause not confirmed |
-| conversion_cpu_time | | a fine conversion takes 33.5 s of CPU at tt on the extracted core (17.0 s on the schematic) against the plan's 8 s; thirteen recorded attempts in the design notes, Simulation time |
+| conversion_cpu_time | | a fine conversion takes 19.4 s of CPU at tt on the merged extracted core (32.0 s on Magic's netlists, 17.0 s on the schematic) against the plan's 8 s; fourteen recorded attempts in the design notes, Simulation time and Merged extracted netlists |
+| ci_time | | the whole CI of d72180f took 35 minutes on 8 cores (2116 s) against the plan's 30: 20 minutes of specification rows and 13 of faults, with the drawn cells' fingers merged; a 2-core machine was not tried |
 <!-- open items: end -->
 
 ## Curves
@@ -193,19 +194,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00587 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00586 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit bde5c62 on 2026-12-22 (64 minutes on 8 cores; the run ended SIGNOFF FAIL on one fault entry that signoff/pending now lists) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of the clean-clone run of commit bde5c62: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.427 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.423 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -232,16 +233,16 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt of the clean-clone run of commit bde5c62: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.427 fF rms.
+Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.423 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.76 | 0.76 | 4.16 | 5.48 |
-| 0.01 | 0.85 | 0.85 | 3.32 | 3.90 |
-| 0.1 | 0.80 | 0.80 | 2.61 | 3.24 |
-| 0.25 | 0.82 | 0.82 | 2.68 | 3.26 |
-| 0.5 | 1.25 | 0.82 | 2.84 | 2.27 |
-| 1 | 2.32 | 0.81 | 2.82 | 1.21 |
+| 0.001 | 0.76 | 0.76 | 4.16 | 5.51 |
+| 0.01 | 0.85 | 0.85 | 3.32 | 3.91 |
+| 0.1 | 0.80 | 0.80 | 2.61 | 3.25 |
+| 0.25 | 0.82 | 0.82 | 2.68 | 3.27 |
+| 0.5 | 1.25 | 0.82 | 2.84 | 2.28 |
+| 1 | 2.32 | 0.81 | 2.81 | 1.21 |
 <!-- noise floor: end -->
 
 The floating-point word matches a uniform 10-bit quantiser of the same full

@@ -1128,3 +1128,13 @@ the load in place, the fine loop at slow_hot has 4.7 MHz of crossover for the
 plan's 29 ns, which needs 5.5 MHz. More gm at the same current was tried
 (section above), and less load would raise noise_fine, which already misses at
 slow_hot.
+
+## Whole CI time after the merge
+
+.ci/run on a clean clone of d72180f, with an empty HOME on 8 cores, took
+2116 s (35 minutes) and passed with SIGNOFF OPEN on abbacap.toml and SIGNOFF
+PASS on ca_core.toml and startup_crossings.toml. The specification rows took
+1182 s and the four fault entries 775 s, against 2594 s and 1248 s in the run
+of bde5c62 before the fingers were merged. A fine conversion in the sweeps took
+17.3 to 20.1 s of CPU with the cores shared, against 45 to 52 s. The plan's
+30 minutes is still missed, and no run was made on 2 cores.
