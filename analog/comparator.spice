@@ -49,7 +49,7 @@ XCBW OP ON cap_cmim w=13u l=13u ; 250 fF across the outputs limits the noise ban
 
 * Bias the cascodes
 XCAS VCAS VBCMP VSS VSS sg13_lv_nmos w=1u l=1u ; 5 uA, half the bias diode
-XRCAS VDD VCAS VSS rppd w=0.5u l=70u b=0 ; 36 kOhm puts VCAS near 1.0 V and tracks the load drop
+XRCAS VDD VCAS VSS rppd w=0.5u l=40u b=0 ; about 21 kOhm keeps VCAS 0.12 V below VDD, so the pair keeps 0.14 V of Vds at slow_hot
 
 * Latch on CLK high
 XL0 TL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u

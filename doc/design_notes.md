@@ -1138,3 +1138,30 @@ PASS on ca_core.toml and startup_crossings.toml. The specification rows took
 of bde5c62 before the fingers were merged. A fine conversion in the sweeps took
 17.3 to 20.1 s of CPU with the cores shared, against 45 to 52 s. The plan's
 30 minutes is still missed, and no run was made on 2 cores.
+
+## Preamplifier gain at slow_hot
+
+**The preamplifier pair ran at 74 mV of Vds at slow_hot.** The noise bench put
+the preamplifier term at 86.7 uV at slow_hot against 49 uV at tt, because the
+preamplifier's gain fell from 7.3 to 3.7. Its operating point (scratch copy of
+the noise bench that prints the preamplifier's nodes, schematic) showed why:
+VCAS sat 0.21 V below VDD at 0.872 V, the cascodes' source node at 0.325 V and
+the tail at 0.251 V, so the pair was in triode. At tt the pair had 0.18 V. The
+36 kOhm cascode bias resistor was sized for VCAS near 1.0 V at 1.2 V, which
+leaves too little at 1.08 V with the slow corner's higher cascode Vgs. Smaller
+load resistors (attempts with 20 and 18 kOhm) lowered the gain at slow_hot
+further (3.53 and 3.36), which ruled out the load side. Fix: XRCAS of 21 kOhm
+(l 40 um), which keeps VCAS 0.12 V below VDD.
+
+| XRCAS length | Preamplifier gain slow_hot / tt / fast_cold / slow_cold | Pair Vds at slow_hot (mV) | noise_fine slow_hot / tt (fF) |
+|---|---|---|---|
+| 70 um (before) | 3.74 / 7.27 / | 74 | 0.5048 / 0.4351 |
+| 58 um | 4.91 / 7.30 / 8.27 / | 95 | |
+| 50 um | 5.59 / 7.31 / 8.29 / | 111 | 0.4889 / 0.4351 |
+| 40 um (kept) | 6.19 / 7.32 / 8.31 / 9.15 | 140 (slow_cold 145) | 0.4866 / 0.4351 |
+
+The gains come from scratch copies of the noise bench and the noise figures
+from `signoff sim signoff/abbacap.toml noise --corner CORNER` in a scratch
+worktree, merged extracted netlists. At fast_cold the cascodes keep 0.27 V
+across them with the new VCAS. This is the fourth recorded attempt on
+noise_fine, and the first that meets it at slow_hot.
