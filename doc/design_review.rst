@@ -247,3 +247,13 @@ fault would give a wrong answer, and a note otherwise.
        extraction after matching them against the schematics.
      - pex and lvs in ``signoff/ca_core.toml``; the same sweep words merged
        and unmerged (design notes, Merged extracted netlists).
+   * - D11
+     - The comparator's cascode bias resistor left VCAS 0.21 V below VDD at
+       slow_hot, so the preamplifier pair ran in triode at 74 mV of Vds and
+       its gain fell from 7.3 to 3.7, which lifted its noise to 87 uV and kept
+       noise_fine at 0.505 fF.
+     - serious
+     - A 21 kOhm cascode bias resistor in place of 36 kOhm keeps VCAS 0.12 V
+       below VDD, with 0.14 V across the pair at slow_hot and 0.27 V across
+       the cascodes at fast_cold.
+     - noise_fine at tt and slow_hot.

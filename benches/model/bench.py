@@ -97,12 +97,15 @@ def simulate(name, source, context, outputs=()):
     deck = folder / f"{name}.sp"
     deck.write_text(prepare(source, folder, context["header"], context["netlist"], context["cells"]))
     log = folder / f"{name}.log"
+    messages = folder / f"{name}.messages.log"
     print(f"running {name} at {context['corner']}", flush=True)
     before = children_cpu()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+
+    # Keep ngspice's notes out of the output log. Written to one file, the two
+    # streams interleave mid-line, which once split a figure's line at slow_cold.
+    with open(log, "w") as handle, open(messages, "w") as notes:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=notes)
+    text = log.read_text(errors="replace") + "\n" + messages.read_text(errors="replace")
     problems = [line.strip() for line in text.split("\n") if ERROR.search(line)]
     if done.returncode or problems:
         reason = problems[0] if problems else f"exit code {done.returncode}"

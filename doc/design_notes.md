@@ -1165,3 +1165,11 @@ from `signoff sim signoff/abbacap.toml noise --corner CORNER` in a scratch
 worktree, merged extracted netlists. At fast_cold the cascodes keep 0.27 V
 across them with the new VCAS. This is the fourth recorded attempt on
 noise_fine, and the first that meets it at slow_hot.
+
+**A figure's line split by ngspice's notes.** The first whole run after the
+comparator change failed the model bench at slow_cold with "no figure
+noise_ota_output_v": its noise log read `noise_`, then three gmin-stepping
+notes, then `ota_output_v = 0.000125079`. The bench wrote ngspice's standard
+output and error to one file, and the buffered output was flushed around the
+unbuffered notes. Fix: the model bench writes the notes to a log of their own
+and still scans both for errors.
