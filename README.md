@@ -35,17 +35,17 @@ simulated from its schematic. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | schematic |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | schematic |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.668 | 0.471 | at most 1 steps | schematic |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | schematic |
 | Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.344 | at most 1 steps | schematic |
-| Fine-range input noise, rms | 0.435 | **0.505** |  |  | at most 0.5 fF | schematic |
-| Fine-range input noise, rms (stretch) | 0.435 | 0.505 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -12.4 / 16.6 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Fine-range input noise, rms | 0.435 | 0.487 |  |  | at most 0.5 fF | schematic |
+| Fine-range input noise, rms (stretch) | 0.435 | 0.487 |  |  | at most 0.3 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -11.5 / 15.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
 | Charge-amplifier phase margin, reset | 76.1 | 76.6 | 80.7 | 78.9 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.3 | 99.1 | 91.6 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, coarse range | 86.8 | 86.1 | 84.5 | 87.8 | at least 55 deg | schematic |
@@ -53,7 +53,7 @@ Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by 
 | Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.417 | 0.347 | 0.01 | at most 0.5 mV | schematic |
 | Settling error 250 ns after a full-scale step, coarse | 0.00586 | 0.0247 | 0.28 | 0.0161 | at most 0.5 mV | schematic |
 | Output common-mode error at the second conversion after power-up | 7.88 | 7.78 | 4.7 | 6.72 | at most 10 mV | schematic |
-| Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | schematic |
+| Power at 250 kS/s, supply and reference pins | 0.758 |  |  |  | at most 0.8 mW | schematic |
 | Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | schematic |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | configured |
@@ -65,8 +65,8 @@ CPU seconds of one conversion, from the same run with the sweeps sharing the cor
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 18.7 | 17.5 | 17.3 | 20.1 |
-| sweep_coarse | 18.4 | 16.7 | 18.2 | 19.0 |
+| sweep_fine | 21.3 | 19.2 | 20.8 | 20.7 |
+| sweep_coarse | 21.5 | 20.0 | 21.0 | 21.2 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the
@@ -75,9 +75,9 @@ simulated from their extracted netlists with each set of parallel fingers
 merged into one instance (design notes, section "Merged extracted netlists"),
 which took a fine conversion at tt alone from 32.0 to 19.4 s of CPU with the
 same words. The plan's 8 s is not met, and the design notes (section
-"Simulation time") give the attempts. The whole CI run of d72180f took 35
-minutes on 8 cores, against the plan's 30: 20 minutes of specification rows and
-13 of faults.
+"Simulation time") give the attempts. The whole CI run of ff43bb9 took 27
+minutes on 8 cores, within the plan's 30: 17 minutes of specification rows and
+8 of faults.
 
 `signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
 the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the

@@ -136,17 +136,17 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.668 | 0.471 | at most 1 steps | extracted core |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | extracted core |
 | Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.344 | at most 1 steps | extracted core |
-| Fine-range input noise, rms | 0.435 | **0.505** |  |  | at most 0.5 fF | extracted core |
-| Fine-range input noise, rms (stretch) | 0.435 | 0.505 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -12.4 / 16.6 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Fine-range input noise, rms | 0.435 | 0.487 |  |  | at most 0.5 fF | extracted core |
+| Fine-range input noise, rms (stretch) | 0.435 | 0.487 |  |  | at most 0.3 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -11.5 / 15.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
 | Charge-amplifier phase margin, reset | 76.1 | 76.6 | 80.7 | 78.9 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.3 | 99.1 | 91.6 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, coarse range | 86.8 | 86.1 | 84.5 | 87.8 | at least 55 deg | extracted core |
@@ -154,7 +154,7 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 | Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.417 | 0.347 | 0.01 | at most 0.5 mV | extracted core |
 | Settling error 250 ns after a full-scale step, coarse | 0.00586 | 0.0247 | 0.28 | 0.0161 | at most 0.5 mV | extracted core |
 | Output common-mode error at the second conversion after power-up | 7.88 | 7.78 | 4.7 | 6.72 | at most 10 mV | extracted core |
-| Power at 250 kS/s, supply and reference pins | 0.757 |  |  |  | at most 0.8 mW | extracted core |
+| Power at 250 kS/s, supply and reference pins | 0.758 |  |  |  | at most 0.8 mW | extracted core |
 | Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | RTL and model in Icarus |
@@ -180,12 +180,10 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| Fine-range input noise, rms | 0.505 fF | estimate 0.505 fF at slow_hot against 0.5 fF on the merged extracted core with the sampling switches held on as in tracking (0.519 fF before that bench fix) after three recorded attempts; met at tt (0.435 fF) |
 | Model settling time constant fitted to the fine-range step, sampling DAC as load | 34.8 ns | fitted 34.8 ns at slow_hot and 33.5 ns at slow_cold on the extracted core against the plan's 29 ns bound (tt 26.3 ns, fast_cold 18.7 ns); three recorded attempts in the design notes, Settling time constant at the slow corners, either missed it or failed settling_coarse within the 0.8 mW power row |
 | abbacap:faults:tail_mirror_ratio_model | | its row model_settling_tau already misses at slow_hot and slow_cold without the fault, so signoff counts no catch; with the fault the fitted tau reads 118 to 224 ns over the four corners against 18.7 to 34.8 ns without it |
 | crossing_sweep_fine_fast_hot | | fine sweep 1.08 steps at ff 85 C 1.08 V: both ±0.9 pF points read 1.1% low after the trim, a compression of the largest output swing; cause not confirmed |
 | conversion_cpu_time | | a fine conversion takes 19.4 s of CPU at tt on the merged extracted core (32.0 s on Magic's netlists, 17.0 s on the schematic) against the plan's 8 s; fourteen recorded attempts in the design notes, Simulation time and Merged extracted netlists |
-| ci_time | | the whole CI of d72180f took 35 minutes on 8 cores (2116 s) against the plan's 30: 20 minutes of specification rows and 13 of faults, with the drawn cells' fingers merged; a 2-core machine was not tried |
 <!-- open items: end -->
 
 ## Curves
@@ -194,15 +192,15 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00586 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00586 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit d72180f on 2026-12-23 (35 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
@@ -241,7 +239,7 @@ Written by model/records.py from the model bench at tt in /work/ciclone/build/si
 | 0.01 | 0.85 | 0.85 | 3.32 | 3.91 |
 | 0.1 | 0.80 | 0.80 | 2.61 | 3.25 |
 | 0.25 | 0.82 | 0.82 | 2.68 | 3.27 |
-| 0.5 | 1.25 | 0.82 | 2.84 | 2.28 |
+| 0.5 | 1.25 | 0.81 | 2.84 | 2.28 |
 | 1 | 2.32 | 0.81 | 2.81 | 1.21 |
 <!-- noise floor: end -->
 

@@ -1137,7 +1137,13 @@ PASS on ca_core.toml and startup_crossings.toml. The specification rows took
 1182 s and the four fault entries 775 s, against 2594 s and 1248 s in the run
 of bde5c62 before the fingers were merged. A fine conversion in the sweeps took
 17.3 to 20.1 s of CPU with the cores shared, against 45 to 52 s. The plan's
-30 minutes is still missed, and no run was made on 2 cores.
+30 minutes was still missed.
+
+The run of ff43bb9, after the comparator's cascode bias and the model bench's
+log fix, took 1612 s (27 minutes): 1010 s of specification rows and 488 s of
+faults, with SIGNOFF OPEN on abbacap.toml (model_settling_tau and the tail
+fault's model entry open) and SIGNOFF PASS on the other two. That meets the
+plan's 30 minutes. No run was made on 2 cores.
 
 ## Preamplifier gain at slow_hot
 
