@@ -976,7 +976,9 @@ plates follow the outputs within 5 mV at the edge, and the OTA's differential
 input decays with the same 34 ns as the output. The stator edge itself slows the
 response: the input common mode jumps by some 150 mV for 5 ns, the tail by
 125 mV and the CMFB node by 28 mV. The row is judged on the fitted transient
-figure, which is what the model uses.
+figure, which is what the model uses. The cause of the difference was found
+later, in the benches' sampling switches (section "Sampling switches in the
+small-signal benches").
 
 **Three sizing attempts.** The supply current of the OTA is set by the two
 folding sources (190 uA each), and power reads 0.757 mW at tt against 0.8 mW,
