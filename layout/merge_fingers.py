@@ -3,7 +3,7 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 # MIM units are left apart. The kit scales each unit's mismatch by its own
@@ -50,12 +50,6 @@ class Transistor:
 
     def has(self, key):
         return any(name == key for name, _ in self.parameters)
-
-
-@dataclass
-class Group:
-    first: Transistor
-    members: list = field(default_factory=list)
 
 
 @dataclass
@@ -131,18 +125,18 @@ def is_shorted(transistor):
     return len({transistor.drain, transistor.gate, transistor.source, transistor.bulk}) == 1
 
 
-def merged_line(group):
+def merged_line(members):
     """One instance with m fingers, whose mean junction values times m give the sums."""
-    first = group.first
-    counts = [member.value("m", 1.0) for member in group.members]
+    first = members[0]
+    counts = [member.value("m", 1.0) for member in members]
     total = sum(counts)
-    if len(group.members) == 1:
+    if len(members) == 1:
         return first.line
     replaced = {}
     if first.value("as") > GIVEN_AREA:
         for key in AREAS:
             weighted = sum(count * oriented_areas(member, first)[key]
-                           for count, member in zip(counts, group.members))
+                           for count, member in zip(counts, members))
             replaced[key] = f"{weighted / total:.9g}"
     parameters = [(name, replaced.pop(name, text)) for name, text in first.parameters if name != "m"]
     parameters += list(replaced.items())
@@ -157,8 +151,8 @@ def merge(text):
     if not any(logical for logical, _ in lines):
         raise NetlistError("the netlist is empty")
 
-    # collect groups
-    groups, order, subcircuit, depth = {}, [], None, 0
+    # collect groups, and each transistor line's group (None for a shorted dummy)
+    groups, group_of, subcircuit, depth = {}, {}, None, 0
     for index, (logical, _) in enumerate(lines):
         lower = logical.lower()
         if lower.startswith(".subckt"):
@@ -173,12 +167,11 @@ def merge(text):
                 raise NetlistError(f"a transistor outside any .subckt: '{logical[:80]}'")
             transistor = read_transistor(logical)
             if is_shorted(transistor):
+                group_of[index] = None
                 continue
             key = grouping_key(subcircuit, transistor)
-            if key not in groups:
-                groups[key] = Group(transistor)
-                order.append((index, key))
-            groups[key].members.append(transistor)
+            group_of[index] = key
+            groups.setdefault(key, []).append((index, transistor))
         elif logical and not logical.startswith(("*", ".")) and logical[0].upper() not in ELEMENT_LETTERS:
             raise NetlistError(f"unknown line form: '{logical[:80]}'")
     if depth != 0:
@@ -187,15 +180,15 @@ def merge(text):
         raise NetlistError("the netlist holds no .subckt")
 
     # write merged instances at their first finger
-    first_of = {index: key for index, key in order}
     result = Result([])
     for index, (logical, physical) in enumerate(lines):
-        if logical and logical[0].upper() == "X" and MOS_MODEL.fullmatch(model_of(logical)):
+        if index in group_of:
             result.transistors_before += 1
-            if is_shorted(read_transistor(logical)):
+            key = group_of[index]
+            if key is None:
                 result.dummies += 1
-            elif index in first_of:
-                result.lines.append(merged_line(groups[first_of[index]]))
+            elif groups[key][0][0] == index:
+                result.lines.append(merged_line([transistor for _, transistor in groups[key]]))
                 result.transistors_after += 1
             continue
         if logical and logical[0].upper() == "C":
