@@ -21,6 +21,7 @@ SOURCES = ["rtl/abbacap_ctrl.sv", "model/abbacap_frontend.sv", "model/abbacap_mo
            "model/abbacap_records_tb.sv"]
 TOP = "abbacap_records_tb"
 
+# parameter names of abbacap_model, in its own order
 PARAMETERS = ["CHARGE_VOLTS", "INPUT_PF", "FEEDBACK_FINE_PF", "FEEDBACK_COARSE_PF", "OTA_GAIN",
               "TAU_NS", "OUTPUT_OFFSET_V", "NOISE_V", "SEED", "COMPARATOR_OFFSET_V",
               "STEP_FULL_V", "STEP_HALF_V", "STEP_QUARTER_V"]

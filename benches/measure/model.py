@@ -5,14 +5,10 @@ import math
 import numpy as np
 
 from abbacap.decoder import decode
+from model.records import PARAMETERS
 
 CHARGE_VOLTS = 1.8
 SEED = 1
-
-# parameter names of abbacap_model, in its own order
-PARAMETERS = ("CHARGE_VOLTS", "INPUT_PF", "FEEDBACK_FINE_PF", "FEEDBACK_COARSE_PF", "OTA_GAIN",
-              "TAU_NS", "OUTPUT_OFFSET_V", "NOISE_V", "SEED", "COMPARATOR_OFFSET_V",
-              "STEP_FULL_V", "STEP_HALF_V", "STEP_QUARTER_V")
 
 
 def _finite(name, *values):
