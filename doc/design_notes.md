@@ -1173,6 +1173,8 @@ from `signoff sim signoff/abbacap.toml noise --corner CORNER` in a scratch
 worktree, merged extracted netlists. At fast_cold the cascodes keep 0.27 V
 across them with the new VCAS. This is the fourth recorded attempt on
 noise_fine, and the first that meets it at slow_hot.
+`make crossings` was not run again after this change, so the crossing figures
+in the section Crossings are the old comparator's.
 
 **A figure's line split by ngspice's notes.** The first whole run after the
 comparator change failed the model bench at slow_cold with "no figure
@@ -1181,3 +1183,9 @@ notes, then `ota_output_v = 0.000125079`. The bench wrote ngspice's standard
 output and error to one file, and the buffered output was flushed around the
 unbuffered notes. Fix: the model bench writes the notes to a log of their own
 and still scans both for errors.
+
+**An out_of_reach list that signoff read as files.** The settling row was given
+`out_of_reach` with three sentences describing the attempts, and the whole run
+of d72180f reported it as an error ("there is no file tail 56 units ..."),
+because signoff expects the attempts' record files there. Fix: the list was
+dropped, and the row stands in signoff/pending with the attempts in these notes.
