@@ -24,14 +24,14 @@ XMPKS PK VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; 5 uA copy
 XMPK VBNC VBPC PK VDD sg13_lv_pmos w=20u l=0.3u
 XMKD VBNC VBNC VSS VSS sg13_lv_nmos w=0.7u l=1u ; leaves about 0.14 V across the output sinks
 
-* CMFB replica, half of one OTA side
-* Each OTA sink carries 38 folding-source units less 22 tail units over 16, so the
-* replica copies all three at 19 : 11 : 8 and tracks the tail against the folding
+* CMFB replica, a quarter of one OTA side
+* Each OTA sink carries 44 folding-source units less 28 tail units over 16, so the
+* replica copies all three at 11 : 7 : 4 and tracks the tail against the folding
 * sources at every corner. A lone source unit into a sink unit missed by up to 18 mV.
-XMRS FR VBP VDD VDD sg13_lv_pmos w=380u l=0.5u ng=19 ; 19 folding-source units, 95 uA
-XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; half an input device, holds the tail at its Vds
-XMRT TR VBN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11 ; 11 tail units, 55 uA
-XMRC VCTL VBPC FR VDD sg13_lv_pmos w=160u l=0.3u ng=8 ; half a PMOS cascode
-XMRN VCTL VBNC RS VSS sg13_lv_nmos w=32u l=0.3u ng=8 ; half an NMOS cascode
-XMRB RS VCTL VSS VSS sg13_lv_nmos w=56u l=0.5u ng=8 ; 17 % over half a sink, lifts the output common mode by about 10 mV for the tail's headroom at slow_cold
+XMRS FR VBP VDD VDD sg13_lv_pmos w=220u l=0.5u ng=11 ; 11 folding-source units, 55 uA
+XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; a quarter of an input device, holds the tail at its Vds
+XMRT TR VBN VSS VSS sg13_lv_nmos w=35u l=0.5u ng=7 ; 7 tail units, 35 uA
+XMRC VCTL VBPC FR VDD sg13_lv_pmos w=80u l=0.3u ng=4 ; a quarter of a PMOS cascode
+XMRN VCTL VBNC RS VSS sg13_lv_nmos w=16u l=0.3u ng=4 ; a quarter of an NMOS cascode
+XMRB RS VCTL VSS VSS sg13_lv_nmos w=28u l=0.5u ng=4 ; 17 % over a quarter of a sink, lifts the output common mode by about 10 mV for the tail's headroom at slow_cold
 .ends bias

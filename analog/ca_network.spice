@@ -89,14 +89,16 @@ XRSNCN INX RSTC OUTP VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
 XRSNCP INX RSTC_B OUTP VDD sg13_lv_pmos w=15u l=0.13u ng=6
 
 * switch the range
-XRCPN RP RNG PM VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; in the coarse loop, pole above 100 MHz
-XRCPP RP RNG_B PM VDD sg13_lv_pmos w=16u l=0.13u ng=8
+* The input common mode falls to 0.53 V at coarse full scale, in the gate's dead zone
+* at slow_cold, so the range switch is four times the size its pole alone would need.
+XRCPN RP RNG PM VSS sg13_lv_nmos w=32u l=0.13u ng=16 ; in the coarse loop, charges 10.8 pF within 150 ns at slow_cold
+XRCPP RP RNG_B PM VDD sg13_lv_pmos w=64u l=0.13u ng=32
 XRFPN RP PARK VCM VSS sg13_lv_nmos w=1u l=0.13u ; settles 10.8 pF within the reset
 XRFPP RP PARK_B VCM VDD sg13_lv_pmos w=2u l=0.13u
 XROPN RP SHORT OUTN VSS sg13_lv_nmos w=1u l=0.13u ; carries no signal current, minimum size
 XROPP RP SHORT_B OUTN VDD sg13_lv_pmos w=2u l=0.13u
-XRCNN RN RNG INX VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XRCNP RN RNG_B INX VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XRCNN RN RNG INX VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XRCNP RN RNG_B INX VDD sg13_lv_pmos w=64u l=0.13u ng=32
 XRFNN RN PARK VCM VSS sg13_lv_nmos w=1u l=0.13u
 XRFNP RN PARK_B VCM VDD sg13_lv_pmos w=2u l=0.13u
 XRONN RN SHORT OUTP VSS sg13_lv_nmos w=1u l=0.13u

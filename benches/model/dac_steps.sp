@@ -9,6 +9,7 @@
 * supply, references and bias current, as on the board
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source VDD 0.5
+Csupply VDD 0 10n
 Vrefp refp_source 0 0.92
 Rrefp refp_source REFP 20
 Crefp REFP 0 100n

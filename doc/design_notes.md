@@ -1001,9 +1001,78 @@ In attempt 3 the coarse -FS step slews with 50 uA in each sink, where it had
 starves the cascode branch during slewing, and more folding current costs power
 that the 0.8 mW row does not leave. With the current budget fixed, the input
 pair's gm at the slow corners cannot reach the plan's 29 ns without failing
-settling_coarse, so model_settling_tau stands as unmet with its best figure
-(34.8 ns at slow_hot, extracted) and the tail fault's model entry stays open
-with it.
+settling_coarse, so model_settling_tau stood as unmet with its best figure
+(34.8 ns at slow_hot, extracted) and the tail fault's model entry stayed open
+with it. Both conclusions were wrong, as the fourth attempt showed.
+
+**Fourth attempt: current from the replica.** The CMFB replica in the bias
+cell copied half an OTA side at 19 : 11 : 8 units and drew 95 uA, a quarter of
+the OTA's own current. A quarter side copies the same ratios with fewer units,
+so the current it frees can go to the OTA. The new OTA has 44 folding-source
+units (220 uA a side), 56 tail units (140 uA a side) and the input pair of
+attempt 3 (400 um a side), so the cascode branch keeps its 80 uA. The sink
+current is 44 - 28 = 16 units, and the quarter replica copies 11 : 7 : 4 units
+with a quarter of an input device, 55 uA in all. The amplifier run (scratch
+configuration, schematic, slow_hot) gave 25.1 ns where the unchanged design
+gave 32.2 ns in the same run, and power read 0.781 mW at tt
+(`signoff sim signoff/abbacap.toml power --schematic`).
+
+| Attempt | Change | tau at slow_hot, schematic (ns) | Other figures | Kept |
+|---|---|---|---|---|
+| 4 | pair 400 um, tail 56 units, folding sources 44 units, replica a quarter side at 11 : 7 : 4 | 25.1 | power 0.781 mW; settling_coarse 0.580 mV at slow_cold (schematic), mended by the range switch below | yes |
+
+The coarse settling at slow_cold failed again, with the cascode branch at its
+full 80 uA, so the slewing story of attempt 3 was not the cause. The next
+section has the cause and its fix. With both changes a whole run of
+signoff/abbacap.toml on the extracted core fitted tau at 20.4 ns (tt),
+27.3 ns (slow_hot), 27.7 ns (slow_cold) and 14.6 ns (fast_cold), and every
+other row stayed met. noise_fine fell to 0.395 fF at tt and 0.443 fF at
+slow_hot, and settling_fine at slow_hot to 0.064 mV from 0.417 mV.
+
+## Range switch at coarse full scale
+
+**The coarse -FS step settles through the range switch.** A scratch copy of
+the settling bench that saves the amplifier's nodes (coarse, minus sign,
+slow_cold, schematic with attempt 4) shows the input common mode falling from
+0.624 V to 0.529 V at the stator edge, as the plan's 0.9 V x dC / (C_in + Cf)
+gives. The top plate of the range capacitor, RP, then lags PM by 3.6 mV at
+250 ns and by 1.3 mV at 300 ns: the range switch (8 um NMOS, 16 um PMOS) sits
+in its slow_cold dead zone at 0.53 V and charges 10.8 pF slowly. The output
+dips to -98 mV at 75 ns and reads +0.58 mV at 250 ns. The unchanged design
+shows the same slow tail (+0.94 mV at 300 ns), and it passed only because its
+recovery crossed zero near 250 ns. The same tail may also be behind the
+0.525 mV that the section Crossings put down to the tail's Vds when the replica
+sink was trimmed; that case was not run again.
+
+| Run (settle, coarse, slow_cold) | Range switch | Dip (mV) | Error at 250 ns (mV) |
+|---|---|---|---|
+| unchanged design, schematic | 8 / 16 um | -85 at 100 ns | 0.116 (crossing zero) |
+| attempt 4, schematic | 8 / 16 um | -98 at 75 ns | 0.580 |
+| attempt 4, schematic | 32 / 64 um | -15 at 75 ns | 0.001 |
+| attempt 4, extracted (`signoff sim signoff/abbacap.toml settle --corner slow_cold`) | 32 / 64 um | | 0.019 |
+
+Fix: the range switches are four times wider (32 um NMOS, 64 um PMOS). By
+estimate their junctions add about 0.1 pF to each input node, against 21 pF. The redrawn core
+passed `signoff run signoff/ca_core.toml`.
+
+**Leakage at the hot fast crossing.** In the fine range the off range switch
+holds the output swing across it, as the reset switch does, and at ff, 85 C and
+1.08 V its leakage drains the charge on Cf. The settling bench there
+(`make crossings`, schematic) read 0.333 mV of fine error, where the unchanged
+design had read 0.057 mV. The difference between the early and the late
+reading is a slow decay of 0.23 mV a microsecond at 514 mV, about 1.6 nS from
+output to input. With the old 8 / 16 um range switch in the same scratch run it
+read 0.142 mV, so the wider switch accounts for most of the rise and the OTA
+change for the rest. Over the 875 ns to the sampling edge the decay is 0.04
+steps at full scale, so the converter hardly sees it. The row's limit is still
+met at that crossing.
+
+**A bench without the board's decoupling.** The model bench's DAC run stopped
+at fast_cold after the bias change ("Timestep too small" at 1.0003 us, trouble
+with node vdd) where the same deck with the old replica ran. The deck fed VDD
+through 0.5 ohm with no capacitor, unlike the converter fixture and the
+comparator run, which have the board's 10 nF. Fix: the DAC run has the 10 nF
+too, and it ran with both replicas in a scratch copy.
 
 ## Merged extracted netlists
 
