@@ -44,7 +44,7 @@ crossings: rtl
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "$$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner \
-	      --out build/signoff/crossings/$$bench.$$corner | grep "^$$bench $$corner:" || exit 1; \
+	      --out build/crossings/$$bench.$$corner | grep "^$$bench $$corner:" || exit 1; \
 	  done; \
 	done
 

@@ -12,7 +12,7 @@ XMPRS PR VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; unit of the OTA folding source
 
 * PMOS cascode gate
 XMN2 VBPC VBCMP VSS VSS sg13_lv_nmos w=1u l=1u ; 5 uA
-XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=2.4u l=1u ; leaves about 0.14 V across the folding sources
+XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=0.3u ; leaves 0.09 V (cold) to 0.16 V (hot) across the folding sources, and the PMOS cascodes 0.09 V at full swing hot at 1.08 V
 
 * tail gate
 XMPNS PN VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ; 5 uA copy
@@ -33,5 +33,5 @@ XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; a quarter of an input devi
 XMRT TR VBN VSS VSS sg13_lv_nmos w=35u l=0.5u ng=7 ; 7 tail units, 35 uA
 XMRC VCTL VBPC FR VDD sg13_lv_pmos w=80u l=0.3u ng=4 ; a quarter of a PMOS cascode
 XMRN VCTL VBNC RS VSS sg13_lv_nmos w=16u l=0.3u ng=4 ; a quarter of an NMOS cascode
-XMRB RS VCTL VSS VSS sg13_lv_nmos w=28u l=0.5u ng=4 ; 17 % over a quarter of a sink, lifts the output common mode by about 10 mV for the tail's headroom at slow_cold
+XMRB RS VCTL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ; a quarter of a sink, outputs about 6 mV below VCM
 .ends bias

@@ -223,7 +223,7 @@ fault would give a wrong answer, and a note otherwise.
        units, with half an input device at VCM, so the tail is copied at its
        own Vds.
      - startup at the four corners, and startup_crossings in
-       ``signoff/startup_crossings.toml`` at the three crossings.
+       ``signoff/crossings.toml`` at the three crossings.
    * - D9
      - The stability and noise benches' operating points left each sampling
        switch's boosted gate near VDD, 0.41 V above the outputs at slow_hot,
@@ -257,3 +257,34 @@ fault would give a wrong answer, and a note otherwise.
        below VDD, with 0.14 V across the pair at slow_hot and 0.27 V across
        the cascodes at fast_cold.
      - noise_fine at tt and slow_hot.
+   * - D12
+     - The CMFB replica in the bias cell copied half an OTA side and drew
+       95 uA, so the OTA's own current could not grow within the 0.8 mW row
+       and the fine loop settled with 34.8 ns at slow_hot against the plan's
+       29 ns.
+     - serious
+     - A quarter-side replica at 11 : 7 : 4 units frees 40 uA. The OTA takes
+       it as 44 folding-source and 56 tail units with a 400 um input pair, and
+       the cascode branch keeps its 80 uA.
+     - model_settling_tau and power at tt, and the tail_mirror_ratio_model
+       fault, whose row now passes without the fault.
+   * - D13
+     - At coarse full scale the input common mode falls to 0.53 V, where the
+       range switch sits in its slow_cold dead zone, so the range capacitor
+       settled through it and the -FS step read 0.58 mV at 250 ns once the OTA
+       was faster. The old design passed only because its recovery crossed
+       zero near 250 ns.
+     - serious
+     - Range switches four times wider (32 um NMOS, 64 um PMOS).
+     - settling_coarse at every corner.
+   * - D14
+     - At ff, 85 C and 1.08 V the PMOS cascodes kept 0.069 V at full swing,
+       so the fine output was 0.89% compressed and the fine sweep missed by
+       1.34 steps there. The cascode gate's diode (2.4 um / 1 um) gave the hot
+       corners' headroom to the folding sources.
+     - moderate
+     - A 1 um / 0.3 um diode and a replica sink without its 17% excess, so the
+       cascodes keep 0.090 V there while the sources keep 0.09 V at slow_cold.
+     - transfer_fine_fast_hot_low and function_fast_hot_low in
+       ``signoff/crossings.toml``, and transfer_fine and model_settling_tau at
+       every corner.

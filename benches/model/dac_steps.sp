@@ -78,7 +78,10 @@ Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 SEL1 SEL0
 + BH6 BH5 LOW LOW BH2 LOW LOW LOW LOW LOW LOW LOW LOW LOW VDD 0 cdac
 Xcomparator TOPP TOPN LOW COMPARE VBCMP SMP VCM VDD 0 comparator
 
-.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-9 vntol=1e-4
+* Keep Newton's abstol and vntol at their defaults, as in the DAC bench. Loosened
+* to 1e-9 and 1e-4 the run stopped at the sampling switch's turn-on ("timestep
+* too small") at tt with the tail fault.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(TOPP) v(TOPN)
 .tran 5n 6u
 

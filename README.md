@@ -82,10 +82,11 @@ minutes on 8 cores, within the plan's 30: 17 minutes of specification rows and
 `signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
 the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the
 same four corners.
-`signoff run signoff/startup_crossings.toml` holds the start-up error within
-10 mV at the three crossings of the specification's ranges that the locked
-corners leave out (ff at 1.08 V and 85 C, and each process with the opposite
-passives), on the extracted core.
+`signoff run signoff/crossings.toml` holds the start-up error within 10 mV at
+the three crossings of the specification's ranges that the locked corners
+leave out (ff at 1.08 V and 85 C, and each process with the opposite
+passives), and the fine sweep's transfer error within 1 step at ff, 1.08 V and
+85 C, where it once missed, on the extracted core.
 
 ## Use
 

@@ -167,8 +167,8 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
 periodic noise analysis. Rows that show "not run" have no bench in the run yet.
 The project's own rows on the drawn cells alone (`signoff/ca_core.toml`) and on
-start-up at the crossings of the supply and temperature ranges
-(`signoff/startup_crossings.toml`) are judged in separate runs, listed in the
+start-up and the fine transfer at the crossings of the supply and temperature
+ranges (`signoff/crossings.toml`) are judged in separate runs, listed in the
 README.
 
 ## Open items

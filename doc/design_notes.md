@@ -746,7 +746,7 @@ crossings configuration below gave 7.89 mV (tt), 5.48 mV (ff, 1.08 V, 85 C),
 the positive side everywhere, which costs margin at tt against the old 4.3 mV,
 and the coarse settling at slow_cold is the row that sets the trim.
 
-signoff/startup_crossings.toml now holds start-up within 10 mV at the three
+signoff/startup_crossings.toml (now signoff/crossings.toml) holds start-up within 10 mV at the three
 crossings outside the locked corners, on the extracted core, in every CI run.
 
 **Fine sweep fast and hot at low supply.** A second run on the schematic after the
@@ -767,6 +767,53 @@ After the trim the points read 0.3% (0.1 pF), 0.5% (0.25 and 0.5 pF) and 1.1%
 around 0.62 V on each output, so 0.85 V on the high side against a 1.08 V
 supply). The likely cause is the PMOS cascode of the OTA near triode at that
 swing, but no run has confirmed it, and the case stays in the pending list.
+
+**Cause confirmed: the PMOS cascodes at full swing.** After the OTA's current
+rose (section Settling time constant at the slow corners) the same crossing
+read 1.34 steps. A scratch copy of the model bench's amplifier run with fine
+points at +-0.2 and +-0.9 pF (schematic) compares the gain of the two pairs at
+the sampling edge: the output is 0.89% compressed at ff, 85 C and 1.08 V
+against 0.05% at tt, so the loss is in the amplifier and not in the DAC or
+the comparator. There the folding sources held 0.171 V and the PMOS cascode
+only 0.069 V (2.2 kT/q) at +0.9 pF. The cascode gate comes from a 2.4 um / 1 um
+diode, whose Vgs grows faster with temperature than the cascodes', so the hot
+corners gave the sources the headroom that the cascodes lacked. Each run below
+is the same scratch configuration at seven corners, with only the bias cell
+changed; the gain is the ca_core bench ota_gain (`--schematic`).
+
+| Bias change | Compression ff hot 1.08 V / slow_hot / slow_cold (%) | Source / cascode Vds ff hot 1.08 V (V) | Source Vds slow_cold (V) | OTA gain slow_cold / slow_hot (dB) |
+|---|---|---|---|---|
+| XMPD 2.4 / 1 um (before) | 0.890 / 0.353 / 0.210 | 0.171 / 0.069 | 0.088 | 51.0 / 52.2 |
+| XMPD 0.6 / 0.3 um | 1.809 / 0.765 / 0.198 | 0.204 / 0.046 | 0.129 | |
+| XMPD 1 / 0.3 um | 0.659 / 0.306 / 0.205 | 0.157 / 0.080 | 0.090 | |
+| XMPD 1.5 / 0.3 um | 0.399 / 0.259 / 0.277 | 0.123 / 0.111 | 0.065 | 47.8 / 50.1 |
+| XMPD 2 / 0.3 um | 0.363 / 0.287 / 0.370 | 0.101 / 0.133 | 0.050 | 44.2 / 47.6 |
+| XMPD 1 / 0.3 um, replica sink 24 um (kept) | 0.493 / 0.249 / 0.231 | 0.156 / 0.090 | 0.090 | 51.2 / 52.0 |
+
+The folding sources need about 4 kT/q in weak inversion, and so does the
+cascode at full swing, which is 0.25 V at 85 C against the 0.225 V that 1.08 V
+leaves above 0.855 V. So at that crossing the two share too little headroom
+whatever the split, and the split trades the hot corners against the cold.
+
+**First fix, XMPD 1.5 / 0.3 um, not kept.** It brought the crossing's fine
+sweep to 0.468 steps (`signoff sim benches/crossings.toml sweep_fine`,
+schematic), but a whole run of signoff/abbacap.toml on the extracted core then
+fitted tau at 30.2 ns (slow_hot) and 30.1 ns (slow_cold) against 29 ns, and
+the transfer rows at slow_cold rose to 0.823 (fine) and 0.831 steps (coarse).
+With 0.065 V at slow_cold the folding sources leave saturation, so their output
+conductance takes part of the pair's signal current before the cascode.
+
+**Second fix, kept.** XMPD of 1 um / 0.3 um keeps the sources where they were
+at the cold corners and takes 14 mV from them hot. The replica sink drops
+its 17% excess (28 to 24 um), which had lifted the outputs about 10 mV for the
+tail's headroom at slow_cold; that headroom was not what limited the coarse
+settling (section Range switch at coarse full scale), and the tail keeps
+0.25 V there. With both changes the cascodes keep 0.090 V at full swing hot at
+1.08 V, against 0.069 V. The outputs now sit about 6 mV below VCM after start-up (startup
+6.4 mV at tt, 4.9 mV at slow_cold, `--schematic`). On the schematic the
+crossing's fine sweep read 0.466 steps and slow_cold's 0.577 steps, and the
+amplifier run fitted 25.8 ns at slow_hot and 26.6 ns at slow_cold. The case is
+now a row of signoff/crossings.toml on the extracted core.
 
 ## Datasheet and long records
 
@@ -1073,6 +1120,16 @@ with node vdd) where the same deck with the old replica ran. The deck fed VDD
 through 0.5 ohm with no capacitor, unlike the converter fixture and the
 comparator run, which have the board's 10 nF. Fix: the DAC run has the 10 nF
 too, and it ran with both replicas in a scratch copy.
+
+The next whole run stopped the same deck again, at 3.0003 us at tt with the
+tail fault, so the fault's model entry saw an error and no failure. A scratch
+copy that moved the code and select edges 20 ns before the sampling switch's
+turn-on stopped at 4.0003 us on the clean tt netlists, so the turn-on alone is
+the hard point. The deck had Newton's abstol and vntol loosened to 1e-9 and
+1e-4, which the DAC bench of the specification does not. With those at their
+defaults the deck ran at all four corners, with and without the fault, and
+the pair steps moved by at most 0.16 uV (4574.47, 2287.82 and 1143.90 uV at
+tt against 4574.50, 2287.75 and 1143.89 uV). Fix: default abstol and vntol.
 
 ## Merged extracted netlists
 
