@@ -33,5 +33,5 @@ XMRP FR VCM TR VSS sg13_lv_nmos w=100u l=0.3u ng=10 ; a quarter of an input devi
 XMRT TR VBN VSS VSS sg13_lv_nmos w=35u l=0.5u ng=7 ; 7 tail units, 35 uA
 XMRC VCTL VBPC FR VDD sg13_lv_pmos w=80u l=0.3u ng=4 ; a quarter of a PMOS cascode
 XMRN VCTL VBNC RS VSS sg13_lv_nmos w=16u l=0.3u ng=4 ; a quarter of an NMOS cascode
-XMRB RS VCTL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ; a quarter of a sink, outputs about 6 mV below VCM
+XMRB RS VCTL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ; a quarter of a sink, so the outputs settle a few mV below VCM
 .ends bias

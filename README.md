@@ -35,26 +35,26 @@ simulated from its schematic. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | schematic |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | schematic |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | schematic |
-| Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.344 | at most 1 steps | schematic |
-| Fine-range input noise, rms | 0.435 | 0.487 |  |  | at most 0.5 fF | schematic |
-| Fine-range input noise, rms (stretch) | 0.435 | 0.487 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -11.5 / 15.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
-| Charge-amplifier phase margin, reset | 76.1 | 76.6 | 80.7 | 78.9 | at least 55 deg | schematic |
-| Charge-amplifier phase margin, fine range | 92.7 | 94.3 | 99.1 | 91.6 | at least 55 deg | schematic |
-| Charge-amplifier phase margin, coarse range | 86.8 | 86.1 | 84.5 | 87.8 | at least 55 deg | schematic |
-| Common-mode feedback loop phase margin | 94.9 | 95.3 | 84.1 | 94.3 | at least 45 deg | schematic |
-| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.417 | 0.347 | 0.01 | at most 0.5 mV | schematic |
-| Settling error 250 ns after a full-scale step, coarse | 0.00586 | 0.0247 | 0.28 | 0.0161 | at most 0.5 mV | schematic |
-| Output common-mode error at the second conversion after power-up | 7.88 | 7.78 | 4.7 | 6.72 | at most 10 mV | schematic |
-| Power at 250 kS/s, supply and reference pins | 0.758 |  |  |  | at most 0.8 mW | schematic |
-| Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | schematic |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.558 | at most 1 steps | schematic |
+| Coarse-range transfer error after trim | 0.495 | 0.664 | 0.53 | 0.458 | at most 1 steps | schematic |
+| Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | schematic |
+| Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -11.8 / 14.9 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | schematic |
+| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | schematic |
+| Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | schematic |
+| Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | schematic |
+| Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | schematic |
+| Settling error 250 ns after a full-scale step, coarse | 0.00562 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | schematic |
+| Output common-mode error at the second conversion after power-up | 3.54 | 4.54 | 4.92 | 3.7 | at most 10 mV | schematic |
+| Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | schematic |
+| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | schematic |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | configured |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | configured |
@@ -65,8 +65,8 @@ CPU seconds of one conversion, from the same run with the sweeps sharing the cor
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 21.3 | 19.2 | 20.8 | 20.7 |
-| sweep_coarse | 21.5 | 20.0 | 21.0 | 21.2 |
+| sweep_fine | 15.0 | 14.5 | 15.1 | 15.9 |
+| sweep_coarse | 15.0 | 13.9 | 14.8 | 15.9 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the

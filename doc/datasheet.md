@@ -136,32 +136,32 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.471 | at most 1 steps | extracted core |
-| Coarse-range transfer error after trim | 0.526 | 0.532 | 0.665 | 0.344 | at most 1 steps | extracted core |
-| Fine-range input noise, rms | 0.435 | 0.487 |  |  | at most 0.5 fF | extracted core |
-| Fine-range input noise, rms (stretch) | 0.435 | 0.487 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -11.5 / 15.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
-| Charge-amplifier phase margin, reset | 76.1 | 76.6 | 80.7 | 78.9 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, fine range | 92.7 | 94.3 | 99.1 | 91.6 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, coarse range | 86.8 | 86.1 | 84.5 | 87.8 | at least 55 deg | extracted core |
-| Common-mode feedback loop phase margin | 94.9 | 95.3 | 84.1 | 94.3 | at least 45 deg | extracted core |
-| Settling error 250 ns after a full-scale step, fine | 0.0566 | 0.417 | 0.347 | 0.01 | at most 0.5 mV | extracted core |
-| Settling error 250 ns after a full-scale step, coarse | 0.00586 | 0.0247 | 0.28 | 0.0161 | at most 0.5 mV | extracted core |
-| Output common-mode error at the second conversion after power-up | 7.88 | 7.78 | 4.7 | 6.72 | at most 10 mV | extracted core |
-| Power at 250 kS/s, supply and reference pins | 0.758 |  |  |  | at most 0.8 mW | extracted core |
-| Model against transistors at the fine sweep points | 1 | 1 | 1 | 1 | at most 1 steps | model against transistors, extracted core |
+| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.558 | at most 1 steps | extracted core |
+| Coarse-range transfer error after trim | 0.495 | 0.664 | 0.53 | 0.458 | at most 1 steps | extracted core |
+| Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | extracted core |
+| Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -11.8 / 14.9 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | extracted core |
+| Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | extracted core |
+| Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00562 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | extracted core |
+| Output common-mode error at the second conversion after power-up | 3.54 | 4.54 | 4.92 | 3.7 | at most 10 mV | extracted core |
+| Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | extracted core |
+| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | RTL and model in Icarus |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
 | Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | routed control logic |
 | Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | routed control logic |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 26.3 | **34.8** | **33.5** | 18.8 | at most 29 ns | model against transistors, extracted core |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 20.7 | 27.9 | 27.7 | 14.6 | at most 29 ns | model against transistors, extracted core |
 <!-- results table: end -->
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
@@ -180,10 +180,7 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 34.8 ns | fitted 34.8 ns at slow_hot and 33.5 ns at slow_cold on the extracted core against the plan's 29 ns bound (tt 26.3 ns, fast_cold 18.7 ns); three recorded attempts in the design notes, Settling time constant at the slow corners, either missed it or failed settling_coarse within the 0.8 mW power row |
-| abbacap:faults:tail_mirror_ratio_model | | its row model_settling_tau already misses at slow_hot and slow_cold without the fault, so signoff counts no catch; with the fault the fitted tau reads 118 to 224 ns over the four corners against 18.7 to 34.8 ns without it |
-| crossing_sweep_fine_fast_hot | | fine sweep 1.08 steps at ff 85 C 1.08 V: both ±0.9 pF points read 1.1% low after the trim, a compression of the largest output swing; cause not confirmed |
-| conversion_cpu_time | | a fine conversion takes 19.4 s of CPU at tt on the merged extracted core (32.0 s on Magic's netlists, 17.0 s on the schematic) against the plan's 8 s; fourteen recorded attempts in the design notes, Simulation time and Merged extracted netlists |
+| conversion_cpu_time | | a fine conversion took 15.0 s of CPU at tt on the merged extracted core in the whole CI of b65401b, with the sweeps sharing the cores, against the plan's 8 s (the same run of ff43bb9 on another machine took 21.3 s); fourteen recorded attempts in the design notes, Simulation time and Merged extracted netlists |
 <!-- open items: end -->
 
 ## Curves
@@ -192,19 +189,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.0566 mV fine, 0.00586 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.00393 mV fine, 0.00562 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit ff43bb9 on 2026-12-23 (27 minutes for the whole CI on 8 cores; SIGNOFF OPEN, every open item in signoff/pending) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.423 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -231,16 +228,16 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.423 fF rms.
+Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.76 | 0.76 | 4.16 | 5.51 |
-| 0.01 | 0.85 | 0.85 | 3.32 | 3.91 |
-| 0.1 | 0.80 | 0.80 | 2.61 | 3.25 |
-| 0.25 | 0.82 | 0.82 | 2.68 | 3.27 |
-| 0.5 | 1.25 | 0.81 | 2.84 | 2.28 |
-| 1 | 2.32 | 0.81 | 2.81 | 1.21 |
+| 0.001 | 0.73 | 0.73 | 4.14 | 5.68 |
+| 0.01 | 0.83 | 0.83 | 3.31 | 4.00 |
+| 0.1 | 0.78 | 0.78 | 2.60 | 3.34 |
+| 0.25 | 0.80 | 0.80 | 2.67 | 3.34 |
+| 0.5 | 1.23 | 0.79 | 2.83 | 2.30 |
+| 1 | 2.30 | 0.78 | 2.80 | 1.21 |
 <!-- noise floor: end -->
 
 The floating-point word matches a uniform 10-bit quantiser of the same full

@@ -697,6 +697,25 @@ now copies the tail as well (see below). The fine sweep
 misses by 1.08 steps at -0.9 pF when fast and hot at low supply, while +0.9 pF
 is within 0.15 step.
 
+**Crossings after the OTA and bias changes.** The benches of `make crossings`
+were run again (`signoff sim benches/crossings.toml BENCH --corner CORNER`,
+schematic, four at a time) after the changes of
+the sections Settling time constant at the slow corners, Range switch at coarse
+full scale and the fix of the fine sweep below. Every figure meets its limit.
+
+| Crossing | sweep_fine steps | settle fine / coarse (mV) | startup (mV) | pm reset / fine / coarse / cm (deg) | dac_pairs ref / half error (steps) |
+|---|---|---|---|---|---|
+| slow and cold | 0.577 | 0.034 / 0.017 | 4.87 | 88.9 / 101.5 / 92.2 / 87.2 | 0.024 / -0.008 |
+| fast and hot at low supply | 0.466 | 0.273 / 0.159 | 9.07 | 77.6 / 91.7 / 89.4 / 95.0 | 0.037 / -0.006 |
+| slow transistors, fast passives | 0.469 | 0.012 / 0.062 | 6.27 | 80.6 / 96.8 / 91.9 / 95.0 | 0.017 / -0.009 |
+| fast transistors, slow passives | 0.524 | 0.012 / 0.023 | 6.44 | 80.2 / 91.4 / 89.7 / 95.1 | 0.022 / -0.008 |
+
+Start-up with fast transistors, hot, at 1.08 V has the least margin: on the
+schematic the outputs end 9.07 mV below VCM, and on the extracted core
+(`signoff run signoff/crossings.toml`) 6.69 mV. The lower output common mode
+of the replica sink's change costs that margin. The fine settling there is
+the switch leakage of the section Range switch at coarse full scale.
+
 **Start-up with fast transistors.** A scratch deck (bias cell and ota_fc from
 the schematic, OTA in its reset connection with the inputs tied to the opposite
 outputs, CMFB gate swept by a source) compares VCTL with the sink gate voltage
@@ -809,7 +828,7 @@ its 17% excess (28 to 24 um), which had lifted the outputs about 10 mV for the
 tail's headroom at slow_cold; that headroom was not what limited the coarse
 settling (section Range switch at coarse full scale), and the tail keeps
 0.25 V there. With both changes the cascodes keep 0.090 V at full swing hot at
-1.08 V, against 0.069 V. The outputs now sit about 6 mV below VCM after start-up (startup
+1.08 V, against 0.069 V. The outputs now settle a few mV below VCM after start-up (startup
 6.4 mV at tt, 4.9 mV at slow_cold, `--schematic`). On the schematic the
 crossing's fine sweep read 0.466 steps and slow_cold's 0.577 steps, and the
 amplifier run fitted 25.8 ns at slow_hot and 26.6 ns at slow_cold. The case is
@@ -1076,6 +1095,12 @@ signoff/abbacap.toml on the extracted core fitted tau at 20.4 ns (tt),
 other row stayed met. noise_fine fell to 0.395 fF at tt and 0.443 fF at
 slow_hot, and settling_fine at slow_hot to 0.064 mV from 0.417 mV.
 
+After the bias change of the section Crossings, the clean-clone CI of b65401b
+fitted 20.7 ns (tt), 27.9 ns (slow_hot), 27.7 ns (slow_cold) and 14.6 ns
+(fast_cold), so model_settling_tau is met at every corner and left the pending
+list. With the tail_mirror_ratio patch the same run fitted 112.7, 134.3, 172.4
+and 93.2 ns, so the fault's model entry now counts as caught.
+
 ## Range switch at coarse full scale
 
 **The coarse -FS step settles through the range switch.** A scratch copy of
@@ -1272,6 +1297,15 @@ log fix, took 1612 s (27 minutes): 1010 s of specification rows and 488 s of
 faults, with SIGNOFF OPEN on abbacap.toml (model_settling_tau and the tail
 fault's model entry open) and SIGNOFF PASS on the other two. That meets the
 plan's 30 minutes. No run was made on 2 cores.
+
+The run of b65401b, after the OTA, range switch and bias changes and with the
+fine sweep at the hot fast crossing added in signoff/crossings.toml, took
+1585 s (26 minutes) on a clean clone with an empty HOME on 8 cores: 859 s of
+specification rows and 458 s of faults in signoff/abbacap.toml, and 243 s in
+signoff/crossings.toml. All three configurations gave SIGNOFF PASS. A fine
+conversion took 15.0 s of CPU at tt in it, where the run of ff43bb9 on another
+machine had taken 21.3 s, so the machines differ and the two figures do not
+compare. No run was made on 2 cores.
 
 ## Preamplifier gain at slow_hot
 
