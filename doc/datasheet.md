@@ -180,7 +180,7 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| conversion_cpu_time | | a fine conversion took 15.0 s of CPU at tt on the merged extracted core in the whole CI of b65401b, with the sweeps sharing the cores, against the plan's 8 s (the same run of ff43bb9 on another machine took 21.3 s); fourteen recorded attempts in the design notes, Simulation time and Merged extracted netlists |
+| conversion_cpu_time | | a fine conversion takes 13.9 s of CPU alone at tt on the merged extracted core (15.0 s in the whole CI of b65401b, sweeps sharing the cores) against the plan's 8 s; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step |
 <!-- open items: end -->
 
 ## Curves

@@ -450,6 +450,22 @@ the input pair alone (25 um x 2, 254 instances) passed DRC, LVS and the OTA gain
 rows, but a fine sweep at tt took 34.3 s a conversion against 33.5 s on a loaded
 machine, with the same transfer error, so it was not kept.
 
+**Looser reltol, attempts 15 to 17.** With the merged extracted core and the
+current circuit, `signoff sim signoff/abbacap.toml sweep_fine --corner tt -j 1`
+alone took 13.9 s of CPU a conversion (0.502 steps), and sweep_coarse 13.8 s
+(0.4947 steps). Scratch copies of those two run decks differed only in reltol
+(the decks' default 1e-3), and ran two to four at a time on 8 cores.
+
+| Attempt | reltol | Fine: conversion_cpu_s / steps | Coarse: conversion_cpu_s / steps | Kept |
+|---|---|---|---|---|
+| | 1e-3 (as the decks) | 13.9 / 0.502 | 13.8 / 0.4947 | |
+| 15 | 2e-3 | 12.2 / 0.502 | not run | no, far from 8 s |
+| 16 | 5e-3 | 9.1 / 0.566, the trim words moved | 9.5 / 0.680 | no, coarse moved 0.19 step |
+| 17 | 1e-2 | 8.0 / 1.133 | 7.9 / 0.493 | no, fine moved 0.63 step |
+
+Only reltol 1e-2 reaches the plan's 8 s, and there the fine sweep fails its
+row. conversion_cpu_time stays open with 13.9 s alone at tt.
+
 ## Reset at slow_cold
 
 **Input common mode charged through the quarter gate.** The fine sweep at
