@@ -850,6 +850,12 @@ crossing's fine sweep read 0.466 steps and slow_cold's 0.577 steps, and the
 amplifier run fitted 25.8 ns at slow_hot and 26.6 ns at slow_cold. The case is
 now a row of signoff/crossings.toml on the extracted core.
 
+**A run folder shared by two tools.** The first `signoff run
+signoff/crossings.toml` stopped at once ("build/signoff/crossings holds files
+that signoff did not write"), because `make crossings` wrote its runs under
+that folder and the renamed configuration takes the same default. Fix:
+`make crossings` writes to build/crossings.
+
 ## Datasheet and long records
 
 **Noise floor of the model against amplitude.** `python3 -m model.records
@@ -1107,9 +1113,12 @@ The coarse settling at slow_cold failed again, with the cascode branch at its
 full 80 uA, so the slewing story of attempt 3 was not the cause. The next
 section has the cause and its fix. With both changes a whole run of
 signoff/abbacap.toml on the extracted core fitted tau at 20.4 ns (tt),
-27.3 ns (slow_hot), 27.7 ns (slow_cold) and 14.6 ns (fast_cold), and every
-other row stayed met. noise_fine fell to 0.395 fF at tt and 0.443 fF at
-slow_hot, and settling_fine at slow_hot to 0.064 mV from 0.417 mV.
+27.3 ns (slow_hot) and 27.7 ns (slow_cold), and every other specification
+row was met. At fast_cold the model bench stopped in its DAC run (section
+Range switch at coarse full scale, last part); after that fix
+`signoff sim signoff/abbacap.toml model --corner fast_cold` fitted 14.6 ns.
+noise_fine fell to 0.395 fF at tt and 0.443 fF at slow_hot, and
+settling_fine at slow_hot to 0.064 mV from 0.417 mV.
 
 After the bias change of the section Crossings, the clean-clone CI of b65401b
 fitted 20.7 ns (tt), 27.9 ns (slow_hot), 27.7 ns (slow_cold) and 14.6 ns
@@ -1140,13 +1149,14 @@ sink was trimmed; that case was not run again.
 | attempt 4, extracted (`signoff sim signoff/abbacap.toml settle --corner slow_cold`) | 32 / 64 um | | 0.019 |
 
 Fix: the range switches are four times wider (32 um NMOS, 64 um PMOS). By
-estimate their junctions add about 0.1 pF to each input node, against 21 pF. The redrawn core
-passed `signoff run signoff/ca_core.toml`.
+estimate their junctions add about 0.1 pF to each input node, against 21 pF.
+The redrawn core passed `signoff run signoff/ca_core.toml`.
 
 **Leakage at the hot fast crossing.** In the fine range the off range switch
 holds the output swing across it, as the reset switch does, and at ff, 85 C and
 1.08 V its leakage drains the charge on Cf. The settling bench there
-(`make crossings`, schematic) read 0.333 mV of fine error, where the unchanged
+(`signoff sim benches/crossings.toml settle --corner fast_hot_low`, schematic)
+read 0.333 mV of fine error, where the unchanged
 design had read 0.057 mV. The difference between the early and the late
 reading is a slow decay of 0.23 mV a microsecond at 514 mV, about 1.6 nS from
 output to input. With the old 8 / 16 um range switch in the same scratch run it
