@@ -20,6 +20,11 @@ export SETUP_SLACK_MARGIN = 1.0
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
+# Fill without decap cells. At the fast corner each decap_8 leaks 2.9 nW, and the
+# decaps that filled this core leaked 1.9 uW, nearly the whole sleep budget, while
+# the control switches too little at 4 MHz to need them.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 # Liberty allows a fanout of 8, and the clock tree must keep to it too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

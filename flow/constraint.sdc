@@ -12,10 +12,21 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs from the sensor hub
-set_input_delay $io_delay -clock clk [get_ports {rst_n range_in}]
+set_input_delay $io_delay -clock clk [get_ports {rst_n en range_in}]
 
-# outputs to the switches, the DAC and the hub
-set_output_delay $io_delay -clock clk [get_ports {rst_ca smp rng pre refresh sel[*] bh[*] bl[*] code[*] valid}]
+# outputs to the switches, the DAC, the bias and the hub
+set_output_delay $io_delay -clock clk [get_ports {rst_ca smp rng pre refresh sel[*] bh[*] bl[*] code[*] valid pd}]
+
+# The EN latch is open only while RST_N is low, when every register is held in
+# reset, and it closes at the release. EN must stay at one level around the release,
+# so the latch output has settled long before the first clock edge reads it, and
+# paths through the latch are left untimed. The release itself is timed as recovery
+# and removal at every register, and OpenSTA lists the latch's gate as unclocked.
+set en_latch [concat [get_cells -filter "ref_name =~ sg13g2_dlh*" *] [get_cells -filter "ref_name =~ sg13g2_dll*" *]]
+if {[llength $en_latch] != 1} {
+    error "expected one EN latch, found [llength $en_latch]: [get_full_name $en_latch]"
+}
+set_false_path -through [get_pins -of_objects $en_latch -filter "direction == output"]
 
 # Each term of exc and rst_wide comes from a register on the other clock edge.
 # Checking the outputs against both edges keeps every term within its half period,

@@ -44,6 +44,7 @@ check_setup -verbose >> {report}
 report_checks -through $strobe_window_pin -path_delay min_max -format full_clock_expanded >> {report}
 report_checks -from [get_ports comp] -path_delay min_max -format full_clock_expanded >> {report}
 report_checks -to [get_ports {{exc rst_wide}}] -path_delay min_max -group_path_count 4 -format end >> {report}
+report_power -digits 6 >> {report}
 """
 
 
@@ -90,6 +91,20 @@ def corner_slacks(report, corner):
     return tuple(slacks)
 
 
+def corner_leakage(report):
+    """Leakage in watts from the Total row of report_power in one corner's report."""
+    rows = re.findall(r"^Total((?:\s+\S+){4})\s+100\.0%$", read_text(report), re.MULTILINE)
+    if len(rows) != 1:
+        raise ReportError(f"{report} gives {len(rows)} power totals, expected one")
+    try:
+        leakage = float(rows[0].split()[2])
+    except ValueError:
+        raise ReportError(f"{report} gives leakage {rows[0].split()[2]!r}") from None
+    if not math.isfinite(leakage) or leakage < 0.0:
+        raise ReportError(f"{report} gives leakage {leakage}")
+    return leakage
+
+
 def worst_slacks(reports):
     """The worse setup and the worse hold slack over {corner: report}."""
     per_corner = {corner: corner_slacks(path, corner) for corner, path in reports.items()}
@@ -119,7 +134,9 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise SystemExit("FLOW_HOME does not point at the OpenROAD flow")
-    work = ROOT / "build" / "flow"
+    # signoff's run folder holds its own files, so the flow gets a folder inside it
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    work = Path(run_folder).resolve() / "flow" if run_folder else ROOT / "build" / "flow"
     cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
     started = time.monotonic()
 
@@ -153,10 +170,12 @@ def main():
     try:
         violations = route_violations(reports / "5_route_drc.rpt", work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log")
         setup, hold, per_corner = worst_slacks(timing)
+        leakage = {corner: corner_leakage(report) for corner, report in timing.items()}
     except ReportError as error:
         raise SystemExit(f"flow: {error}") from None
     for corner, (corner_setup, corner_hold) in per_corner.items():
-        print(f"  {corner}: setup slack {corner_setup:.3f} ns, hold slack {corner_hold:.3f} ns")
+        print(f"  {corner}: setup slack {corner_setup:.3f} ns, hold slack {corner_hold:.3f} ns, "
+              f"leakage {leakage[corner] * 1e9:.3f} nW")
     print(f"  flow took {time.monotonic() - started:.0f} s")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")

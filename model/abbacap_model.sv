@@ -9,10 +9,12 @@ module abbacap_model #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        range_in,
     input  real         dcap_pf,
     output logic [10:0] code,
-    output logic        valid
+    output logic        valid,
+    output logic        pd
 );
 
     logic       comp;
@@ -21,9 +23,10 @@ module abbacap_model #(
     logic [6:0] bh, bl;
 
     abbacap_ctrl control (
-        .clk(clk), .rst_n(rst_n), .range_in(range_in), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .en(en), .range_in(range_in), .comp(comp),
         .rst_ca(rst_ca), .rst_wide(rst_wide), .exc(exc), .smp(smp), .rng(rng), .pre(pre),
-        .refresh(refresh), .cmp(cmp), .sel(sel), .bh(bh), .bl(bl), .code(code), .valid(valid)
+        .refresh(refresh), .cmp(cmp), .sel(sel), .bh(bh), .bl(bl), .code(code), .valid(valid),
+        .pd(pd)
     );
 
     abbacap_frontend #(

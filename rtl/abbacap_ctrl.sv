@@ -5,6 +5,7 @@
 module abbacap_ctrl (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        range_in,
     input  logic        comp,
     output logic        rst_ca,
@@ -19,12 +20,16 @@ module abbacap_ctrl (
     output logic [6:0]  bh,
     output logic [6:0]  bl,
     output logic [10:0] code,
-    output logic        valid
+    output logic        valid,
+    output logic        pd
 );
 
     localparam logic [2:0] SEL_REF = 3'b100;
     localparam logic [2:0] SEL_HALF = 3'b010;
     localparam logic [2:0] SEL_QUARTER = 3'b001;
+
+    // clocks for the bias to settle after PD falls, before the first reset
+    localparam int WAKE_CLOCKS = 4;
 
     logic [3:0] count;
     logic       converting;
@@ -36,6 +41,17 @@ module abbacap_ctrl (
     logic       excite_late;
     logic       reset_late;
     logic       strobe_window;
+
+    logic       en_reset;
+    logic       en_meta;
+    logic       en_sync;
+    logic       pd_flipped;
+    logic       pd_next;
+    logic [2:0] wake_count;
+    logic       warmup;
+    logic       hold;
+    logic       deliver;
+    logic       sleep_now;
 
     logic [3:0] count_next;
     logic       sign_next;
@@ -95,11 +111,70 @@ module abbacap_ctrl (
         end
     end
 
+    // Hold EN through RST_N, so that a reset sleeps or wakes without a clock.
+    // A register whose reset level follows EN needs an asynchronous set and reset,
+    // which the library has only in a scan flop. The latch keeps the pin's level
+    // from the release instead, and pd_flipped holds PD's difference from it.
+    always_latch begin
+        if (!rst_n) begin
+            en_reset = en;
+        end
+    end
+
+    assign pd = pd_flipped ^ !en_reset;
+
+    // synchronise EN
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
+    end
+
+    // The counter stands still while asleep and while the bias wakes. PD falls on the
+    // edge after EN is taken, and the first reset starts WAKE_CLOCKS edges later.
+    assign hold = pd || wake_count != 3'd0;
+
+    // A word is delivered on the edge that starts the next conversion.
+    assign deliver = converting && !warmup && !hold && count == 4'd15;
+
+    // sleep once EN is low
+    assign sleep_now = deliver && !en_sync;
+
+    // wake once EN is taken, sleep on the delivering edge
+    always_comb begin
+        pd_next = pd;
+        if (pd && en_sync) begin
+            pd_next = 1'b0;
+        end else if (sleep_now) begin
+            pd_next = 1'b1;
+        end
+    end
+
+    // sleep and wake
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_flipped <= 1'b0;
+            wake_count <= 3'd0;
+        end else begin
+            pd_flipped <= pd_next ^ !en_reset;
+            if (pd && en_sync) begin
+                wake_count <= 3'(WAKE_CLOCKS - 1);
+            end else if (wake_count != 3'd0) begin
+                wake_count <= wake_count - 3'd1;
+            end
+        end
+    end
+
     // sequencer and SAR register
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= 4'd15;
             converting <= 1'b0;
+            warmup <= 1'b0;
             rst_ca <= 1'b1;
             smp <= 1'b0;
             rng <= 1'b0;
@@ -116,6 +191,29 @@ module abbacap_ctrl (
             bl <= 7'd0;
             code <= 11'd0;
             valid <= 1'b0;
+        end else if (hold || sleep_now) begin
+            // park while asleep: reset closed, range capacitors parked, stators at rest
+            count <= 4'd15;
+            rst_ca <= 1'b1;
+            smp <= 1'b0;
+            rng <= 1'b0;
+            pre <= 1'b1;
+            refresh <= 1'b0;
+            excite_window <= 1'b0;
+            strobe_window <= 1'b0;
+            bits <= 7'd0;
+            trial <= 7'd0;
+            sel <= SEL_REF;
+            bh <= 7'd0;
+            bl <= 7'd0;
+            valid <= sleep_now;
+            if (sleep_now) begin
+                code <= {rng, sign, exponent, bits_next};
+            end
+
+            // A wake starts with a warm-up conversion that gives no word.
+            converting <= 1'b0;
+            warmup <= 1'b1;
         end else begin
             count <= count_next;
             rst_ca <= (count_next <= 4'd1);
@@ -132,8 +230,12 @@ module abbacap_ctrl (
                 pre <= 1'b0;
             end
 
+            // end the warm-up after its own conversion
             if (count_next == 4'd0) begin
                 converting <= 1'b1;
+                if (converting) begin
+                    warmup <= 1'b0;
+                end
                 rng <= range_in;
             end
 
@@ -146,8 +248,8 @@ module abbacap_ctrl (
             bl <= (count == 4'd15) ? 7'd0 : (sign_next ? 7'd0 : bits_next);
 
             // report the finished word with the range it used
-            valid <= converting && count == 4'd15;
-            if (converting && count == 4'd15) begin
+            valid <= deliver;
+            if (deliver) begin
                 code <= {rng, sign, exponent, bits_next};
             end
         end

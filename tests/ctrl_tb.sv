@@ -10,16 +10,17 @@ module ctrl_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        en = 1'b1;
     logic        range_in = 1'b0;
     logic        comp = 1'b0;
-    logic        rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, valid;
+    logic        rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, valid, pd;
     logic [2:0]  sel;
     logic [6:0]  bh, bl;
     logic [10:0] code;
 
     // Icarus 13 misreads $isunknown on a concatenation wider than 32 bits, so the
     // outputs are gathered in one vector first.
-    wire [36:0] all_outputs = {rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, sel, bh, bl, code, valid};
+    wire [37:0] all_outputs = {rst_ca, rst_wide, exc, smp, rng, pre, refresh, cmp, sel, bh, bl, code, valid, pd};
 
     real vin = 0.0;
     real held = 0.0;
@@ -39,10 +40,10 @@ module ctrl_tb;
     endtask
 
     abbacap_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .range_in(range_in), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .en(en), .range_in(range_in), .comp(comp),
         .rst_ca(rst_ca), .rst_wide(rst_wide), .exc(exc), .smp(smp), .rng(rng), .pre(pre),
         .refresh(refresh), .cmp(cmp),
-        .sel(sel), .bh(bh), .bl(bl), .code(code), .valid(valid)
+        .sel(sel), .bh(bh), .bl(bl), .code(code), .valid(valid), .pd(pd)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -104,8 +105,16 @@ module ctrl_tb;
     task automatic check_safe();
         check_known();
         if (!(rst_ca && rst_wide && !exc && !smp && !refresh && !cmp && bh == 0 && bl == 0 && sel == 3'b100
-              && code == 0 && !valid && pre))
+              && code == 0 && !valid && pre && !pd))
             fail("outputs not in the safe state during reset");
+    endtask
+
+    // front end parked while asleep
+    task automatic check_asleep(input logic [10:0] kept);
+        check_known();
+        if (!(pd && rst_ca && rst_wide && !exc && !smp && !rng && !refresh && !cmp && pre && bh == 0
+              && bl == 0 && sel == 3'b100 && !valid && code == kept))
+            fail("front end not parked while asleep");
     endtask
 
     // check one conversion clock by clock
@@ -118,6 +127,7 @@ module ctrl_tb;
             @(posedge clk);
             #1;
             check_known();
+            if (pd !== 1'b0) fail($sformatf("pd high in k=%0d", k));
             if (rst_ca !== (k <= 1)) fail($sformatf("rst_ca wrong in k=%0d", k));
             if (rst_wide !== (k <= 1)) fail($sformatf("rst_wide wrong in high half of k=%0d", k));
             if (smp !== (k == 4 || k == 5)) fail($sformatf("smp wrong in k=%0d", k));
@@ -229,13 +239,49 @@ module ctrl_tb;
         if (!valid || code !== expected_word(volts[0], ranges[0]))
             fail("first word after reset wrong");
 
+        // EN falls in clock 0, so the conversion in progress gives the last word
+        // The conversion task has already set up the next input.
+        $display("sleep and wake");
+        en = 1'b0;
+        repeat (15) begin
+            @(posedge clk);
+            #1;
+            if (pd || valid) fail("asleep before the last word");
+        end
+        @(posedge clk);
+        #1;
+        report = expected_word(volts[1], ranges[1]);
+        if (!valid || !pd || code !== report) fail("last word or PD missing");
+        repeat (20) begin
+            @(posedge clk);
+            #1;
+            check_asleep(report);
+            @(negedge clk);
+            #1;
+            check_asleep(report);
+        end
+
+        // PD falls on the third edge after EN and the first word follows the warm-up
+        vin = volts[2];
+        range_in = ranges[2];
+        #(PERIOD / 2);
+        en = 1'b1;
+        for (int edge_number = 1; edge_number <= 39; edge_number++) begin
+            @(posedge clk);
+            #1;
+            check_known();
+            if (pd !== (edge_number < 3)) fail($sformatf("pd %b on edge %0d after EN rose", pd, edge_number));
+            if (valid !== (edge_number == 39)) fail($sformatf("valid %b on edge %0d after EN rose", valid, edge_number));
+        end
+        if (code !== expected_word(volts[2], ranges[2])) fail("first word after the wake wrong");
+
         $display("failures = %0d", failures);
         $finish;
     end
 
     // guard against a hung run
     initial begin
-        #(PERIOD * 16 * (CONVERSIONS + 4));
+        #(PERIOD * 16 * (CONVERSIONS + 10));
         $display("  FAIL: timeout");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -75,3 +75,35 @@ def test_bridge_parser_rejects_missing_instance():
     except AssertionError:
         return
     raise AssertionError("a netlist without d_cosim was accepted")
+
+
+def subcircuit_ports(text):
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"^\.subckt\s+abbacap_ctrl\s+(.*)$", joined, re.MULTILINE | re.IGNORECASE)
+    assert found, "no abbacap_ctrl subcircuit"
+    return found.group(1).split()
+
+
+def test_subcircuit_port_order():
+    ports = subcircuit_ports((ROOT / "rtl" / "abbacap_ctrl.spice").read_text())
+    print(f"subcircuit ports: {' '.join(ports)}")
+    assert ports[:5] == ["CLK", "RST_N", "EN", "RANGE", "COMP"]
+    assert ports[ports.index("BL0") + 1:ports.index("CODE10")] == ["PD"]
+    assert ports[-3:] == ["VALID", "VDD", "VSS"]
+    assert len(ports) == 5 + 26 + 12 + 2
+
+
+def test_pd_is_last_control_bridge():
+    inputs, outputs = bridge_groups((ROOT / "rtl" / "abbacap_ctrl.spice").read_text())
+    print(f"inputs {inputs}, last control {outputs[25]}")
+    assert inputs == ["clk_d", "rst_n_d", "en_d", "range_d", "comp_d"]
+    assert outputs[24:26] == ["bl0_d", "pd_d"]
+    assert outputs[26] == "code10_d"
+
+
+def test_port_parser_rejects_missing_subcircuit():
+    try:
+        subcircuit_ports("* no subcircuit\n")
+    except AssertionError:
+        return
+    raise AssertionError("a netlist without the subcircuit was accepted")

@@ -106,3 +106,20 @@ def test_flow_without_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(SystemExit, match="FLOW_HOME"):
         run_flow.main()
+
+
+def test_leakage_from_power_total():
+    print("reading the leakage column of the power total")
+    assert run_flow.corner_leakage(CASES / "power_slow.rpt") == pytest.approx(5.38951e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("power_garbled", "leakage '5.38951O-09'"),
+    ("power_twice", "2 power totals"),
+    ("timing_slow_a", "0 power totals"),
+    ("power_missing", "cannot read"),
+])
+def test_bad_power_report_fails(name, message):
+    print(f"refusing leakage from {name}.rpt")
+    with pytest.raises(run_flow.ReportError, match=message):
+        run_flow.corner_leakage(CASES / f"{name}.rpt")
