@@ -1,9 +1,9 @@
 * Bias for the charge amplifier and comparator
-.subckt bias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD VSS
+.subckt bias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM PD VDD VSS
 
 * input diode
-XMREF IBIAS VBCMP VSS VSS sg13_lv_nmos w=2u l=1u ; comparator tail reference, 10 uA
-XRISO IBIAS VBCMP VSS rppd w=0.5u l=2u b=0 ; gate isolation from the pin, carries no current
+XMREF REF VBCMP VSS VSS sg13_lv_nmos w=2u l=1u ; comparator tail reference, 10 uA
+XRISO REF VBCMP VSS rppd w=0.5u l=2u b=0 ; gate isolation from the pin, carries no current
 
 * PMOS reference
 XMN1 VBP VBCMP VSS VSS sg13_lv_nmos w=0.95u l=1u ; 5 uA with 0.36 V more Vds than the input diode
@@ -34,4 +34,24 @@ XMRT TR VBN VSS VSS sg13_lv_nmos w=35u l=0.5u ng=7 ; 7 tail units, 35 uA
 XMRC VCTL VBPC FR VDD sg13_lv_pmos w=80u l=0.3u ng=4 ; a quarter of a PMOS cascode
 XMRN VCTL VBNC RS VSS sg13_lv_nmos w=16u l=0.3u ng=4 ; a quarter of an NMOS cascode
 XMRB RS VCTL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ; a quarter of a sink, so the outputs settle a few mV below VCM
+
+* invert PD
+XPDBN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPDBP PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* tie VBCMP in sleep
+* The pin is opened as well as the diode's gate pulled down. With the pin still on
+* the diode the host's current would flow through XRISO into the tie.
+XPINN IBIAS PDB REF VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; with XPINP 38 mV more on the pin at slow_cold, where both are near threshold
+XPINP IBIAS PD REF VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XTCMP VBCMP PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; long, to keep its leakage off the 10 uA reference hot
+
+* tie the other gate lines in sleep
+* Each line is driven by its own diode or replica when awake, so minimum devices
+* serve. Their drains add under 1 fF to lines that carry picofarads of OTA gates.
+XTN VBN PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XTNC VBNC PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XTCTL VCTL PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XTP VBP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XTPC VBPC PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 .ends bias

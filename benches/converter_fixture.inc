@@ -18,6 +18,10 @@ Rclock clock_source CLK 50
 Vreset reset_source 0 PWL(0 0 {trelease} 0 {trelease+1n} {vdd})
 Rreset reset_source RST_N 50
 
+* enable, tied high so conversions run from the reset
+Venable enable_source 0 {vdd}
+Renable enable_source EN 50
+
 * range select
 Vrange range_source 0 {rangelevel*vdd}
 Rrange range_source RANGE 50
@@ -68,6 +72,6 @@ Csensor_delta sensor_drive PM 2p
 .ic v(supply_pin)={vdd} v(refp_pin)=0.92 v(refn_pin)=0.32 v(exh_pin)=1.05 v(exl_pin)=0.15
 
 * macro
-Xabbacap VDD 0 CLK RST_N RANGE
+Xabbacap VDD 0 CLK RST_N EN RANGE
 + CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 + PM EXT EXB EXH EXL REFP REFN IBIAS abbacap

@@ -50,13 +50,13 @@ Xbuffer_sel2 SEL2 VDD VDD 0 sg13g2_buf_2
 Xbuffer_low TIED_LOW 0 VDD 0 sg13g2_buf_2
 
 * charge amplifier, excited, with its sampling load
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD 0 bias
-Xladder REFP REFN VCM T2 T3 T5 T6 0 ref_ladder
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM TIED_LOW VDD 0 bias
+Xladder REFP REFN VCM T2 T3 T5 T6 T8 T0 TIED_LOW VDD 0 ref_ladder
 Xexcite EXC EXH EXL EXT EXB DT DB VDD 0 exc_driver
 Xamplifier PM DT DB OUTP OUTN VCM RST TIED_LOW RNG PRE TIED_LOW VBN VBNC VBP VBPC LEVEL VDD 0 ca_core
 Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch
-Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
+Xdac TOPP TOPN VCM T8 T0 T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
 + TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
 Xcomparator TOPP TOPN TIED_LOW COMPARE VBCMP SMP VCM VDD 0 comparator
 
@@ -89,7 +89,7 @@ Xpreamp preamp_in VCM TIED_LOW PREAMP_OUT VBCMP TIED_LOW VCM VDD 0 comparator
 
 * DAC alone, top plate driven, for its sampling capacitance
 Vtop dac_top VCM dc 0 ac 1
-Xdac_alone dac_top VCM VCM REFP REFN T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
+Xdac_alone dac_top VCM VCM T8 T0 T6 T2 T5 T3 SEL2 TIED_LOW TIED_LOW
 + TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW TIED_LOW VDD 0 cdac
 
 * one 5 pF dummy unit alone, for the corner's cap_cmim value

@@ -14,7 +14,7 @@ Vctls vctls 0 0.29
 Rctl vctls cmfb 100
 
 * device under test
-Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm vdd 0 bias
+Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm 0 vdd 0 bias
 Xota inp inn outp outn cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
 
 * Close each side through 1 Gohm for the operating point and drive the inputs

@@ -31,7 +31,7 @@ Xbrfsh rfsh rfshs vdd 0 sg13g2_buf_2
 Xbrng rng rngs vdd 0 sg13g2_buf_2
 
 * device under test
-Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm vdd 0 bias
+Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm 0 vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
 Xamp pm dt db outp outn vcm rst rstw rng pre rfsh vbn vbnc vbp vbpc vctl vdd 0 ca_core
 

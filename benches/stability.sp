@@ -30,7 +30,7 @@ Xbrstt rstt rstts vdd 0 sg13g2_buf_2
 Xbpret pret pretts vdd 0 sg13g2_buf_2
 
 * ca_core opened at the OTA outputs for the loop probes
-Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vcm vdd 0 bias
+Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vcm 0 vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
 Xota pm inx ap an cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
 Xnet pm inx outp outn cmfb dt db vcm rst 0 rng pre 0 vctl vdd 0 ca_network

@@ -51,7 +51,7 @@ Vdcap dcap 0 pwl(0 -0.9 4050n -0.9 4150n 0.9 5650n 0.9 5750n -0.9 7250n -0.9 735
 + 8850n 0 8950n 3.6 10450n 3.6 10550n -3.6)
 
 * device under test
-Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm vdd 0 bias
+Xbias ibias vbn vbnc vbp vbpc vctl vbcmp vcm 0 vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
 Xamp pm dt db outp outn vcm rst rstw rng pre rfsh vbn vbnc vbp vbpc vctl vdd 0 ca_core
 

@@ -27,7 +27,7 @@ Xbuffer_smp SMP smp_in VDD 0 sg13g2_buf_2
 Xbuffer_strobe STROBE strobe_in VDD 0 sg13g2_buf_2
 
 * bias and the comparator, each input loaded by the DAC's total capacitance
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD 0 bias
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM 0 VDD 0 bias
 Xcomparator INP INN STROBE COMPARE VBCMP SMP VCM VDD 0 comparator
 Cload_p INP 0 2.6p
 Cload_n INN 0 2.6p

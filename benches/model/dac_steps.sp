@@ -20,7 +20,7 @@ Ibias VDD IBIAS 10u
 Ribias VDD IBIAS 10meg
 
 * amplifier outputs, 100 ohm sources around 0.62 V
-* Six samples of 1 us: the (REFP, REFN), (T6, T2) and (T5, T3) pairs, each
+* Six samples of 1 us: the (T8, T0), (T6, T2) and (T5, T3) pairs, each
 * without and with delta.
 Vin_p in_p_source 0 PWL(0 {0.62-0.2215}
 + 0.95u {0.62-0.2215} 1.0u {0.62-0.2215+delta/2}
@@ -70,11 +70,11 @@ Xbuffer_bh2 BH2 code_in VDD 0 sg13g2_buf_2
 Xbuffer_low LOW 0 VDD 0 sg13g2_buf_2
 
 * ladder, sampling switches, DAC and the comparator as its load
-Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM VDD 0 bias
-Xladder REFP REFN VCM T2 T3 T5 T6 0 ref_ladder
+Xbias IBIAS VBN VBNC VBP VBPC VCTL VBCMP VCM LOW VDD 0 bias
+Xladder REFP REFN VCM T2 T3 T5 T6 T8 T0 LOW VDD 0 ref_ladder
 Xsample_p OUTP TOPP SMP VDD 0 boot_switch
 Xsample_n OUTN TOPN SMP VDD 0 boot_switch
-Xdac TOPP TOPN VCM REFP REFN T6 T2 T5 T3 SEL2 SEL1 SEL0
+Xdac TOPP TOPN VCM T8 T0 T6 T2 T5 T3 SEL2 SEL1 SEL0
 + BH6 BH5 LOW LOW BH2 LOW LOW LOW LOW LOW LOW LOW LOW LOW VDD 0 cdac
 Xcomparator TOPP TOPN LOW COMPARE VBCMP SMP VCM VDD 0 comparator
 
