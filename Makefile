@@ -10,7 +10,12 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := settle startup stability dac_pairs sweep_fine
 
-.PHONY: all rtl typical corners crossings test pytest signoff results layout extract model logic flow datasheet clean
+# Python packages that the measurements, the tests and the plots import
+PACKAGES := numpy matplotlib pytest
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+
+.PHONY: all rtl packages typical corners crossings test pytest signoff results layout extract model logic flow \
+	datasheet leakage clean
 
 all: rtl
 
@@ -22,8 +27,16 @@ build/rtl/abbacap_cosim.vvp: rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
 	@echo "building $@"
 	iverilog -g2012 -s abbacap_cosim -o $@ rtl/abbacap_ctrl.sv rtl/abbacap_cosim.sv
 
+# install the Python packages where any is missing
+packages:
+	@missing=; \
+	for package in $(PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "installing$$missing"; $(PIP) $$missing; fi
+
 # run both sweeps at typical and print every point
-typical: rtl extract
+typical: packages rtl extract
 	@for range in fine coarse; do \
 	  echo "sweep_$$range at tt"; \
 	  $(SIM) sweep_$$range --corner tt || exit 1; \
@@ -31,7 +44,7 @@ typical: rtl extract
 	done
 
 # run one range's sweep at every corner
-corners: rtl extract
+corners: packages rtl extract
 	@for corner in $(CORNERS); do \
 	  echo "sweep_$(RANGE) at $$corner"; \
 	  $(SIM) sweep_$(RANGE) --corner $$corner || exit 1; \
@@ -39,7 +52,7 @@ corners: rtl extract
 	done
 
 # run each block's shortest bench once at the crossing corners, outside CI
-crossings: rtl
+crossings: packages rtl
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "$$bench at $$corner"; \
@@ -48,10 +61,10 @@ crossings: rtl
 	  done; \
 	done
 
-pytest: rtl
+pytest: packages rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl extract
+signoff: packages rtl extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -82,15 +95,25 @@ extract: layout
 # long records of the model at tt and their noise floor
 # The parameters come from PARAMETERS, else from a RUN given on the command line,
 # else from the last run of the model bench, which is run at tt when there is none.
+# A RUN_NAME given with RUN names that run in the caption.
 PARAMETERS ?=
-model:
+model: packages
 	$(PYTHON) -m model.records $(if $(PARAMETERS),--parameters $(PARAMETERS)) \
-	  $(if $(filter command line,$(origin RUN)),--run $(RUN)) --plot doc/noise_floor.png
+	  $(if $(filter command line,$(origin RUN)),--run $(RUN)) \
+	  $(if $(filter command line,$(origin RUN_NAME)),--run-name "$(RUN_NAME)") --plot doc/noise_floor.png
 
 # datasheet table and curves from a whole run, with any missing bench run at tt
-datasheet: rtl extract
+datasheet: packages rtl extract
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core_picture.py
 	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)" --simulate $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+# worst sleep leakage, fast devices at 85 C and 1.32 V, outside CI
+LEAKAGE_RUN := signoff sim benches/crossings.toml sleep --corner fast_hot_high
+leakage: packages rtl extract
+	$(LEAKAGE_RUN) --out build/leakage
+	$(PYTHON) doc/sleep_leakage.py build/leakage/spec/sleep/fast_hot_high/run.log --to doc/sleep_leakage.toml \
+	  --run "$(LEAKAGE_RUN)" --corner "ff, 85 C, 1.32 V" \
+	  --netlist "every block schematic"
 
 # run the logic bench and the reset test in Icarus
 logic:

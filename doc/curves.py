@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from abbacap.decoder import decode  # noqa: E402
+from abbacap.decoder import decode, picofarads_to_volts, quantise  # noqa: E402
 from benches.measure.sweep import conversions, evaluate, read_wrdata  # noqa: E402
 
 RANGES = {"fine": 0, "coarse": 1}
@@ -43,6 +43,17 @@ def transfer_errors(words_path, range_name, vdd):
         step = decode(point.word).step_picofarads
         points.append((point.picofarads, (point.trimmed_pf - point.picofarads) / step))
     return points
+
+
+def step_positions(inputs_pf, range_name):
+    """Where each input sits in its own segment, in nominal steps from zero."""
+    if range_name not in RANGES:
+        raise ValueError(f"unknown range {range_name!r}")
+    positions = []
+    for picofarads in inputs_pf:
+        word = quantise(picofarads_to_volts(picofarads, RANGES[range_name]), RANGES[range_name])
+        positions.append(abs(picofarads) / decode(word).step_picofarads)
+    return positions
 
 
 def worst(points):
@@ -175,6 +186,17 @@ def plot_settling(waveforms, png_path, caption, limit_mv=None):
     right.set_ylim(1e-3, 1e3)
     _label(right, "time after the stator edge (ns)", "distance from the final value (mV)", "both", legend=False)
     _save(figure, png_path, caption)
+
+
+def plot_power_rate(rates_hz, power_uw, png_path, caption, crossover_hz):
+    """Power against output rate on log axes, with the rate where free running takes over."""
+    figure, axes = _figure(1, 1, (6.4, 3.8))
+    axes.loglog(rates_hz, power_uw, linewidth=1.0, label="sleep between words, then free running")
+    axes.axvline(crossover_hz, color="grey", linewidth=0.8, linestyle="--")
+    axes.text(crossover_hz * 0.9, min(power_uw) * 1.5, f"{crossover_hz / 1e3:.0f} kHz", color="grey",
+              fontsize=7, horizontalalignment="right")
+    _label(axes, "output rate (words/s)", "power (µW)", "both")
+    _save(figure, png_path, caption, bottom=0.07)
 
 
 def plot_loop_gain(loops, png_path, caption, limit_deg=None):

@@ -80,23 +80,38 @@ def model_bench_exists(config):
     return any(bench.get("name") == "model" for bench in benches)
 
 
-LAST_RUNS = ("build/signoff/abbacap", "build/signoff/abbacap.sim.model")
+# the last runs, and the commands that make them
+LAST_RUNS = {
+    "build/signoff/abbacap": "signoff run signoff/abbacap.toml",
+    "build/signoff/abbacap.sim.model": "signoff sim signoff/abbacap.toml model --corner tt",
+}
+
+
+def project_name(path):
+    """A path inside the project as the project names it, and the file's own name elsewhere.
+
+    Captions are committed, so they must not carry a folder of the machine that made them.
+    """
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
 
 
 def find_parameters(parameters_path=None, run_folder=None, config=ROOT / "signoff/abbacap.toml",
-                    last_runs=LAST_RUNS):
-    """Return the tt parameter file and how it was found."""
+                    last_runs=LAST_RUNS, run_name=None):
+    """Return the tt parameter file and how it was found, naming the run rather than its folder."""
     if parameters_path:
-        return Path(parameters_path), f"parameter file {parameters_path}"
+        return Path(parameters_path), f"parameter file {project_name(parameters_path)}"
     if run_folder:
         path = Path(run_folder, "spec", "model", "tt", PARAMETER_FILE)
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing: the run {run_folder} has no model bench at tt")
-        return path, f"the model bench at tt in {run_folder}"
-    for folder in last_runs:
+        return path, f"the model bench at tt of {run_name or 'the run in ' + project_name(run_folder)}"
+    for folder, command in last_runs.items():
         path = ROOT / folder / "spec" / "model" / "tt" / PARAMETER_FILE
         if path.exists():
-            return path, f"the model bench at tt in {folder}"
+            return path, f"the model bench at tt of {run_name or command}"
     if not model_bench_exists(config):
         raise FileNotFoundError(
             "no model bench run was found and signoff/abbacap.toml has no model bench; "
@@ -106,7 +121,7 @@ def find_parameters(parameters_path=None, run_folder=None, config=ROOT / "signof
     path = ROOT / "build/signoff/abbacap.sim.model/spec/model/tt" / PARAMETER_FILE
     if not path.exists():
         raise FileNotFoundError(f"the model bench ran but left no {path}")
-    return path, "the model bench at tt in build/signoff/abbacap.sim.model, run for these records"
+    return path, "the model bench at tt of signoff sim signoff/abbacap.toml model --corner tt, run for these records"
 
 
 # Icarus runs, one a point
@@ -301,6 +316,7 @@ def main(argv=None):
                                       description="Noise floor of the model against input amplitude")
     options.add_argument("--parameters", help="model parameter file (JSON)")
     options.add_argument("--run", help="sign-off run folder whose model bench at tt gives the parameters")
+    options.add_argument("--run-name", help="how that run was made, for the caption")
     options.add_argument("--conversions", type=int, default=CONVERSIONS)
     options.add_argument("--jobs", type=int, default=2, help="Icarus runs at a time")
     options.add_argument("--folder", default=str(ROOT / "build/model"), help="where the records and the curve go")
@@ -310,7 +326,7 @@ def main(argv=None):
     arguments = options.parse_args(argv)
 
     try:
-        parameter_path, source = find_parameters(arguments.parameters, arguments.run)
+        parameter_path, source = find_parameters(arguments.parameters, arguments.run, run_name=arguments.run_name)
         parameters = read_parameters(parameter_path)
     except (OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"records: {error}", file=sys.stderr)
@@ -322,8 +338,14 @@ def main(argv=None):
     curve_path = folder / "noise_floor.csv"
     made_path = folder / "noise_floor.json"
     noise_ff = volts_to_picofarads(parameters["NOISE_V"], 0) * 1e3
+    header = (f"written by model/records.py from {source}: the model, fine range, "
+              f"{arguments.conversions} conversions a point of a sine at "
+              f"{CYCLES_PER_CONVERSION:.6f} cycles a conversion, noise {noise_ff:.3f} fF rms")
 
+    # Keep a finished curve of the same parameters, with its caption naming the run given now.
     if arguments.reuse and curve_path.exists() and same_inputs(made_path, parameters, arguments.conversions):
+        lines = curve_path.read_text().split("\n")
+        curve_path.write_text("\n".join([f"# {header}", *lines[1:]]))
         print(f"keeping {curve_path}, made from the same parameters")
     else:
         made_path.unlink(missing_ok=True)
@@ -351,9 +373,6 @@ def main(argv=None):
             gains[name], floors[name] = noise_floors(inputs, readings[name])
 
         cpu = sum(seconds for _, seconds in results)
-        header = (f"written by model/records.py from {source}: the model, fine range, "
-                  f"{arguments.conversions} conversions a point of a sine at "
-                  f"{CYCLES_PER_CONVERSION:.6f} cycles a conversion, noise {noise_ff:.3f} fF rms")
         write_curve(curve_path, AMPLITUDES_PF, floors, gains, header)
         made_path.write_text(json.dumps({"parameters": parameters, "conversions": arguments.conversions,
                                          "amplitudes_pf": AMPLITUDES_PF}, indent=1))

@@ -193,3 +193,24 @@ def test_garbled_loop_gain_fails(tmp_path):
                                      {"reset_coarse": 85.5, "reset_fine": 80.5}])
 def test_lowest_margin_in_either_order(margins):
     assert curves.lowest_margin(margins) == ("reset_fine", 80.5)
+
+
+# plotting
+def test_a_plot_is_drawn(tmp_path):
+    print("drawing P(f) with matplotlib's Agg backend")
+    png = tmp_path / "power_rate.png"
+    rates = [1.0, 10.0, 1e3, 1e5, 2.5e5]
+    curves.plot_power_rate(rates, [min(7.4e-3 * rate + 0.1, 782.0) for rate in rates], png, "a test plot", 1.06e5)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size > 10_000
+
+
+@pytest.mark.parametrize("range_name, inputs, expected", [
+    ("fine", [0.1, -0.25, 0.5, 0.9], [42.67, 106.67, 106.67, 96.0]),
+    ("coarse", [0.4, -1.0, 2.0, 3.6], [42.67, 106.67, 106.67, 96.0]),
+])
+def test_step_positions_of_the_sweep_points(range_name, inputs, expected):
+    print(f"placing the {range_name} points within their steps")
+    assert curves.step_positions(inputs, range_name) == pytest.approx(expected, abs=0.01)
+    with pytest.raises(ValueError):
+        curves.step_positions(inputs, "medium")

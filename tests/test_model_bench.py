@@ -320,3 +320,67 @@ def test_deck_with_missing_include_fails(tmp_path):
     deck.write_text("Broken deck\n.include $ROOT/benches/no_such_fixture.inc\n.end\n")
     with pytest.raises(bench.BenchFailure):
         bench.prepare(deck, tmp_path, tmp_path / "h", tmp_path / "n", set())
+
+
+# model_fit entry point
+def write_amplifier_outputs(path, taus_ns, fine_v_per_pf=0.4856, coarse_v_per_pf=0.1233, vdd=1.2):
+    """The amplifier run's outputs, each measured conversion settling with its own time constant."""
+    time = np.arange(0.0, 12.0e-6, 5e-9)
+    vdiff, dcap, rng = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    ends = bench.AMPLIFIER_STARTS_S[1:] + (time[-1] + 5e-9,)
+    for index, (start, end) in enumerate(zip(bench.AMPLIFIER_STARTS_S, ends)):
+        range_bit, picofarads = bench.AMPLIFIER_POINTS[index]
+        inside = (time >= start) & (time < end)
+        final = picofarads * (coarse_v_per_pf if range_bit else fine_v_per_pf)
+        _, response = step_response(taus_ns[index], final, edge_s=bench.EDGE_S, step_s=5e-9)
+        vdiff[inside] = np.interp(time[inside] - start, np.arange(len(response)) * 5e-9, response)
+        dcap[inside] = picofarads
+        rng[inside] = vdd * range_bit
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(dcap) v(rng)\n")
+        for row in zip(time, 0.62 + vdiff / 2, 0.62 - vdiff / 2, dcap, rng):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def fit_environment(monkeypatch, tmp_path, taus_ns):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_fc a b\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    runs = []
+
+    def simulate(name, source, context, outputs=()):
+        runs.append(name)
+        if taus_ns is not None:
+            write_amplifier_outputs(context["folder"] / "amplifier_outputs.txt", taus_ns)
+        return context["folder"] / f"{name}.log"
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return runs
+
+
+@pytest.mark.parametrize("taus", [(24.0, 18.0), (18.0, 24.0)])
+def test_fit_prints_the_slower_time_constant_of_the_amplifier_run_alone(monkeypatch, tmp_path, capsys, taus):
+    print(f"fitting fine steps of {taus[0]} and {taus[1]} ns")
+    runs = fit_environment(monkeypatch, tmp_path, (30.0, *taus, 30.0, 30.0, 30.0))
+    bench.fit_main()
+    printed = capsys.readouterr().out
+    assert runs == ["amplifier"]
+    tau_ns = float(printed.split("tau_ns = ")[1].split()[0])
+    assert tau_ns == pytest.approx(24.0, rel=0.02)
+
+
+def test_fit_without_the_amplifier_outputs_fails(monkeypatch, tmp_path):
+    print("fitting with no amplifier outputs written")
+    fit_environment(monkeypatch, tmp_path, None)
+    with pytest.raises(OSError):
+        bench.fit_main()
+
+
+def test_fit_outside_signoff_fails(monkeypatch):
+    print("fitting without the corner's files")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(bench.BenchFailure, match="SIGNOFF_NETLIST"):
+        bench.fit_main()

@@ -172,7 +172,30 @@ def test_parameters_come_from_the_run_folder(tmp_path):
     (folder / "model_parameters.json").write_text(PARAMETERS.read_text())
     path, source = records.find_parameters(run_folder=tmp_path / "run")
     assert path == folder / "model_parameters.json"
-    assert "model bench at tt" in source
+    assert source == "the model bench at tt of the run in run"
+    _, source = records.find_parameters(run_folder=tmp_path / "run", run_name="signoff run of a test")
+    assert source == "the model bench at tt of signoff run of a test"
+
+
+def test_captions_name_no_folder_outside_the_project(tmp_path):
+    print("naming a parameter file outside the project and one inside it")
+    outside = tmp_path / "elsewhere" / "model_parameters.json"
+    _, source = records.find_parameters(parameters_path=outside)
+    assert source == "parameter file model_parameters.json"
+    assert str(tmp_path) not in source
+    _, source = records.find_parameters(parameters_path=PARAMETERS)
+    assert source == "parameter file tests/cases/model_parameters_tt.json"
+
+
+def test_last_run_is_named_by_its_command(tmp_path, monkeypatch):
+    print("finding parameters in the last whole run")
+    folder = tmp_path / "build" / "signoff" / "abbacap" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_parameters.json").write_text(PARAMETERS.read_text())
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    path, source = records.find_parameters()
+    assert path == folder / "model_parameters.json"
+    assert source == "the model bench at tt of signoff run signoff/abbacap.toml"
 
 
 def test_run_folder_without_model_bench_fails(tmp_path):
@@ -184,7 +207,7 @@ def test_no_run_and_no_model_bench_fails(tmp_path):
     config = tmp_path / "abbacap.toml"
     config.write_text('[[bench]]\nname = "settle"\ndeck = "benches/settle.sp"\n')
     with pytest.raises(FileNotFoundError, match="give a parameter file"):
-        records.find_parameters(config=config, last_runs=())
+        records.find_parameters(config=config, last_runs={})
 
 
 # curve file

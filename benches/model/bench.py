@@ -219,13 +219,14 @@ def describe(word):
     return f"0x{word:03x} (sign {fields.sign} exponent {fields.exponent} mantissa {fields.mantissa:3d})"
 
 
-def main():
+def read_context():
+    """The corner's files and figures, which signoff sim gives the bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchFailure(f"{', '.join(missing)} not set; signoff sim runs this bench")
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    context = {
+    return {
         "folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
         "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
         "netlist": netlist.resolve(),
@@ -234,6 +235,18 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
     }
+
+
+def fit_main():
+    """The settling time constant alone, from the amplifier run."""
+    context = read_context()
+    tau_ns = amplifier(context)[3]
+    print(f"bench took {children_cpu():.0f} s of CPU at {context['corner']}")
+    print(f"tau_ns = {tau_ns:.4f}")
+
+
+def main():
+    context = read_context()
 
     # block runs
     gain = ota_gain(context)
@@ -283,7 +296,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["fit"]:
+            fit_main()
+        elif sys.argv[1:]:
+            raise BenchFailure(f"unknown arguments {' '.join(sys.argv[1:])}; give none, or fit")
+        else:
+            main()
     except (BenchFailure, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
