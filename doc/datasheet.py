@@ -1,6 +1,7 @@
 """Datasheet generator"""
 
 import argparse
+import math
 import subprocess
 import sys
 import tomllib
@@ -22,9 +23,20 @@ DOCUMENT = "doc/datasheet.md"
 OPEN_BEGIN, OPEN_END = "<!-- open items: begin -->", "<!-- open items: end -->"
 CURVES_BEGIN, CURVES_END = "<!-- curves: begin -->", "<!-- curves: end -->"
 NOISE_BEGIN, NOISE_END = "<!-- noise floor: begin -->", "<!-- noise floor: end -->"
+SLEEP_BEGIN, SLEEP_END = "<!-- sleep: begin -->", "<!-- sleep: end -->"
+LEAKAGE = "doc/sleep_leakage.toml"
 
 # Amplitudes of the noise-floor table, from under a step to full scale
 TABLE_AMPLITUDES_PF = [0.001, 0.01, 0.1, 0.25, 0.5, 1.0]
+
+# wake bench figures: the deck's energy of one word, and the post script's timing
+# counted from the first CLK edge that sees EN high
+DECK_FIGURES = ("wake_energy_nj",)
+POST_FIGURES = ("wake_pd_clocks", "wake_valid_clocks", "pd_lag_ns")
+SLEEP_FIGURE = "sleep.sleep_power_uw"
+RUNNING_FIGURE = "power.total_mw"
+FREE_RUNNING_HZ = 4e6 / 16
+TABLE_RATES_HZ = [10, 100, 1e3, 1e4]
 
 
 # rows and their sources
@@ -188,7 +200,24 @@ def transfer_figure(run_folder, run_name, supplies, simulate, png_path, limit_st
             phrases.append(where)
     return draw(curves.plot_transfer, errors, png_path, limit_steps,
                 f"the words of {'; '.join(phrases)}, decoded and trimmed with the abbacap package", extracted,
-                "The red lines mark the limit.")
+                "The red lines mark the limit.", shown_points(errors))
+
+
+def shown_points(errors):
+    """Say which inputs the transfer curve holds and where they sit within a step."""
+    phrases, positions = [], []
+    for range_name in ("fine", "coarse"):
+        inputs = sorted({round(abs(value), 6) for points in errors.get(range_name, {}).values()
+                         for value, _ in points})
+        if not inputs:
+            continue
+        phrases.append(f"{range_name} {', '.join(f'{value:g}' if value == 0 else f'±{value:g}' for value in inputs)} pF")
+        if not positions:
+            positions = [f"{position:.2f}" for value, position in
+                         zip(inputs, curves.step_positions(inputs, range_name)) if value]
+    return (f"It shows the judged points of the sweeps only ({'; '.join(phrases)}), which sit at "
+            f"{', '.join(positions)} nominal steps of their own segments, so each samples one place within "
+            f"a step.")
 
 
 def settling_figure(run_folder, run_name, simulate, png_path, limit_mv):
@@ -233,12 +262,12 @@ def check_against_log(log_path, figures, relative=None, absolute=None):
                              f"but the bench printed {printed[name]:.5g}")
 
 
-def noise_floor_figure(run_folder, parameters, png_path):
+def noise_floor_figure(run_folder, run_name, parameters, png_path):
     arguments = ["--reuse", "--plot", str(png_path)]
     if parameters:
         arguments += ["--parameters", str(parameters)]
     elif Path(run_folder, "spec", "model", "tt", records.PARAMETER_FILE).exists():
-        arguments += ["--run", str(run_folder)]
+        arguments += ["--run", str(run_folder), "--run-name", run_name]
     if records.main(arguments) != 0:
         raise RuntimeError("the model's long records failed")
     return ROOT / "build/model/noise_floor.csv"
@@ -257,6 +286,160 @@ def noise_floor_text(csv_path):
         lines.append(f"| {amplitude:g} | {values[0]:.2f} | {values[1]:.2f} | {values[2]:.2f} "
                      f"| {values[2] / values[0]:.2f} |")
     return f"{caption[0].upper()}{caption[1:]}.\n\n" + "\n".join(lines)
+
+
+# sleep and wake
+def whole_clocks(name, value, path):
+    """A count of clocks read from crossing times, which carry a gate delay or two."""
+    if not math.isfinite(value) or value < 0 or abs(value - round(value)) > 0.1:
+        raise ValueError(f"{path}: {name} is not a whole number of clocks: {value}")
+    return round(value)
+
+
+def wake_figures(folder):
+    """The wake bench's energy of one word from its deck and its timing from its post script."""
+    from benches.measure.figures import read_figures
+    deck, post = Path(folder, "run.log"), Path(folder, "post.log")
+    figures = {**read_figures(deck, DECK_FIGURES), **read_figures(post, POST_FIGURES)}
+    if not math.isfinite(figures["wake_energy_nj"]) or figures["wake_energy_nj"] <= 0:
+        raise ValueError(f"{deck}: wake_energy_nj must be positive, not {figures['wake_energy_nj']}")
+    for name in ("wake_pd_clocks", "wake_valid_clocks"):
+        figures[name] = whole_clocks(name, figures[name], post)
+    if not math.isfinite(figures["pd_lag_ns"]) or abs(figures["pd_lag_ns"]) >= 125:
+        raise ValueError(f"{post}: PD rises {figures['pd_lag_ns']} ns from the delivering edge, not on it")
+
+    return figures
+
+
+def row_at_tt(run_folder, run_name, specs, figure, simulate):
+    """The tt value of the row that holds a figure, from the run or from a signoff sim at tt."""
+    names = [spec["name"] for spec in specs if spec.get("figure") == figure]
+    if not names:
+        raise ValueError(f"no row holds {figure}")
+    row, bench = names[0], figure.split(".")[0]
+
+    def value_in(path):
+        entries = results_table.read_values(path).get(row, {}).get("tt") if path.exists() else None
+        return max(value for value, _ in entries) if entries else None
+
+    found = value_in(Path(run_folder, "spec", "values.csv"))
+    if found is not None:
+        return found, row, run_name
+
+    # fall back on a signoff sim of the bench at tt, run here when asked
+    caption = f"signoff sim {CONFIG} {bench} --corner tt"
+    sim_values = ROOT / "build" / "signoff" / f"abbacap.sim.{bench}" / "spec" / "values.csv"
+    if not sim_values.exists() and simulate:
+        print(f"{run_folder} lacks {row} at tt, running {caption}", flush=True)
+        subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, check=True)
+    found = value_in(sim_values)
+    if found is None:
+        raise FileNotFoundError(f"{run_folder} has no {row} at tt; run {caption}, or give --simulate")
+    return found, row, caption
+
+
+def output_power_uw(rates_hz, energy_nj, sleep_uw, running_uw):
+    """Power at each output rate: one wake a word and sleep between, or free running where that costs less."""
+    for name, value in (("wake energy", energy_nj), ("sleep power", sleep_uw), ("free-running power", running_uw)):
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must be a finite positive figure, not {value}")
+    if energy_nj == 0 or running_uw <= sleep_uw:
+        raise ValueError("the wake energy must be positive and free running must cost more than sleep")
+    return [min(energy_nj * 1e-3 * rate + sleep_uw, running_uw) for rate in rates_hz]
+
+
+def crossover_hz(energy_nj, sleep_uw, running_uw):
+    """The output rate above which free running costs less than waking for each word."""
+    return (running_uw - sleep_uw) / (energy_nj * 1e-3)
+
+
+def read_leakage(path):
+    """The worst-case sleep power recorded outside CI, or None where none has been recorded."""
+    if not Path(path).exists():
+        return None
+    with open(path, "rb") as handle:
+        found = tomllib.load(handle)
+    missing = [key for key in ("run", "corner", "netlist", "sleep_power_uw") if key not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    value = found["sleep_power_uw"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ValueError(f"{path}: sleep_power_uw is not a power: {value!r}")
+    return found
+
+
+def rate_words(rate_hz):
+    return f"{rate_hz / 1e3:.3g} kHz" if rate_hz >= 1e3 else f"{rate_hz:.3g} Hz"
+
+
+def source_words(wake_source, sleep, running):
+    """Name the wake bench's run and the runs of the two rows, once where they are the same."""
+    if wake_source == sleep[1] == running[1]:
+        return f"the wake bench and the rows {sleep[0]} and {running[0]}, all at tt of {wake_source}"
+    return (f"the wake bench at tt of {wake_source}, the row {sleep[0]} at tt of {sleep[1]} "
+            f"and the row {running[0]} at tt of {running[1]}")
+
+
+def sleep_text(wake, sources, sleep_uw, running_uw, leakage, image):
+    """The wake timing, the power against output rate and the worst sleep power, as the datasheet prints them."""
+    crossing = crossover_hz(wake["wake_energy_nj"], sleep_uw, running_uw)
+    powers = output_power_uw(TABLE_RATES_HZ, wake["wake_energy_nj"], sleep_uw, running_uw)
+    lines = [
+        f"Written by doc/datasheet.py from {sources}.",
+        "",
+        "| Event | Clocks |",
+        "|---|---|",
+        f"| PD falls | {wake['wake_pd_clocks']} |",
+        f"| First VALID | {wake['wake_valid_clocks']} |",
+        f"| PD rises after the edge that delivers the last word | 0 (by {wake['pd_lag_ns']:.2g} ns) |",
+        "",
+        f"![Power against output rate]({image})",
+        "",
+        "| Output rate | Power (µW) |",
+        "|---|---|",
+    ]
+    lines += [f"| {rate_words(rate)} | {power:.3g} |" for rate, power in zip(TABLE_RATES_HZ, powers)]
+    lines += [
+        f"| {rate_words(crossing)} to {rate_words(FREE_RUNNING_HZ)}, free running | {running_uw:.3g} |",
+        "",
+        f"One word after a wake costs {wake['wake_energy_nj']:.3g} nJ, and the macro draws {sleep_uw:.3g} µW "
+        f"asleep at tt. Above {rate_words(crossing)} it costs less to keep EN high and take the words "
+        f"you need from the free-running stream.",
+        "",
+    ]
+    if leakage is None:
+        lines.append("The worst-case sleep power, with fast devices at 85 C and 1.32 V, has not been "
+                     "recorded yet.")
+    else:
+        lines.append(f"The worst-case sleep power is {leakage['sleep_power_uw']:.3g} µW at {leakage['corner']}, "
+                     f"from {leakage['run']} ({leakage['netlist']}), a run outside CI.")
+    return "\n".join(lines)
+
+
+def sleep_section(run_folder, run_name, specs, simulate, leakage_path, png_path):
+    folder, wake_source, root = bench_folder(run_folder, run_name, "wake", "tt", ["run.log", "post.log"],
+                                             simulate)
+    if root == Path(run_folder):
+        wake_source = run_name
+    wake = wake_figures(folder)
+    sleep_uw, *sleep = row_at_tt(run_folder, run_name, specs, SLEEP_FIGURE, simulate)
+    running_mw, *running = row_at_tt(run_folder, run_name, specs, RUNNING_FIGURE, simulate)
+    running_uw = running_mw * 1e3
+    sources = source_words(wake_source, sleep, running)
+    crossing = crossover_hz(wake["wake_energy_nj"], sleep_uw, running_uw)
+
+    # draw P(f) from 1 Hz to free running, 20 points a decade
+    rates = [10 ** (exponent / 20) for exponent in range(0, 1 + int(20 * math.log10(FREE_RUNNING_HZ)))]
+    rates.append(FREE_RUNNING_HZ)
+    caption = (f"Written by doc/datasheet.py from wake_energy_nj of {sources} "
+               f"({netlist_words(['schematic'], extracted_cells(root))}). "
+               f"P(f) = E_wake x f + P_sleep with {wake['wake_energy_nj']:.3g} nJ and {sleep_uw:.3g} µW, "
+               f"and free running at {running_uw:.3g} µW from {rate_words(crossing)}.")
+    curves.plot_power_rate(rates, output_power_uw(rates, wake["wake_energy_nj"], sleep_uw, running_uw),
+                           png_path, caption, crossing)
+    print(f"  wake energy {wake['wake_energy_nj']:.3g} nJ, sleep {sleep_uw:.3g} uW, "
+          f"free running from {rate_words(crossing)}")
+    return sleep_text(wake, sources, sleep_uw, running_uw, read_leakage(leakage_path), Path(png_path).name)
 
 
 def folder_words(run_folder):
@@ -283,6 +466,8 @@ def main(argv=None):
     options.add_argument("--simulate", action="store_true",
                          help="run a bench at tt with signoff sim where the run lacks its data")
     options.add_argument("--parameters", help="model parameter file in place of the run's model bench")
+    options.add_argument("--leakage", default=str(ROOT / LEAKAGE),
+                         help="worst-case sleep power recorded outside CI (TOML)")
     arguments = options.parse_args(argv)
     run_folder, run_name = Path(arguments.run), arguments.run_name
     document = ROOT / DOCUMENT
@@ -320,13 +505,18 @@ def main(argv=None):
                                limit_of(specs, "pm_fine", "min"))
     entries.append(("Loop gain of the charge amplifier", "loop_gain.png", caption))
     print("noise floor")
-    curve = noise_floor_figure(run_folder, arguments.parameters, ROOT / "doc/noise_floor.png")
+    curve = noise_floor_figure(run_folder, run_name, arguments.parameters, ROOT / "doc/noise_floor.png")
     caption, _, _ = records.read_curve(curve)
     entries.append(("Noise floor against amplitude", "noise_floor.png",
                     f"{caption[0].upper()}{caption[1:]}."))
     results_table.write_between_markers(document, figure_block(entries), CURVES_BEGIN, CURVES_END)
     results_table.write_between_markers(document, noise_floor_text(curve), NOISE_BEGIN, NOISE_END)
-    print("wrote doc/transfer_error.png, doc/settling.png, doc/loop_gain.png and doc/noise_floor.png")
+    print("sleep and wake")
+    text = sleep_section(run_folder, run_name, specs, arguments.simulate, arguments.leakage,
+                         ROOT / "doc/power_rate.png")
+    results_table.write_between_markers(document, text, SLEEP_BEGIN, SLEEP_END)
+    print("wrote doc/transfer_error.png, doc/settling.png, doc/loop_gain.png, doc/noise_floor.png "
+          "and doc/power_rate.png")
     print(f"wrote the curves and the noise-floor table into {DOCUMENT}")
     return 0
 

@@ -288,3 +288,110 @@ fault would give a wrong answer, and a note otherwise.
      - transfer_fine_fast_hot_low and function_fast_hot_low in
        ``signoff/crossings.toml``, and transfer_fine and model_settling_tau at
        every corner.
+   * - U1
+     - The wake bench started from an operating point, where d_cosim's
+       outputs are 0. RST and PD were then low, the ladder closed and about
+       85 µW flowed on REFP and REFN against a 2 µW row, which a supply
+       check at t = 0 with IBIAS off could not see. Several nodes also
+       float while asleep.
+     - serious
+     - The sleep and wake benches start with uic from the board levels with
+       RST_N and EN low, so the control resets into sleep, and average power
+       only after 5 µs of sleep. The floating nodes are named, and the wake
+       sequence sets each again before the first word.
+     - The sleep and wake benches' uic start, and their checks that PD is
+       high and every bias line sits at its tie in both power windows.
+   * - U2
+     - A planted sleep-tie slip on VBP or VBPC adds nanoamperes only,
+       because every branch keeps another tied gate in series, so it could
+       not fail a 2 µW row at any corner.
+     - serious
+     - The slip leaves out the tie of VBCMP, the line that carries IBIAS
+       into every mirror, and sleep power is also taken with 10 µA into
+       IBIAS.
+     - The fault sleep_tie_missing on the row sleep_power.
+   * - U3
+     - The ladder-ratio row measured against REFP - REFN at the pins, so a
+       20 Ω sleep switch alone read 0.23% against 0.2% at tt although it
+       moves only the gain. The rppd segments' mismatch, about 0.8% at
+       3 sigma (estimate), had no budget.
+     - serious
+     - The row takes the pairs against T8 - T0 on the ladder side of the
+       switch, the switch and that port are drawn into ref_ladder from the
+       start, and the segments grow to about 200 µm² each.
+     - The ladder-ratio row of the drawn SAR core, which is not built yet.
+   * - U4
+     - The wake energy stopped at the first VALID. VALID rises on the edge
+       that starts the next conversion, so a host that drops EN on VALID
+       pays for one more conversion, about 10 µW at one word a millisecond
+       where the row would have read 7.2 µW.
+     - serious
+     - After a wake the control sleeps right after the first word if EN has
+       fallen, so a two-clock EN pulse gives exactly one word, and the
+       energy is integrated from the EN edge until PD rises again.
+     - wake_energy_nj and power_1ks_uw of the wake bench, integrated from
+       the EN edge until PD rises, and the logic bench's case of two-clock
+       EN pulses.
+   * - U5
+     - RST_N while asleep with CLK stopped. A reset that clears PD draws
+       85 µW to 0.6 mW and never sleeps again without a clock, and one that
+       sets PD starts every locked bench W clocks late, so the sweeps lose
+       their last trim word.
+     - serious
+     - RST_N sets PD from the EN pin, and the locked benches tie EN high
+       through their sources.
+     - The logic bench's cases of RST_N while asleep with EN low and with EN
+       high.
+   * - E1
+     - A fine conversion took 13.5 s of CPU at tt with the charge amplifier
+       extracted, as much as the first converter's 13.3 s, while the next
+       steps add cells, benches and faults and the landing limit of
+       120 minutes holds on 2 cores too. The tail fault on the model's time
+       constant reran the whole model bench, with its ten-conversion
+       transistor run, at four corners.
+     - moderate
+     - The time constant's row moves to a model_fit bench of the amplifier
+       run alone, and .ci/run prints the CPU-minutes of the whole run beside
+       its wall time.
+     - The CPU-minutes line at the end of every .ci/run, and the model_fit
+       bench with the tail_mirror_ratio_model fault on
+       model_settling_tau.
+   * - E2
+     - make model on a clean clone ran 10^5 conversions a point for 313 s of
+       Icarus and then stopped with "No module named 'matplotlib'", and make
+       datasheet needs the same package.
+     - moderate
+     - Every make target that runs Python installs the packages it imports
+       (numpy, matplotlib and pytest) where they are missing, and .ci/run
+       installs matplotlib too.
+     - The make targets' install step, and ``tests/test_curves.py``, which
+       draws one plot with matplotlib so that a missing package fails in CI.
+   * - E3
+     - The fine points sit at 42.67, 106.67, 106.67 and 96.0 steps of their
+       own segments, so the transfer row samples one place within a step.
+       Conversions at other capacitances, run outside the project, stayed
+       within one step at every corner in both ranges.
+     - note
+     - The datasheet's transfer curve names the points it shows and where
+       they sit within a step.
+     - The caption that ``doc/datasheet.py`` writes, and
+       ``tests/test_datasheet.py`` and ``tests/test_curves.py`` on the
+       points' places.
+   * - E4
+     - disagreement_steps is a count of codes, 0 at tt and fast_cold and 1
+       at the slow corners, so it cannot tell a model 0.1 step off from one
+       0.9 step off.
+     - note
+     - Print the difference of the sampled voltages, model against
+       transistors, in steps beside disagreement_steps.
+     - Not done yet. It belongs to the next step of the model bench.
+   * - E5
+     - The noise-floor picture's caption and two paragraphs of the
+       datasheet named a folder of the machine that made them, and the
+       design notes' long-record table came from typed-in parameters.
+     - note
+     - ``model/records.py`` and ``doc/datasheet.py`` name the run and never
+       a folder outside the project. The table was written again from
+       ``make model`` with the model bench's fitted tt parameters.
+     - ``tests/test_records.py`` on the captions, and the table in the
+       design notes, section Datasheet and long records.

@@ -1,6 +1,7 @@
 # Datasheet generator tests
 
 import importlib.util
+import math
 import os
 import sys
 import time
@@ -157,7 +158,8 @@ def test_named_markers_are_replaced_once(tmp_path):
 def test_datasheet_holds_every_marker_once():
     text = (ROOT / "doc" / "datasheet.md").read_text()
     for marker in (results_table.BEGIN, results_table.END, datasheet.OPEN_BEGIN, datasheet.OPEN_END,
-                   datasheet.CURVES_BEGIN, datasheet.CURVES_END, datasheet.NOISE_BEGIN, datasheet.NOISE_END):
+                   datasheet.CURVES_BEGIN, datasheet.CURVES_END, datasheet.NOISE_BEGIN, datasheet.NOISE_END,
+                   datasheet.SLEEP_BEGIN, datasheet.SLEEP_END):
         assert text.count(marker) == 1, marker
 
 
@@ -170,3 +172,153 @@ def test_an_earlier_bench_run_counts_only_when_newer_than_the_circuit(tmp_path):
     later = time.time() + 3600
     os.utime(log, (later, later))
     assert datasheet.is_current(tmp_path, "settle")
+
+
+# sleep and wake
+WAKE_RUN = CASES / "wake_run"
+WAKE_SPECS = [{"name": "sleep_power", "figure": "sleep.sleep_power_uw"},
+              {"name": "power", "figure": "power.total_mw"}]
+
+
+def test_wake_figures_of_the_case_run():
+    print("reading the wake bench's case logs")
+    wake = datasheet.wake_figures(WAKE_RUN / "spec" / "wake" / "tt")
+    assert wake == {"wake_energy_nj": 7.4, "wake_valid_clocks": 38, "pd_lag_ns": 0.412, "wake_pd_clocks": 2}
+
+
+def wake_case(tmp_path, log, name, value):
+    """The case's wake logs with one figure dropped (value None) or changed."""
+    for file_name in ("run.log", "post.log"):
+        text = (WAKE_RUN / "spec" / "wake" / "tt" / file_name).read_text()
+        if file_name == log:
+            lines = [line for line in text.splitlines() if not line.startswith(name)]
+            if value is not None:
+                lines.append(f"{name} = {value}")
+            text = "\n".join(lines) + "\n"
+        (tmp_path / file_name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("log, name, value, message", [
+    ("run.log", "wake_energy_nj", None, "no figure wake_energy_nj"),
+    ("run.log", "wake_energy_nj", "0", "must be positive"),
+    ("run.log", "wake_energy_nj", "nan", "must be positive"),
+    ("post.log", "wake_valid_clocks", None, "no figure wake_valid_clocks"),
+    ("post.log", "wake_valid_clocks", "35.5", "whole number"),
+    ("post.log", "pd_lag_ns", None, "no figure pd_lag_ns"),
+    ("post.log", "pd_lag_ns", "250.0", "not on it"),
+    ("post.log", "wake_pd_clocks", None, "no figure wake_pd_clocks"),
+    ("post.log", "wake_pd_clocks", "2.4", "whole number"),
+])
+def test_missing_or_garbled_wake_figure_fails(tmp_path, log, name, value, message):
+    print(f"reading wake logs with {name} {'dropped' if value is None else 'set to ' + value}")
+    with pytest.raises(ValueError, match=message):
+        datasheet.wake_figures(wake_case(tmp_path, log, name, value))
+
+
+def test_timing_table_of_the_case_run():
+    print("writing the timing table from the case logs")
+    wake = datasheet.wake_figures(WAKE_RUN / "spec" / "wake" / "tt")
+    text = datasheet.sleep_text(wake, "a test run", 0.1, 782.0, None, "power_rate.png")
+    assert "| PD falls | 2 |" in text
+    assert "| First VALID | 38 |" in text
+
+
+def test_power_against_rate_of_known_figures():
+    print("7.4 nJ a word over 0.1 uW of sleep, free running at 782 uW")
+    powers = datasheet.output_power_uw([10, 1e3, 1e4, 2e5], 7.4, 0.1, 782.0)
+    assert powers == pytest.approx([0.174, 7.5, 74.1, 782.0])
+    assert datasheet.crossover_hz(7.4, 0.1, 782.0) == pytest.approx(105_662, rel=1e-4)
+
+
+@pytest.mark.parametrize("energy, sleep, running", [
+    (0.0, 0.1, 782.0), (-7.4, 0.1, 782.0), (math.nan, 0.1, 782.0), (7.4, -0.1, 782.0), (7.4, 0.1, 0.05)])
+def test_power_against_rate_rejects_bad_figures(energy, sleep, running):
+    print(f"drawing P(f) from {energy} nJ, {sleep} uW and {running} uW")
+    with pytest.raises(ValueError):
+        datasheet.output_power_uw([1e3], energy, sleep, running)
+
+
+def test_rows_at_tt_come_from_the_run(tmp_path, monkeypatch):
+    print("reading sleep_power and power at tt from the case run")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    assert datasheet.row_at_tt(WAKE_RUN, "a test run", WAKE_SPECS, "sleep.sleep_power_uw", False) == \
+        (0.1, "sleep_power", "a test run")
+    assert datasheet.row_at_tt(WAKE_RUN, "a test run", WAKE_SPECS, "power.total_mw", False)[0] == 0.782
+
+
+def test_a_run_without_the_sleep_row_fails(tmp_path, monkeypatch):
+    print("reading sleep_power from a run that lacks it")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,0.782,mW,extracted\n")
+    with pytest.raises(FileNotFoundError, match="no sleep_power at tt"):
+        datasheet.row_at_tt(tmp_path, "a test run", WAKE_SPECS, "sleep.sleep_power_uw", False)
+    with pytest.raises(ValueError, match="no row holds"):
+        datasheet.row_at_tt(tmp_path, "a test run", WAKE_SPECS, "wake.power_1ks_uw", False)
+
+
+def test_leakage_file_or_its_placeholder(tmp_path):
+    print("reading the case leakage file, a missing one and one without its run")
+    found = datasheet.read_leakage(CASES / "sleep_leakage_small.toml")
+    assert found["sleep_power_uw"] == 1.25 and found["corner"] == "ff, 85 C, 1.32 V"
+    assert datasheet.read_leakage(tmp_path / "none.toml") is None
+    broken = tmp_path / "leakage.toml"
+    broken.write_text('corner = "ff, 85 C, 1.32 V"\nnetlist = "schematic"\nsleep_power_uw = 1.25\n')
+    with pytest.raises(ValueError, match="no run"):
+        datasheet.read_leakage(broken)
+    broken.write_text('run = "r"\ncorner = "c"\nnetlist = "n"\nsleep_power_uw = "1.25"\n')
+    with pytest.raises(ValueError, match="not a power"):
+        datasheet.read_leakage(broken)
+
+
+def test_sleep_section_of_the_case_run(tmp_path, monkeypatch):
+    print("writing the sleep section and its plot from the case run")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    png = tmp_path / "power_rate.png"
+    text = datasheet.sleep_section(WAKE_RUN, "a test run", WAKE_SPECS, False,
+                                   CASES / "sleep_leakage_small.toml", png)
+    print(text)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert text.startswith("Written by doc/datasheet.py from the wake bench and the rows sleep_power and "
+                           "power, all at tt of a test run.")
+    assert "| PD falls | 2 |" in text
+    assert "| First VALID | 38 |" in text
+    assert "| PD rises after the edge that delivers the last word | 0 (by 0.41 ns) |" in text
+    assert "| 1 kHz | 7.5 |" in text
+    assert "| 10 Hz | 0.174 |" in text
+    assert "| 106 kHz to 250 kHz, free running | 782 |" in text
+    assert "1.25 µW at ff, 85 C, 1.32 V, from a test case (schematic)" in text
+    assert "not been recorded" in datasheet.sleep_section(WAKE_RUN, "a test run", WAKE_SPECS, False,
+                                                          tmp_path / "none.toml", png)
+
+
+def test_sleep_section_without_a_wake_run_fails(tmp_path, monkeypatch):
+    print("writing the sleep section from a run with no wake bench")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError, match="wake"):
+        datasheet.sleep_section(tmp_path, "a test run", WAKE_SPECS, False, tmp_path / "none.toml",
+                                tmp_path / "power_rate.png")
+
+
+# transfer curve's points
+def test_shown_points_name_the_inputs_and_their_place_in_a_step():
+    print("naming the fine and coarse sweep points")
+    fine = [(value, 0.1) for value in (-0.9, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 0.9)]
+    coarse = [(value, 0.1) for value in (-3.6, -2.0, -1.0, -0.4, 0.0, 0.4, 1.0, 2.0, 3.6)]
+    text = datasheet.shown_points({"fine": {"tt": fine, "slow_cold": fine}, "coarse": {"tt": coarse}})
+    print(text)
+    assert "fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF" in text
+    assert "42.67, 106.67, 106.67, 96.00 nominal steps" in text
+
+
+def test_a_row_missing_from_the_run_comes_from_an_earlier_sim(tmp_path, monkeypatch):
+    print("reading sleep_power from a signoff sim of the sleep bench")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    folder = tmp_path / "build" / "signoff" / "abbacap.sim.sleep" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\nsleep_power,tt,0.3,uW,extracted\n")
+    value, row, source = datasheet.row_at_tt(tmp_path / "run", "a test run", WAKE_SPECS, "sleep.sleep_power_uw",
+                                             False)
+    assert (value, row) == (0.3, "sleep_power")
+    assert source == "signoff sim signoff/abbacap.toml sleep --corner tt"

@@ -6,7 +6,9 @@ charge amplifier and converts the result with an instantaneous floating-point
 SAR: a sign, an exponent that picks Vref, Vref/2 or Vref/4, and a 7-bit
 mantissa against that reference. A conversion takes 16 clocks of 4 MHz, so the
 macro delivers 250 kS/s. Small inputs get 10-bit steps and large inputs coarser
-ones.
+ones. With its EN input low the macro finishes the conversion in progress and
+sleeps, and each EN pulse of two clocks or more wakes it for exactly one word,
+so a host that reads at a low rate pays for little more than the words it takes.
 
 ```
  EXH EXL                  PM  +---------- ca_core ------------+
@@ -117,15 +119,16 @@ and `make flow` places and routes the conversion control with the kit's stock
 OpenROAD flow and prints its route violations and its worst setup and hold slack
 over the slow and fast corners.
 
-The datasheet is the user guide. It gives the ports and timing, how to decode a
-word and trim a range with the `abbacap` command (`pip install .`), the results
-and the main curves.
+The datasheet is the user guide. It gives the ports and timing, sleep and wake
+with the power against output rate, how to decode a word and trim a range with
+the `abbacap` command (`pip install .`), the results and the main curves.
 
 ## Tools
 
 The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog
-(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Python 3.11 with numpy and
-pytest (and matplotlib for the datasheet's plots), the IHP SG13G2 kit under
+(`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Python 3.11 with numpy,
+matplotlib and pytest (each make target installs the ones it imports where they
+are missing), the IHP SG13G2 kit under
 `$PDK_ROOT`, KLayout and Magic for the drawn core, OpenROAD-flow-scripts under
 `$FLOW_HOME` with OpenROAD and Yosys for the control's flow, and `signoff`, the
 project's sign-off tool. The last line of `signoff run` decides, and only

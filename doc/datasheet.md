@@ -19,7 +19,8 @@ for ±4 pF. Both map full scale to ±0.5 V differential at the charge amplifier.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | single supply |
 | CLK | in | 4 MHz | conversion clock |
-| RST_N | in | logic | asynchronous reset, after which conversions run freely |
+| RST_N | in | logic | asynchronous reset, after which conversions run freely with EN high, or the macro sleeps with EN low |
+| EN | in | logic | 1 converts, 0 finishes the conversion in progress and sleeps |
 | RANGE | in | logic | 0 fine (3.6 pF), 1 coarse (14.4 pF), taken at the start of a conversion |
 | CODE[10:0] | out | logic | {range, sign, exponent[1:0], mantissa[6:0]} of the last conversion |
 | VALID | out | logic | high for one clock once per conversion, when CODE is updated |
@@ -27,7 +28,7 @@ for ±4 pF. Both map full scale to ±0.5 V differential at the charge amplifier.
 | EXT, EXB | analog out | EXL or EXH | stator drives of the sensor |
 | EXH, EXL | reference in | 1.05 V, 0.15 V | excitation levels, 0.9 V apart |
 | REFP, REFN | reference in | 0.92 V, 0.32 V | Vref = 0.6 V, centred on VCM = 0.62 V |
-| IBIAS | in | 10 µA into the pin | bias current |
+| IBIAS | in | 10 µA into the pin | bias current, none taken while asleep |
 
 The sensor's two stators connect to EXT and EXB and its proof mass to PM. The
 macro contains a dummy sensor of two 10 pF capacitors on the other amplifier
@@ -122,6 +123,52 @@ A word of the other range is rejected and the command exits with status 1. In
 Python the same steps are `abbacap.decode(word)`, `abbacap.fit_trim(range_bit,
 minus_words, plus_words)` and `Trim.apply_word(word)`.
 
+## Sleep and wake
+
+EN lets you trade output rate for power. While EN is high the macro converts
+freely as described above. When EN falls, the macro finishes the conversion in
+progress, delivers its word with VALID and goes to sleep on the edge that
+delivers it, and CODE keeps that word. Asleep, every static current is off. Every
+bias line is tied off, so the IBIAS pin takes no current whatever you drive into
+it, the reference ladder is open and the charge amplifier is held in reset with
+the stators at rest.
+
+When EN rises, the macro wakes its bias, waits a few clocks for it to settle and
+runs one warm-up conversion without VALID, because some nodes float while asleep
+and must be set again. The next conversion gives the first word. If EN has
+fallen by then, the macro goes back to sleep on the edge that delivers that
+word, so an EN pulse of at least two clocks gives exactly one word. EN passes
+two flops inside the macro. The timing below is counted in clocks from the
+first rising edge of CLK that sees EN high, which is where EN is taken, and PD
+is the internal power-down line.
+
+You must follow these rules:
+
+- Hold EN at least two clocks at each level.
+- Run CLK and IBIAS before EN rises.
+- Keep CLK running for two clocks after the last VALID, so that VALID falls.
+
+RST_N sets the sleep state from EN. A reset with EN low leaves the macro asleep
+without a clock, and a reset with EN high starts conversions at once.
+
+Each word after a wake costs the wake energy E_wake, and between words the
+macro draws its sleep power P_sleep, so at an output rate f it draws
+P(f) = E_wake x f + P_sleep. Where that reaches the free-running power at
+250 kS/s, it costs less to keep EN high and use the words you need.
+
+<!-- sleep: begin -->
+This part is written by `doc/datasheet.py` from the wake bench at tt and the
+sleep and power rows of a whole run. No run with the wake bench has been made
+yet, so the wake timing, the power against output rate and the worst-case sleep
+power are not given here.
+<!-- sleep: end -->
+
+A word taken at a low rate is one sample of the sensor. The macro does not
+band-limit its input ahead of the sampling instant, so the sensor's signal and noise above
+half the output rate fold into every word. If you need a band-limited reading
+at a low rate, take words at a higher rate and average them in the host, at a
+cost of E_wake a word.
+
 ## Results
 
 The table is written by `doc/datasheet.py` from the spec/values.csv of a whole
@@ -189,7 +236,7 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
 
 ![Transfer error after trim](transfer_error.png)
 
@@ -201,7 +248,7 @@ names another run.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff sim signoff/abbacap.toml model --corner tt on commit 8b4835a: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -228,7 +275,7 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt in /work/ciclone/build/signoff/abbacap: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+Written by model/records.py from the model bench at tt of signoff sim signoff/abbacap.toml model --corner tt on commit 8b4835a: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
@@ -281,6 +328,15 @@ run. The noise floor takes the model's parameters from the run's model bench at
 tt. Without one, it runs the model bench at tt, and it fails when there is no
 model bench. `PARAMETERS=FILE` gives a parameter file in their place. The
 records are kept in `build/model` and rerun only when the parameters change.
-`make model` runs them alone, which takes about 9 minutes of CPU for 16 points
-of 10^5 conversions. The target also redraws the picture of the drawn core from
+`make model` runs them alone, which takes about 15 minutes of CPU for 16 points
+of 10^5 conversions, two at a time. The target also redraws the picture of the drawn core from
 `build/layout`.
+
+The sleep section takes the wake bench's wake_energy_nj and timing at tt from
+the run, or from a `signoff sim` of the wake bench at tt where the run lacks it,
+and the rows sleep_power and power at tt from the run's spec/values.csv. The
+worst-case sleep power comes from `doc/sleep_leakage.toml` (`--leakage FILE`),
+which holds the figure of a run outside CI under four keys: run (the command
+that made it), corner, netlist and sleep_power_uw. Without that file the section says that the figure has not been recorded. Every
+target installs the Python packages it imports (numpy, matplotlib and pytest)
+where they are missing.

@@ -858,35 +858,39 @@ that folder and the renamed configuration takes the same default. Fix:
 
 ## Datasheet and long records
 
-**Noise floor of the model against amplitude.** `python3 -m model.records
---parameters tests/cases/model_parameters_tt.json` ran the model in Icarus with
-typed-in tt parameters (OTA gain 422, 0.590 V reference pair, 116 fF top-plate
-parasitic, 0.22 mV of noise at sampling, which is 0.44 fF), because the model
-bench that fits them had not landed. It took 523 s of Icarus CPU for 16 points
-of 10^5 conversions, two at a time. The fitted gain was 1.046 for every
-quantiser, which is the ratio of the decoder's nominal step to the DAC's
-smaller one (1.063) times the amplifier's closed-loop gain (0.984).
+**Noise floor of the model against amplitude.** `make model` ran the model in
+Icarus with the parameters that the model bench fitted at tt in
+`signoff sim signoff/abbacap.toml model --corner tt` on commit 8b4835a, with
+ota_fc and ca_network extracted and merged and the other blocks as schematics
+(OTA gain 550, time constant 20.7 ns, fine Cf 3.662 pF, widest pair's step
+4.574 mV, 0.192 mV of noise at sampling, which is 0.384 fF). It took 873 s of
+Icarus CPU for 16 points of 10^5 conversions, two at a time, and 454 s of wall
+time. The fitted gain was 0.995 for every quantiser, which is the ratio of the
+decoder's nominal step to the DAC's smaller one (1.025) times the charge
+amplifier's gain against its nominal 0.5 V/pF (0.971).
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) |
 |---|---|---|---|
-| 0.001 | 0.793 | 0.793 | 1.200 |
-| 0.01 | 0.791 | 0.791 | 2.605 |
-| 0.25 | 0.787 | 0.786 | 2.642 |
-| 0.5 | 1.197 | 0.786 | 2.618 |
-| 1.0 | 2.142 | 0.787 | 2.602 |
+| 0.001 | 0.730 | 0.729 | 4.143 |
+| 0.01 | 0.828 | 0.828 | 3.310 |
+| 0.25 | 0.801 | 0.800 | 2.671 |
+| 0.5 | 1.232 | 0.789 | 2.834 |
+| 1.0 | 2.304 | 0.781 | 2.798 |
 
 The floating-point word equals a uniform 10-bit quantiser of the same full
-scale up to 0.25 pF and is worse above, 2.7 times at full scale, because its
+scale up to 0.3 pF and is worse above, 2.9 times at full scale, because its
 exponent-1 and exponent-2 steps are 2 and 4 times the uniform step. It never
 beats a uniform 10-bit word. Against the uniform 8-bit quantiser (sign and
-seven, the same DAC) it is 3.3 to 3.4 times lower from 0.01 to 0.25 pF and 1.22 times
+seven, the same DAC) it is 3.3 to 4.0 times lower from 0.01 to 0.25 pF and 1.21 times
 at full scale. Table 1 of "A New Type Capacitive MEMS Accelerometer Digital
 Interface Circuit Design" (Acta Electronica Sinica, 2016), section 5, gives the
 same ordering with ratios of 1.95, 1.20 and 1.05 at 4, 6 and 8 bits for the
 in-band noise of its closed sigma-delta loop. The ratio here is larger because
-the 2.34 fF step (0.68 fF rms) outweighs the 0.44 fF of circuit noise, which
-makes abbacap's case like the paper's 4-bit one. The figures must be rerun with
-the model bench's fitted parameters (`make model`).
+the 2.34 fF step (0.68 fF rms) outweighs the 0.38 fF of circuit noise, which
+makes abbacap's case like the paper's 4-bit one. Below one step the uniform
+8-bit floor rises to 4.1 fF, because its mid-rise levels put a code edge at
+zero, where the noise toggles the word by a whole 9.4 fF step. The earlier
+table of this section came from typed-in parameters and is replaced by this one.
 
 **Stale picture of the core.** `make datasheet` redraws doc/ca_core_layout.png
 from build/layout/ca_core.gds, and the committed picture differed from the
@@ -1375,3 +1379,179 @@ and still scans both for errors.
 of d72180f reported it as an error ("there is no file tail 56 units ..."),
 because signoff expects the attempts' record files there. Fix: the list was
 dropped, and the row stands in signoff/pending with the attempts in these notes.
+
+## Sleep control
+
+EN reaches the control through two flops, and PD is a register behind them, so
+EN acts on the third rising edge after it changes. While PD is high the control
+parks the front end exactly as RST_N does (rst_ca and rst_wide high, rng and exc
+low, no sampling or strobe, the DAC at SEL_REF with bh and bl at zero, PRE high)
+and keeps CODE. A wake waits WAKE_CLOCKS = 4 clocks with PD low before the first
+reset, runs a warm-up conversion without VALID and then the first real one. A
+fall of EN is served on the next delivering edge that it reaches in time, and PD
+rises on that edge together with VALID.
+
+RST_N sets PD from the EN pin without a clock. A latch holds EN while RST_N is
+low, and the PD register stores its difference from that level, because a
+register whose reset level follows a pin needs an asynchronous set and reset
+(the library has these only in its scan flop). With EN high at the release the
+control starts converting on the first edge, exactly as before the sleep mode.
+
+### EN timing
+
+The logic bench measures every edge count below and fails on any other. Edges
+are rising clock edges counted from the EN change, the first edge after it being
+edge 1. The figures come from `signoff sim signoff/abbacap.toml logic --out
+build/runs/control/logic` (model around the RTL in Icarus).
+
+| Event | Edge |
+|---|---|
+| EN rises, PD falls | 3 |
+| EN rises, first reset opens and PRE falls | 9 |
+| EN rises, first VALID | 39 (W + 32 clocks after PD falls) |
+| EN falls in clock k = 0 to 13, last word with VALID and PD rising | 16 - k |
+| EN falls in clock 14 or 15, last word (of the next conversion) and PD rising | 32 - k |
+| Delivering edge to PD rising | 0 (the same edge) |
+| RST_N released with EN high, first VALID | 17 (16 after the first edge, as before) |
+
+An EN pulse that stays high for 2 to 36 clocks gives exactly one word, and one of
+37 clocks gives two, because its fall misses the first delivering edge.
+
+### Logic bench and reset test with EN
+
+After the 66 free-running conversions, the logic bench drops EN in both halves of
+each of the 16 clocks of a conversion, with the next input already set, so that
+both the edge and the value of the last word are checked. Each sleep is followed
+by a wake with EN held high. It then raises EN for 2 to 37 clocks (falls in the
+bias wait, in every clock of the warm-up and in the first conversion), gives
+twelve two-clock pulses in both ranges, and asserts RST_N while asleep with EN low,
+while converting with EN low (both with the clock stopped), and while asleep with
+EN high (with and without a clock). The reset test sets EN low at every fourth of
+its 64 assertions and wakes the macro before asserting again in the chosen clock,
+then asserts twice while asleep. It checks PD against the pin while RST_N is low
+and counts PD among the unknown outputs.
+
+| Run | failures | unknown_outputs |
+|---|---|---|
+| `signoff sim signoff/abbacap.toml logic --out build/runs/control/logic` | 0 | 0 |
+| the same bench on a copy with tests/faults/sleep_mid_conversion.patch | 1903 | 0 |
+
+### Flow with EN and PD
+
+EN gets the same input delay as RST_N and RANGE, and PD the same output delay as
+the other controls. The EN latch is left untimed, because it is open only while
+every register is held in reset and EN must be steady around the release.
+OpenSTA therefore lists its gate as unclocked and its D pin as unconstrained.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | 24.418 ns | 24.765 ns |
+| Hold slack | 0.293 ns | 0.124 ns |
+| Leakage (report_power, routed layout) | 0.307 µW | 0.156 µW |
+| Detailed-route violations | 0 | |
+
+These come from `signoff sim signoff/abbacap.toml flow --out
+build/runs/control/flow` (323 s on 8 cores). The leakage is the Liberty leakage
+of the placed cells at each library's own corner (slow 1.08 V and 125 C, fast
+1.32 V and -40 C). The kit has no standard-cell library at 85 C, so the sleep
+figure at fast devices and 85 C must take the control's leakage from one of
+these two.
+
+**Decap cells leaked most of the sleep budget.** The first run
+(`python3 flow/run_flow.py` with SIGNOFF_DIR=build/runs/control/flow_direct)
+filled the core with 594 decap_8 and 92 decap_4 cells, and the control leaked
+2.04 µW at fast and 0.43 µW at slow, 1.88 µW of the former in the decaps alone
+(2.9 nW each at fast). Fix: flow/config.mk fills with fill_1 and fill_2 only. The
+timing figures did not change.
+
+### Sleep circuits
+
+PD reaches the bias and the ladder through the control's sg13g2_buf_2, and each
+block inverts it once for its PMOS switches. Under PD the bias opens the IBIAS
+pin from its input diode with a transmission gate and pulls VBCMP to VSS, so the
+host's 10 µA finds no path into the macro; every other NMOS gate line goes to
+VSS and every PMOS gate line to VDD through minimum devices. The ladder's sleep
+switches sit at both ends, and the DAC's widest pair is now T8 and T0 on the
+ladder side of them, so the switches scale all three pairs alike.
+
+| Device | Size | Why |
+|---|---|---|
+| XPINN, XPINP (pin gate) | 8 µm and 16 µm, L 0.13 µm | 38 mV more on the pin at slow_cold, where both are near threshold |
+| XTCMP (VBCMP tie) | 0.3 µm / 0.5 µm | long, so its leakage stays off the 10 µA reference hot |
+| XSWP (REFP end) | 160 µm, L 0.13 µm | 20 Ω at tt, 24 Ω at slow_cold |
+| XSWN (REFN end) | 64 µm, L 0.13 µm | 20 Ω at tt, 45 Ω at slow_cold |
+
+The sleep bench averages every pin's power 5 µs after a reset into sleep, with
+IBIAS off and then with 10 µA, and fails unless PD and every bias line sit within
+20 mV of their ties in both windows. The wake bench gives two EN pulses of two
+clocks (+0.5 pF, then -0.1 pF), then holds EN high so that both points convert
+free-running, and compares the words.
+
+| Corner | sleep_power_uw | tie_error_mv | wake_error_steps | wake_energy_nj | power_1ks_uw |
+|---|---|---|---|---|---|
+| tt | 0.091 | 0.61 | 0 | 6.75 | 6.84 |
+| slow_hot | 0.174 | 1.68 | 0 | 5.71 | 5.89 |
+| slow_cold | 0.0034 | 0.04 | 0 | 5.33 | 5.33 |
+| fast_cold | 0.044 | 0.09 | 0 | 8.01 | 8.05 |
+| fast_hot_low (crossing) | | | 0 | 6.55 | 7.74 |
+| fast_hot_high, ff, 85 C, 1.32 V | 1.46 | 1.44 | | | |
+
+The four locked corners come from `signoff sim signoff/abbacap.toml sleep wake
+--corner CORNER`, the crossing from `signoff sim signoff/crossings.toml wake
+--corner fast_hot_low`, and the last row from `make leakage` (`signoff sim
+benches/crossings.toml sleep --corner fast_hot_high`, which writes
+doc/sleep_leakage.toml). All ran with ota_fc and ca_network extracted and merged,
+except the last, which ran every block from its schematic; extraction adds
+capacitance, which does not leak. Every wake took its first word 38 clocks after
+the first edge that saw EN high, with PD falling 2 clocks after that edge and
+rising within 0.6 ns of the edge that delivered the word. At fast_hot_high the
+supply pin carries 1.16 µW and EXH 0.19 µW of the 1.46 µW.
+
+The control's own leakage is not in these figures, because the bench runs the
+control as RTL. The flow gives 0.307 µW at slow (125 C) and 0.156 µW at fast
+(-40 C) from the routed cells (see "Flow with EN and PD"); the kit has no
+standard-cell library at 85 C, so the sum at fast devices, 85 C and 1.32 V is
+not known; it has 0.54 µW under the 2 µW budget.
+
+**The sleep tie fault** (tests/faults/sleep_tie_missing.patch) leaves the
+input diode on the pin and VBCMP untied. With it the sleep bench at tt read
+57.8 µW with 10 µA into IBIAS and 0.95 µW without, and a tie error of 652 mV,
+so the run is void and the row sleep_power has no value at any corner
+(`signoff sim signoff/abbacap.toml sleep --corner tt` on a patched copy).
+
+## Model fit, make targets and CI time
+
+**The time constant's row reran the converter.** model_settling_tau took its
+figure from the model bench, so the tail_mirror_ratio_model fault reran the
+block runs and the ten-conversion transistor run at four corners. Fix: the
+model_fit bench (`python3 -m benches.model.bench fit`) runs the amplifier run
+alone and prints tau_ns, and the row and its fault moved to it. The model bench
+keeps its own amplifier run and still prints tau_ns beside disagreement_steps.
+
+| Run at tt | tau_ns | Wall (s) | CPU (s) |
+|---|---|---|---|
+| model bench, whole | 20.693 | 435 | 436 |
+| model bench, its five block runs | | | 134 (ota_gain 1.0, comparator 14.0, dac_steps 26.7, amplifier 63.2, noise 29.0) |
+| model_fit | 20.694 | 92 | 93 (amplifier 84.4) |
+| model_fit with tail_mirror_ratio.patch | 112.7 | 104 | 105 |
+
+The runs were `signoff sim signoff/abbacap.toml BENCH --corner tt` on commit
+8b4835a with ota_fc and ca_network extracted and merged, the patched one in a
+copy of the tree. Other simulations shared the machine, which is why the same
+amplifier run took 63 s in one run and 84 s in the other. The bias cell gained
+its PD port between the two runs, and tau_ns moved by 0.001 ns.
+
+**A caption that named another machine's folder.** model/records.py named the
+run folder as given, so the noise-floor caption and the datasheet's two
+paragraphs made from a clean clone held that clone's absolute path. Fix: the
+caption names the run by the command that made it (`--run-name`, RUN_NAME for
+`make model`) and a parameter file outside the project by its file name. A
+curve kept with `--reuse` gets its caption written again, because it otherwise
+kept the caption of the run that first made it.
+
+**make model stopped after its records on a fresh machine.** matplotlib is
+imported only to draw the plot, after 5 minutes of Icarus. Fix: every make
+target that runs Python first installs numpy, matplotlib and pytest where any
+is missing. In an empty virtual environment `make packages` installed all
+three in 26 s, and a second call installed nothing. `make model` then took
+454 s of wall time and 880 s of CPU (873 s of Icarus).
