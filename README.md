@@ -37,38 +37,38 @@ simulated from its schematic. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | schematic |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | schematic |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.558 | at most 1 steps | schematic |
-| Coarse-range transfer error after trim | 0.495 | 0.664 | 0.53 | 0.458 | at most 1 steps | schematic |
+| Fine-range transfer error after trim | 0.499 | 0.53 | 0.53 | 0.469 | at most 1 steps | schematic |
+| Coarse-range transfer error after trim | 0.492 | 0.594 | 0.658 | 0.598 | at most 1 steps | schematic |
 | Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | schematic |
 | Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -11.8 / 14.9 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -12.5 / 12.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
 | Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | schematic |
 | Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | schematic |
 | Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | schematic |
-| Settling error 250 ns after a full-scale step, coarse | 0.00562 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | schematic |
-| Output common-mode error at the second conversion after power-up | 3.54 | 4.54 | 4.92 | 3.7 | at most 10 mV | schematic |
+| Settling error 250 ns after a full-scale step, coarse | 0.00561 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | schematic |
+| Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | schematic |
 | Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | schematic |
-| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | schematic |
+| Model against transistors at the fine sweep points | 1 | 1 | 1 | 0 | at most 1 steps | schematic |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | configured |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | configured |
-| Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | configured |
-| Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | configured |
+| Setup slack at slow and fast corners, 5% derate | 24.4 |  |  |  | at least 0 ns | configured |
+| Hold slack at slow and fast corners, 5% derate | 0.124 |  |  |  | at least 0 ns | configured |
 
 CPU seconds of one conversion, from the same run with the sweeps sharing the cores:
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 15.0 | 14.5 | 15.1 | 15.9 |
-| sweep_coarse | 15.0 | 13.9 | 14.8 | 15.9 |
+| sweep_fine | 14.8 | 13.9 | 14.6 | 15.8 |
+| sweep_coarse | 14.4 | 14.1 | 14.6 | 15.3 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the
@@ -77,9 +77,19 @@ simulated from their extracted netlists with each set of parallel fingers
 merged into one instance (design notes, section "Merged extracted netlists"),
 which took a fine conversion at tt alone from 32.0 to 19.4 s of CPU with the
 same words. The plan's 8 s is not met, and the design notes (section
-"Simulation time") give the attempts. The whole CI run of ff43bb9 took 27
-minutes on 8 cores, within the plan's 30: 17 minutes of specification rows and
-8 of faults.
+"Simulation time") give the attempts. The whole CI run of 04486e5 took 30.5
+minutes on 8 cores and 150 CPU-minutes (the user and system time of every
+process it ran, which .ci/run prints at its end): 15.5 minutes of specification
+rows, 9.7 of faults and 4.9 of crossings.
+
+The project's own rows for sleep, from the same run at tt (all four corners in
+the design notes, section "Sleep circuits"):
+
+| Row | tt | Limit |
+|---|---|---|
+| sleep_power, every pin asleep, larger of IBIAS off and 10 µA | 0.091 µW | at most 2 µW at every corner |
+| wake_error, word after a wake against the free-running word | 0 steps | at most 1 step at every corner and at fast_hot_low |
+| power_1ks, one word a millisecond | 6.84 µW | at most 10 µW at tt |
 
 `signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
 the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the

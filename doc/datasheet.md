@@ -157,15 +157,32 @@ P(f) = E_wake x f + P_sleep. Where that reaches the free-running power at
 250 kS/s, it costs less to keep EN high and use the words you need.
 
 <!-- sleep: begin -->
-This part is written by `doc/datasheet.py` from the wake bench at tt and the
-sleep and power rows of a whole run. No run with the wake bench has been made
-yet, so the wake timing, the power against output rate and the worst-case sleep
-power are not given here.
+Written by doc/datasheet.py from the wake bench and the rows sleep_power and power, all at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations).
+
+| Event | Clocks |
+|---|---|
+| PD falls | 2 |
+| First VALID | 38 |
+| PD rises after the edge that delivers the last word | 0 (by 0.39 ns) |
+
+![Power against output rate](power_rate.png)
+
+| Output rate | Power (µW) |
+|---|---|
+| 10 Hz | 0.158 |
+| 100 Hz | 0.766 |
+| 1 kHz | 6.84 |
+| 10 kHz | 67.6 |
+| 116 kHz to 250 kHz, free running | 782 |
+
+One word after a wake costs 6.75 nJ, and the macro draws 0.0907 µW asleep at tt. Above 116 kHz it costs less to keep EN high and take the words you need from the free-running stream.
+
+The worst-case sleep power is 1.46 µW at ff, 85 C, 1.32 V, from signoff sim benches/crossings.toml sleep --corner fast_hot_high (every block schematic), a run outside CI.
 <!-- sleep: end -->
 
 A word taken at a low rate is one sample of the sensor. The macro does not
-band-limit its input ahead of the sampling instant, so the sensor's signal and noise above
-half the output rate fold into every word. If you need a band-limited reading
+band-limit its input ahead of the sampling instant, so the sensor's signal and
+noise above half the output rate fold into every word. If you need a band-limited reading
 at a low rate, take words at a higher rate and average them in the host, at a
 cost of E_wake a word.
 
@@ -183,32 +200,35 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
-| Fine-range transfer error after trim | 0.502 | 0.533 | 0.533 | 0.558 | at most 1 steps | extracted core |
-| Coarse-range transfer error after trim | 0.495 | 0.664 | 0.53 | 0.458 | at most 1 steps | extracted core |
+| Fine-range transfer error after trim | 0.499 | 0.53 | 0.53 | 0.469 | at most 1 steps | extracted core |
+| Coarse-range transfer error after trim | 0.492 | 0.594 | 0.658 | 0.598 | at most 1 steps | extracted core |
 | Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | extracted core |
 | Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -11.8 / 14.9 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -12.5 / 12.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
 | Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | extracted core |
 | Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | extracted core |
 | Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | extracted core |
-| Settling error 250 ns after a full-scale step, coarse | 0.00562 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | extracted core |
-| Output common-mode error at the second conversion after power-up | 3.54 | 4.54 | 4.92 | 3.7 | at most 10 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00561 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | extracted core |
+| Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | extracted core |
 | Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | extracted core |
-| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
+| Model against transistors at the fine sweep points | 1 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | RTL and model in Icarus |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
-| Setup slack at slow and fast corners, 5% derate | 24.5 |  |  |  | at least 0 ns | routed control logic |
-| Hold slack at slow and fast corners, 5% derate | 0.174 |  |  |  | at least 0 ns | routed control logic |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 20.7 | 27.9 | 27.7 | 14.6 | at most 29 ns | model against transistors, extracted core |
+| Setup slack at slow and fast corners, 5% derate | 24.4 |  |  |  | at least 0 ns | routed control logic |
+| Hold slack at slow and fast corners, 5% derate | 0.124 |  |  |  | at least 0 ns | routed control logic |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 20.7 | 27.9 | 27.7 | 14.6 | at most 29 ns | extracted core |
+| Power of every pin asleep, the larger of IBIAS off and 10 uA into IBIAS | 0.0907 | 0.174 | 0.00344 | 0.044 | at most 2 uW | extracted core |
+| Word after a wake against the free-running word of the same point, in steps of its segment | 0 | 0 | 0 | 0 | at most 1 steps | extracted core |
+| Power at one word a millisecond, wake energy times 1 kHz plus sleep power | 6.84 |  |  |  | at most 10 uW | extracted core |
 <!-- results table: end -->
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
@@ -236,19 +256,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.00393 mV fine, 0.00562 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.00393 mV fine, 0.00561 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit b65401b on 2026-12-23 (26 minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff sim signoff/abbacap.toml model --corner tt on commit 8b4835a: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -275,16 +295,16 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt of signoff sim signoff/abbacap.toml model --corner tt on commit 8b4835a: the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.73 | 0.73 | 4.14 | 5.68 |
-| 0.01 | 0.83 | 0.83 | 3.31 | 4.00 |
-| 0.1 | 0.78 | 0.78 | 2.60 | 3.34 |
-| 0.25 | 0.80 | 0.80 | 2.67 | 3.34 |
-| 0.5 | 1.23 | 0.79 | 2.83 | 2.30 |
-| 1 | 2.30 | 0.78 | 2.80 | 1.21 |
+| 0.001 | 0.73 | 0.73 | 4.12 | 5.68 |
+| 0.01 | 0.82 | 0.82 | 3.29 | 4.02 |
+| 0.1 | 0.77 | 0.77 | 2.59 | 3.38 |
+| 0.25 | 0.77 | 0.77 | 2.64 | 3.42 |
+| 0.5 | 1.17 | 0.79 | 2.75 | 2.35 |
+| 1 | 2.17 | 0.78 | 2.69 | 1.24 |
 <!-- noise floor: end -->
 
 The floating-point word matches a uniform 10-bit quantiser of the same full

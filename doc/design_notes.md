@@ -1555,3 +1555,10 @@ target that runs Python first installs numpy, matplotlib and pytest where any
 is missing. In an empty virtual environment `make packages` installed all
 three in 26 s, and a second call installed nothing. `make model` then took
 454 s of wall time and 880 s of CPU (873 s of Icarus).
+
+**CI time with sleep and wake.** The clean-clone run of .ci/run on 04486e5
+took 30.5 minutes of wall time and 150 CPU-minutes on 8 cores: specification
+rows 928 s, faults 579 s (six, sleep_tie_missing among them), crossings 294 s.
+The wake bench takes 2.3 minutes of CPU a corner and the sleep bench 15 s; the
+model_fit bench took the tail fault's four corners from the whole model bench
+to the amplifier run alone.
