@@ -307,7 +307,6 @@ def wake_figures(folder):
         figures[name] = whole_clocks(name, figures[name], post)
     if not math.isfinite(figures["pd_lag_ns"]) or abs(figures["pd_lag_ns"]) >= 125:
         raise ValueError(f"{post}: PD rises {figures['pd_lag_ns']} ns from the delivering edge, not on it")
-
     return figures
 
 
