@@ -1,23 +1,14 @@
 # Charge amplifier core layout
 
 import os
+import sys
+
 import pya
 
-LIBRARY = "SG13_dev"
-OUTPUT = os.environ.get("LAYOUT_DIR", "build/layout")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0), "NWell": (31, 0),
-}
-LABEL_PURPOSE = 25
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import LAYERS, OUTPUT, PAD, VIA, Drawing, Kit, um  # noqa: E402
 
 # routing grid, um
-VIA = 0.19
-PAD = 0.31
 TRACK_PITCH = 0.71
 TRUNK_PITCH = 0.9
 WIDE = 1.0
@@ -211,65 +202,6 @@ def ordered(nets, shields=False):
         if pair:
             order += pair + shield()
     return order + [net for net in quiet if net not in order] + sorted(nets - set(order) - set(quiet))
-
-
-# ---------------------------------------------------------------------------
-# drawing helpers
-
-class Drawing:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.index = {key: layout.layer(*number) for key, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        number = LAYERS[layer][0]
-        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(text, x, y))
-
-    def place(self, child, x, y, rotation=0, mirror=False):
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
-
-    def via(self, lower, upper, x, y):
-        """One Via1 to Via4 with its pads, from Metal<lower> to Metal<upper>."""
-        for number in range(lower, upper):
-            self.square(f"Via{number}", x, y, VIA)
-            self.square(f"Metal{number}", x, y, PAD)
-            self.square(f"Metal{number + 1}", x, y, PAD)
-
-
-class Kit:
-    """The kit's PCells, each drawn once for each set of parameters."""
-
-    def __init__(self, layout):
-        self.layout = layout
-        self.cache = {}
-
-    def cell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            texts = {param: str(value) for param, value in params.items()}
-            cell = self.layout.create_cell(name, LIBRARY, texts)
-            if cell is None:
-                raise RuntimeError(f"the kit has no PCell {name} with {texts}")
-            self.cache[key] = cell
-        return self.cache[key]
-
-    def columns(self, cell, layer):
-        """The x ranges of a PCell's shapes on one layer, left to right."""
-        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
-        return sorted((box.left * self.layout.dbu, box.right * self.layout.dbu)
-                      for box in (polygon.bbox() for polygon in region.each()))
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
 
 
 # ---------------------------------------------------------------------------
