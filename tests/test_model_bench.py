@@ -246,11 +246,78 @@ def test_sample_outside_run():
         fit.sample(waves, "vdiff", 2e-6)
 
 
-def expected_word(values, picofarads, settle_ns=875.0):
-    """The word that the model's equations give, worked out apart from the model."""
-    volts = values["OUTPUT_OFFSET_V"] + fit.closed_loop_volts_per_pf(
+def sampling_waves(levels, vdd=1.2, valid_delay_s=2.5e-6, conversion_s=4e-6, step_s=0.1e-9):
+    """SMP falling at 1.5 us into each conversion, with the top plates stepping to a level
+    0.2 ns after each fall and to a far level 2 ns after it."""
+    time = np.arange(0, conversion_s * len(levels), step_s)
+    smp = np.full(time.shape, vdd)
+    difference = np.zeros(time.shape)
+    valid = []
+    for index, level in enumerate(levels):
+        edge = index * conversion_s + 1.5e-6
+        smp[(time >= edge) & (time < edge + 1e-6)] = 0.0
+        difference[time >= edge + 0.2e-9] = level
+        difference[time >= edge + 2e-9] = 10 * level
+        valid.append(edge + valid_delay_s)
+    waves = {"time": time, "smp": smp, "topp": 0.62 + difference / 2, "topn": 0.62 - difference / 2}
+    return waves, valid
+
+
+def test_sampled_levels_read_after_the_falling_edge():
+    print("reading three sampled levels 0.5 ns after SMP falls")
+    waves, valid = sampling_waves([0.1, -0.2, 0.05])
+    assert fit.sampled_levels(waves, 1.2, valid) == pytest.approx([0.1, -0.2, 0.05], abs=1e-9)
+
+
+def test_sampled_levels_ignore_rising_edges():
+    print("inverting SMP, so that only rising edges lie ten clocks before VALID")
+    waves, valid = sampling_waves([0.1, -0.2])
+    waves["smp"] = 1.2 - waves["smp"]
+    with pytest.raises(ValueError):
+        fit.sampled_levels(waves, 1.2, valid)
+
+
+def test_sampled_levels_need_their_waveforms():
+    print("reading without the top plates, and without a falling edge")
+    waves, valid = sampling_waves([0.1])
+    with pytest.raises(ValueError):
+        fit.sampled_levels({name: waves[name] for name in ("time", "smp", "topp")}, 1.2, valid)
+    with pytest.raises(ValueError):
+        fit.sampled_levels(dict(waves, smp=np.full(waves["time"].shape, 1.2)), 1.2, valid)
+
+
+def test_sampled_differences_in_each_segment():
+    print("comparing sampled levels in the steps of each word's segment")
+    steps = (4.4e-3, 2.2e-3, 1.1e-3)
+    words = [encode(0, 0, 2, 100), encode(0, 1, 1, 40), encode(0, 0, 0, 3)]
+    transistor = [0.40, -0.10, 0.004]
+    model = [0.40 + 2.2e-3, -0.10 - 1.1e-3, 0.004 + 0.55e-3]
+    assert fit.sampled_differences(transistor, model, words, steps) == pytest.approx([0.5, 0.5, 0.5])
+    assert fit.sampled_differences(model, transistor, words, steps) == pytest.approx([0.5, 0.5, 0.5])
+
+
+def test_sampled_differences_reject_garbled():
+    print("comparing lists of different lengths, a bad step and a missing level")
+    steps = (4.4e-3, 2.2e-3, 1.1e-3)
+    words = [encode(0, 0, 2, 100)]
+    with pytest.raises(ValueError):
+        fit.sampled_differences([0.4, 0.3], [0.4], words, steps)
+    with pytest.raises(ValueError):
+        fit.sampled_differences([0.4], [0.4], words, (4.4e-3, 0.0, 1.1e-3))
+    with pytest.raises(ValueError):
+        fit.sampled_differences([math.nan], [0.4], words, steps)
+
+
+def expected_sampled(values, picofarads, settle_ns=875.0):
+    """The sampled voltage that the model's equations give, worked out apart from the model."""
+    return values["OUTPUT_OFFSET_V"] + fit.closed_loop_volts_per_pf(
         values["FEEDBACK_FINE_PF"], values["OTA_GAIN"], values["INPUT_PF"]) * picofarads * \
         (1 - math.exp(-settle_ns / values["TAU_NS"]))
+
+
+def expected_word(values, picofarads):
+    """The word that the model's equations give, worked out apart from the model."""
+    volts = expected_sampled(values, picofarads)
     negative = not volts + values["COMPARATOR_OFFSET_V"] > 0
 
     def keeps(bits, step):
@@ -271,17 +338,18 @@ def test_model_run_gives_the_equations_words(tmp_path):
     values = fit.parameters(json.loads((CASES / "model_parameters.json").read_text()))
     values["NOISE_V"] = 0.0
     points = [-0.9, 0.1, 0.9, -0.1, 0.5, -0.25]
-    words = bench.run_model(values, points, tmp_path)
+    words, sampled = bench.run_model(values, points, tmp_path)
     assert words == [expected_word(values, value) for value in points]
+    assert sampled == pytest.approx([expected_sampled(values, value) for value in points], abs=1e-6)
 
 
 def test_model_run_follows_its_parameters(tmp_path):
     print("converting +0.9 pF with the full pair's step 3% smaller")
     values = fit.parameters(json.loads((CASES / "model_parameters.json").read_text()))
     values["NOISE_V"] = 0.0
-    first = bench.run_model(values, [0.9], tmp_path)[0]
+    first = bench.run_model(values, [0.9], tmp_path)[0][0]
     values["STEP_FULL_V"] *= 0.97
-    second = bench.run_model(values, [0.9], tmp_path)[0]
+    second = bench.run_model(values, [0.9], tmp_path)[0][0]
     assert second - first == 3
     assert second == expected_word(values, 0.9)
 

@@ -10,6 +10,12 @@ from model.records import PARAMETERS
 CHARGE_VOLTS = 1.8
 SEED = 1
 
+# A conversion samples at the rising edge of its clock 6 and reports its word ten
+# clocks later. The top plates are read 0.5 ns after SMP falls, once the sampling
+# switches are off and before the comparator joins its gates to them (about 1 ns).
+SAMPLING_BEFORE_VALID_S = 10 * 250e-9
+SAMPLED_READ_S = 0.5e-9
+
 
 def _finite(name, *values):
     for value in values:
@@ -194,3 +200,54 @@ def parameters(values):
         _finite(name, values[name])
         ordered[name] = int(values[name]) if name == "SEED" else float(values[name])
     return ordered
+
+
+def sampled_levels(waves, vdd, valid_edges, read_s=SAMPLED_READ_S):
+    """Top-plate difference just after the sampling edge of each reported conversion."""
+    missing = [name for name in ("time", "smp", "topp", "topn") if name not in waves]
+    if missing:
+        raise ValueError(f"waveforms lack {', '.join(missing)}")
+    time = waves["time"]
+    high = waves["smp"] > vdd / 2
+    falling = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if not falling.size:
+        raise ValueError("SMP never falls in the waveforms")
+
+    # interpolate each falling crossing of half the supply
+    edges = []
+    for index in falling:
+        before, after = waves["smp"][index - 1], waves["smp"][index]
+        share = (before - vdd / 2) / (before - after)
+        edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    edges = np.array(edges)
+
+    # take the edge ten clocks before each VALID
+    levels = []
+    for valid in valid_edges:
+        expected = valid - SAMPLING_BEFORE_VALID_S
+        nearest = edges[np.argmin(np.abs(edges - expected))]
+        if abs(nearest - expected) > 50e-9:
+            raise ValueError(f"no sampling edge near {expected * 1e6:.3f} us")
+        levels.append(sample(waves, "topp", nearest + read_s) - sample(waves, "topn", nearest + read_s))
+    return levels
+
+
+def sampled_differences(transistor_v, model_v, words, pair_steps):
+    """Each point's sampled-voltage difference in pair steps of the transistor word's segment.
+
+    pair_steps holds the measured steps of the (T8, T0), (T6, T2) and (T5, T3) pairs,
+    which serve exponents 2, 1 and 0.
+    """
+    transistor_v, model_v, words = list(transistor_v), list(model_v), list(words)
+    if not words or not len(transistor_v) == len(model_v) == len(words):
+        raise ValueError(f"{len(transistor_v)} transistor levels, {len(model_v)} model levels and "
+                         f"{len(words)} words")
+    if len(pair_steps) != 3:
+        raise ValueError(f"expected three pair steps, got {len(pair_steps)}")
+    _finite("sampled level", *transistor_v, *model_v)
+    _finite("pair step", *pair_steps)
+    if min(pair_steps) <= 0:
+        raise ValueError(f"a pair step is not positive: {pair_steps}")
+    return [abs(model - transistor) / pair_steps[2 - decode(word).exponent]
+            for transistor, model, word in zip(transistor_v, model_v, words)]
+

@@ -37,6 +37,7 @@ CONVERSIONS = 10
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|[Tt]imestep too small|simulation\(s\) aborted|"
                    r"no such vector|Unable to open|cannot open")
 WORD = re.compile(r"^word (\d+) (\S+) ([0-9a-f]{3})$", re.MULTILINE)
+SAMPLE = re.compile(r"^sample (\d+) (\S+)$", re.MULTILINE)
 MODEL_SOURCES = ("model/abbacap_model.sv", "model/abbacap_frontend.sv", "rtl/abbacap_ctrl.sv",
                  "benches/model/model_bench.sv")
 
@@ -183,14 +184,18 @@ def amplifier(context):
 
 def converter(context):
     simulate("converter", DECKS / "converter.sp", context, ["converter_words.txt"])
-    found = conversions(read_wrdata(context["folder"] / "converter_words.txt"), context["vdd"])
+    waves = read_wrdata(context["folder"] / "converter_words.txt")
+    found = conversions(waves, context["vdd"])
     if len(found) != CONVERSIONS:
         raise BenchFailure(f"the converter gave {len(found)} words, expected {CONVERSIONS}")
-    return found
+    for name in ("smp", "topp", "topn"):
+        waves[name] = waves.pop(f"xabbacap.{name}")
+    levels = fit.sampled_levels(waves, context["vdd"], [item.time_s for item in found])
+    return found, levels
 
 
 def run_model(values, points, folder):
-    """Convert the points with abbacap_model in Icarus and return its words."""
+    """Convert the points with abbacap_model in Icarus and return its words and sampled voltages."""
     (folder / "model_points.txt").write_text("".join(f"{value:.7f}\n" for value in points))
     overrides = [f"-Pmodel_bench.{name}={value!r}" for name, value in values.items()]
     program = folder / "model_bench.vvp"
@@ -211,7 +216,10 @@ def run_model(values, points, folder):
         raise BenchFailure(f"the model gave {len(words)} of {len(points)} words (see {log})")
     if [int(index) for index, _, _ in words] != list(range(len(points))):
         raise BenchFailure(f"the model's words are out of order (see {log})")
-    return [int(word, 16) for _, _, word in words]
+    samples = SAMPLE.findall(text)
+    if [int(index) for index, _ in samples[:len(points)]] != list(range(len(points))):
+        raise BenchFailure(f"the model gave {len(samples)} sampled voltages for {len(points)} points (see {log})")
+    return [int(word, 16) for _, _, word in words], [float(volts) for _, volts in samples[:len(points)]]
 
 
 def describe(word):
@@ -278,20 +286,28 @@ def main():
     (context["folder"] / "model_parameters.json").write_text(json.dumps(values, indent=2) + "\n")
 
     # transistor run, then the model on the same points
-    found = converter(context)
+    found, levels = converter(context)
     # The transient's devices are silent, so the model converts without its noise here.
-    model_words = run_model(dict(values, NOISE_V=0.0), [item.picofarads for item in found], context["folder"])
+    model_words, model_levels = run_model(dict(values, NOISE_V=0.0), [item.picofarads for item in found],
+                                          context["folder"])
     distances = fit.disagreement([item.word for item in found[1:]], model_words[1:])
 
-    print("point, transistor word, model word, distance in steps of the transistor word's segment")
-    for item, model_word, distance in zip(found[1:], model_words[1:], distances):
-        print(f"  {item.picofarads:+6.3f} pF  {describe(item.word)}  {describe(model_word)}  {distance:.2f}")
+    # Compare the sampled voltages too, because a count of codes shows no margin.
+    sampled = fit.sampled_differences(levels[1:], model_levels[1:], [item.word for item in found[1:]], steps)
+
+    print("point, transistor word, model word, distance in steps of the transistor word's segment, "
+          "top plates and model sampled (mV), their difference in pair steps")
+    for item, model_word, distance, level, model_level, difference in zip(
+            found[1:], model_words[1:], distances, levels[1:], model_levels[1:], sampled):
+        print(f"  {item.picofarads:+6.3f} pF  {describe(item.word)}  {describe(model_word)}  {distance:.2f}"
+              f"  {1e3 * level:+9.3f}  {1e3 * model_level:+9.3f}  {difference:.3f}")
     print(f"bench took {children_cpu():.0f} s of CPU at {context['corner']}")
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"tau_ns = {tau_ns:.4f}")
     print(f"disagreement_steps = {max(distances):.4f}")
+    print(f"sampled_difference_steps = {max(sampled):.4f}")
 
 
 if __name__ == "__main__":

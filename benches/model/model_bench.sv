@@ -17,6 +17,7 @@ module model_bench #(
     real    points [0:MAX_POINTS-1];
     integer count = 0;
     integer words = 0;
+    integer samples = 0;
 
     abbacap_model #(
         `include "abbacap_parameter_map.svh"
@@ -57,6 +58,12 @@ module model_bench #(
             #(FIRST_NS + CONVERSION_NS * n + 100.0 - $realtime);
             dcap_pf = points[n];
         end
+    end
+
+    // print each conversion's sampled voltage once the front end has taken it
+    always @(negedge model.smp) if (rst_n) begin
+        #0.001 $display("sample %0d %0.9f", samples, model.frontend.sampled_v);
+        samples = samples + 1;
     end
 
     // print each word as the control reports it
