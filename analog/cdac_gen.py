@@ -111,10 +111,6 @@ for side in ("P", "N"):
     a(f"XC{side}T {top} VCM {unit} ; terminating unit, always at VCM")
     a("")
 
-# Estimate the top-plate wiring
-a("* Estimate top-plate wiring")
-a("XWP TOPP VSS cparasitic c=30f ; top-plate tree over 128 units plus the run to the switch and comparator")
-a("XWN TOPN VSS cparasitic c=30f ; same as XWP")
 a(".ends cdac")
 
 # Write the netlist beside this script
