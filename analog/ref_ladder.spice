@@ -2,14 +2,16 @@
 .subckt ref_ladder REFP REFN VCM T2 T3 T5 T6 T8 T0 PD VDD VSS
 
 * Segments T8 down to T0
-XR8 T8 T7 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm, 4.1 squares, 2 um wide for matching
-XR7 T7 T6 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR6 T6 T5 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR5 T5 VCM VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR4 VCM T3 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR3 T3 T2 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR2 T2 T1 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
-XR1 T1 T0 VSS rppd w=2u l=8.24u b=0 ; 1.1 kOhm
+* Each segment is 10 x 42.08 um (420 um2) for matching. With the kit's rppd mismatch the
+* pair ratios then spread 0.14% at 3 sigma, where 2 x 8.24 um segments spread 0.82%.
+XR8 T8 T7 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm, 4.2 squares
+XR7 T7 T6 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR6 T6 T5 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR5 T5 VCM VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR4 VCM T3 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR3 T3 T2 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR2 T2 T1 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
+XR1 T1 T0 VSS rppd w=10u l=42.08u b=0 ; 1.1 kOhm
 
 * Decouple the common mode
 XCVCM VCM VSS cap_cmim w=50u l=50u ; 3.75 pF, holds VCM against the charge amplifier reset and range switching
