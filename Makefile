@@ -79,18 +79,24 @@ results:
 # build everything, then the unit tests, then sign-off
 test: rtl extract pytest signoff
 
-# draw the charge amplifier core with the kit's PCells
+# draw the charge amplifier core and the SAR core with the kit's PCells
 # It always runs, because it takes seconds and a patched copy must never keep an old GDS.
+LAYOUT_SCRIPTS := ca_core cdac boot_switch comparator ref_ladder
 layout:
 	@mkdir -p build/layout
-	@echo "drawing the charge amplifier core"
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "drawing layout/$$script.py"; \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$$script.py || exit 1; \
+	done
 
-# match both drawn cells, write Magic's netlists and merge their fingers
+# match every drawn cell, write Magic's netlists and merge their fingers
 # Every simulation of a drawn cell reads build/merged, so this always runs after the drawing.
+# Extractions run one at a time under a lock, because two at once on one machine failed.
+EXTRACT_LOCK := /tmp/abbacap-extract.lock
 extract: layout
-	signoff extract signoff/ca_core.toml -D merged= ota_fc ca_network
-	$(PYTHON) layout/merge_fingers.py --to build/merged build/extracted/ota_fc.spice build/extracted/ca_network.spice
+	flock $(EXTRACT_LOCK) signoff extract signoff/ca_core.toml -D merged= ota_fc ca_network
+	flock $(EXTRACT_LOCK) signoff extract signoff/sar_core.toml -D merged= cdac boot_switch comparator ref_ladder
+	$(PYTHON) layout/merge_fingers.py --to build/merged $(foreach cell,ota_fc ca_network cdac boot_switch comparator ref_ladder,build/extracted/$(cell).spice)
 
 # long records of the model at tt and their noise floor
 # The parameters come from PARAMETERS, else from a RUN given on the command line,
@@ -104,7 +110,7 @@ model: packages
 
 # datasheet table and curves from a whole run, with any missing bench run at tt
 datasheet: packages rtl extract
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ca_core_picture.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core_picture.py
 	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)" --simulate $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
 # worst sleep leakage, fast devices at 85 C and 1.32 V, outside CI

@@ -1,6 +1,7 @@
 """Datasheet generator"""
 
 import argparse
+import json
 import math
 import subprocess
 import sys
@@ -24,6 +25,7 @@ OPEN_BEGIN, OPEN_END = "<!-- open items: begin -->", "<!-- open items: end -->"
 CURVES_BEGIN, CURVES_END = "<!-- curves: begin -->", "<!-- curves: end -->"
 NOISE_BEGIN, NOISE_END = "<!-- noise floor: begin -->", "<!-- noise floor: end -->"
 SLEEP_BEGIN, SLEEP_END = "<!-- sleep: begin -->", "<!-- sleep: end -->"
+DRAWN_BEGIN, DRAWN_END = "<!-- drawn core: begin -->", "<!-- drawn core: end -->"
 LEAKAGE = "doc/sleep_leakage.toml"
 
 # Amplitudes of the noise-floor table, from under a step to full scale
@@ -37,6 +39,25 @@ SLEEP_FIGURE = "sleep.sleep_power_uw"
 RUNNING_FIGURE = "power.total_mw"
 FREE_RUNNING_HZ = 4e6 / 16
 TABLE_RATES_HZ = [10, 100, 1e3, 1e4]
+
+# drawn cells of each core's sign-off configuration, what each contains, and the core's picture
+DRAWN_CORES = {
+    "ca_core": ("Charge amplifier", "ca_core_layout.png", [
+        ("ota_fc", "folded-cascode OTA with its NMOS input pair"),
+        ("ca_network", "feedback and range capacitors, reset and range switches, CMFB, dummy sensor"),
+    ]),
+    "sar_core": ("SAR", "sar_core_layout.png", [
+        ("cdac", "both capacitor arrays, their bottom-plate switches and the reference selectors"),
+        ("boot_switch", "bootstrapped sampling switch, placed once a side"),
+        ("comparator", "preamplifier with rppd loads, StrongARM latch and output latch"),
+        ("ref_ladder", "eight rppd segments, the sleep switches and the VCM capacitor"),
+    ]),
+}
+PICTURE_CAPTIONS = {
+    "ca_core": "The OTA (left) and its feedback network with the dummy sensor (right).",
+    "sar_core": "A quarter turn clockwise, the reference ladder (left), the DAC with its switch banks on the "
+                "ladder's side, and the comparator between the two boot switches (right).",
+}
 
 
 # rows and their sources
@@ -151,8 +172,8 @@ def is_current(folder, bench):
     log = Path(folder, "run.log")
     if not log.exists():
         return False
-    sources = [ROOT / "benches" / f"{bench}.sp", ROOT / "layout" / "ca_core.py"]
-    for pattern in ("analog/*.spice", "benches/*.inc", "rtl/*.sv"):
+    sources = [ROOT / "benches" / f"{bench}.sp"]
+    for pattern in ("analog/*.spice", "benches/*.inc", "rtl/*.sv", "layout/*.py"):
         sources += ROOT.glob(pattern)
     newest = max(source.stat().st_mtime for source in sources if source.exists())
     return log.stat().st_mtime > newest
@@ -441,6 +462,68 @@ def sleep_section(run_folder, run_name, specs, simulate, leakage_path, png_path)
     return sleep_text(wake, sources, sleep_uw, running_uw, read_leakage(leakage_path), Path(png_path).name)
 
 
+# drawn core
+def drawn_areas(signoff_folder):
+    """Each drawn cell's area as LVS reported it in its core's sign-off run."""
+    found = {}
+    for core, (_, _, cells) in DRAWN_CORES.items():
+        path = Path(signoff_folder, core, "report.json")
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run signoff run signoff/{core}.toml")
+        try:
+            report = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not a sign-off report ({error})") from None
+        figures = report.get("figures") or {}
+        areas = {}
+        for cell, _ in cells:
+            name = f"{cell}.area_um2"
+            if name not in figures:
+                raise ValueError(f"{path}: no figure {name}")
+            value = figures[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise ValueError(f"{path}: {name} is not an area: {value!r}")
+            areas[cell] = value
+        found[core] = (path, report.get("verdict", "no verdict"), areas)
+    return found
+
+
+def drawn_core_text(found):
+    """The table of drawn cells and the pictures of both cores, as the datasheet prints them."""
+    runs = []
+    for core, (path, verdict, _) in found.items():
+        try:
+            where = f"{path.parent.resolve().relative_to(ROOT)}, {verdict}"
+        except ValueError:
+            where = verdict
+        runs.append(f"`signoff run signoff/{core}.toml` ({where})")
+    lines = [
+        f"Written by doc/datasheet.py from the cell areas that LVS reports in {' and '.join(runs)}.",
+        "",
+        "| Core | Cell | Contents | Area (µm²) |",
+        "|---|---|---|---|",
+    ]
+    for core, (title, _, cells) in DRAWN_CORES.items():
+        areas = found[core][2]
+        lines += [f"| {title} | {cell} | {contents} | {areas[cell]:,.0f} |" for cell, contents in cells]
+    for core, (title, image, _) in DRAWN_CORES.items():
+        lines += ["", f"**{title} core.** {PICTURE_CAPTIONS[core]} Drawn by layout/core_picture.py.", "",
+                  f"![{title} core]({image})"]
+    return "\n".join(lines)
+
+
+def drawn_core_section(run_folder):
+    """The drawn-core section from the core reports beside the run folder, once both pictures exist."""
+    for _, image, _ in DRAWN_CORES.values():
+        if not (ROOT / "doc" / image).exists():
+            raise FileNotFoundError(f"doc/{image} is missing; draw it with layout/core_picture.py")
+    found = drawn_areas(Path(run_folder).resolve().parent)
+    for core, (path, verdict, areas) in found.items():
+        print(f"  {core} ({verdict}): " + ", ".join(f"{cell} {area:,.0f} um2" for cell, area in areas.items()))
+    return drawn_core_text(found)
+
+
 def folder_words(run_folder):
     """Name a run folder inside the project, and leave out one elsewhere."""
     try:
@@ -487,6 +570,11 @@ def main(argv=None):
     pending = read_pending(ROOT / PENDING)
     results_table.write_between_markers(document, open_items(pending, specs, values), OPEN_BEGIN, OPEN_END)
     print(f"wrote the results table and {len(pending)} open items into {DOCUMENT}")
+
+    # drawn core
+    print(f"reading the drawn cells' areas beside {run_folder}")
+    results_table.write_between_markers(document, drawn_core_section(run_folder), DRAWN_BEGIN, DRAWN_END)
+    print(f"wrote the drawn core into {DOCUMENT}")
 
     # curves
     supplies = corner_supplies(ROOT / LIMITS)

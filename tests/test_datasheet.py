@@ -1,6 +1,7 @@
 # Datasheet generator tests
 
 import importlib.util
+import json
 import math
 import os
 import sys
@@ -159,7 +160,7 @@ def test_datasheet_holds_every_marker_once():
     text = (ROOT / "doc" / "datasheet.md").read_text()
     for marker in (results_table.BEGIN, results_table.END, datasheet.OPEN_BEGIN, datasheet.OPEN_END,
                    datasheet.CURVES_BEGIN, datasheet.CURVES_END, datasheet.NOISE_BEGIN, datasheet.NOISE_END,
-                   datasheet.SLEEP_BEGIN, datasheet.SLEEP_END):
+                   datasheet.SLEEP_BEGIN, datasheet.SLEEP_END, datasheet.DRAWN_BEGIN, datasheet.DRAWN_END):
         assert text.count(marker) == 1, marker
 
 
@@ -322,3 +323,78 @@ def test_a_row_missing_from_the_run_comes_from_an_earlier_sim(tmp_path, monkeypa
                                              False)
     assert (value, row) == (0.3, "sleep_power")
     assert source == "signoff sim signoff/abbacap.toml sleep --corner tt"
+
+
+# drawn core
+DRAWN_RUN = CASES / "drawn_run"
+
+
+def drawn_case(tmp_path, core, change):
+    """The case reports with one core's report changed by a function of its parsed JSON."""
+    for name in ("ca_core", "sar_core"):
+        (tmp_path / name).mkdir()
+        report = json.loads((DRAWN_RUN / name / "report.json").read_text())
+        if name == core:
+            report = change(report)
+        if report is not None:
+            (tmp_path / name / "report.json").write_text(json.dumps(report))
+    return tmp_path
+
+
+def test_drawn_core_table_of_the_case_reports():
+    print("writing the drawn-core table from the case reports")
+    text = datasheet.drawn_core_text(datasheet.drawn_areas(DRAWN_RUN))
+    print(text)
+    assert text.startswith("Written by doc/datasheet.py from the cell areas that LVS reports in "
+                           "`signoff run signoff/ca_core.toml` (tests/cases/drawn_run/ca_core, PASS) and "
+                           "`signoff run signoff/sar_core.toml` (tests/cases/drawn_run/sar_core, FAIL).")
+    rows = [line for line in text.splitlines() if line.startswith("| ")][1:]
+    assert [row.split(" | ")[1] for row in rows] == \
+        ["ota_fc", "ca_network", "cdac", "boot_switch", "comparator", "ref_ladder"]
+    assert rows[1].endswith("| 181,480 |")
+    assert rows[3].endswith("| 2,940 |")
+    assert rows[5].startswith("| SAR | ref_ladder | eight rppd segments")
+    assert rows[5].endswith("| 10,942 |")
+    assert "![Charge amplifier core](ca_core_layout.png)" in text
+    assert "![SAR core](sar_core_layout.png)" in text
+
+
+@pytest.mark.parametrize("core, change, error, message", [
+    ("sar_core", lambda report: None, FileNotFoundError, "sar_core/report.json is missing"),
+    ("ca_core", lambda report: None, FileNotFoundError, "ca_core/report.json is missing"),
+    ("sar_core", lambda report: {**report, "figures": {key: value for key, value in report["figures"].items()
+                                                       if key != "ref_ladder.area_um2"}},
+     ValueError, "no figure ref_ladder.area_um2"),
+    ("ca_core", lambda report: {key: value for key, value in report.items() if key != "figures"},
+     ValueError, "no figure ota_fc.area_um2"),
+    ("sar_core", lambda report: {**report, "figures": {**report["figures"], "cdac.area_um2": "52749.93"}},
+     ValueError, "not an area"),
+    ("sar_core", lambda report: {**report, "figures": {**report["figures"], "cdac.area_um2": -1.0}},
+     ValueError, "not an area"),
+])
+def test_missing_or_garbled_drawn_report_fails(tmp_path, core, change, error, message):
+    print(f"reading drawn-cell areas with {core}'s report changed")
+    with pytest.raises(error, match=message):
+        datasheet.drawn_areas(drawn_case(tmp_path, core, change))
+
+
+def test_truncated_drawn_report_fails(tmp_path):
+    print("reading a truncated report")
+    folder = drawn_case(tmp_path, "sar_core", lambda report: report)
+    report = folder / "sar_core" / "report.json"
+    report.write_text(report.read_text()[:40])
+    with pytest.raises(ValueError, match="not a sign-off report"):
+        datasheet.drawn_areas(folder)
+
+
+def test_drawn_core_section_reads_beside_the_run(tmp_path, monkeypatch):
+    print("writing the drawn-core section for a run folder beside the case reports")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "ca_core_layout.png").write_bytes(b"")
+    with pytest.raises(FileNotFoundError, match="sar_core_layout.png"):
+        datasheet.drawn_core_section(DRAWN_RUN / "abbacap")
+    (tmp_path / "doc" / "sar_core_layout.png").write_bytes(b"")
+    text = datasheet.drawn_core_section(DRAWN_RUN / "abbacap")
+    assert "| Charge amplifier | ota_fc | folded-cascode OTA with its NMOS input pair | 36,476 |" in text
+    assert "(PASS) and `signoff run signoff/sar_core.toml` (FAIL)" in text

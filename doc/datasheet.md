@@ -273,11 +273,16 @@ names another run.
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
 
-**Drawn core.** The charge amplifier's OTA (left) and its feedback network with
-the dummy sensor (right), as placed by `layout/ca_core.py` and drawn by
-`layout/ca_core_picture.py`.
+## Drawn core
 
-![Drawn core](ca_core_layout.png)
+The charge amplifier and the SAR core are drawn with the kit's PCells, one
+short script a cell in layout/, and every row of the table above simulates
+them from their extracted layouts. The table and pictures below are written by
+doc/datasheet.py from the sign-off runs of `signoff/ca_core.toml` and
+`signoff/sar_core.toml`.
+
+<!-- drawn core: begin -->
+<!-- drawn core: end -->
 
 ## Noise floor against amplitude
 
