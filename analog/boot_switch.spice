@@ -9,7 +9,7 @@ XNINV SMPB SMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XSW OUT G IN VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 200 Ohm at 0.95 V input with 1.05 V of boosted drive
 
 * Charge the boot capacitor while holding
-XCB BT BB cap_cmim w=12u l=12u ; 216 fF, ten times the gate node so the boost keeps 0.9 of VDD
+XCB BT BB cap_cmim w=16u l=16u ; 384 fF, so the boost still gives about 1.0 V of drive with the drawn wiring on G and BT
 XTUP BT G VDD BT sg13_lv_pmos w=1u l=0.13u ; well on BT because BT rises above VDD
 XBDN BB SMPB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
