@@ -4,6 +4,10 @@
 * the offset bench stopped at 4.25 us with 'timestep too small'.
 .options method=gear
 
+* Solve with KLU. The extracted SAR core's coupling capacitors fill in Sparse
+* 1.3's factors, which tripled its factor time, and KLU gives the same words.
+.options klu
+
 * supply, 0.5 ohm and board decoupling
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source supply_pin 0.5

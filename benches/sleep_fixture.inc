@@ -6,6 +6,10 @@
 * Integrate with gear, as the converter benches do.
 .options method=gear
 
+* Solve with KLU. The extracted SAR core's coupling capacitors fill in Sparse
+* 1.3's factors, which tripled its factor time, and KLU gives the same words.
+.options klu
+
 * supply, 0.5 ohm and board decoupling
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source supply_pin 0.5
