@@ -67,6 +67,15 @@ def test_capacitors_and_mim_units_pass_through():
     assert result.transistors_before == 3 and result.transistors_after == 1 and result.dummies == 1
 
 
+def test_shorted_mim_and_resistor_dummies_drop():
+    print("a MIM unit and a resistor with every terminal on VSS, beside live ones")
+    text = (CASES / "dummies.spice").read_text()
+    result = merge(text)
+    assert result.shorted_others == 2 and result.others == 3 and result.capacitors == 1
+    assert not any(line.startswith(("X1 ", "X3 ")) for line in result.lines)
+    assert all(line in result.lines for line in text.splitlines() if line.startswith(("X0 ", "X2 ", "X4 ")))
+
+
 @pytest.mark.parametrize("case, message", [("unknown_line.spice", "unknown line form"),
                                            ("missing_width.spice", "has no w"),
                                            ("empty.spice", "empty")])
