@@ -246,44 +246,51 @@ def test_sample_outside_run():
         fit.sample(waves, "vdiff", 2e-6)
 
 
-def sampling_waves(levels, vdd=1.2, valid_delay_s=2.5e-6, conversion_s=4e-6, step_s=0.1e-9):
-    """SMP falling at 1.5 us into each conversion, with the top plates stepping to a level
-    0.2 ns after each fall and to a far level 2 ns after it."""
+def sampling_waves(levels, vdd=1.2, valid_delay_s=2.5e-6, conversion_s=4e-6, step_s=0.1e-9, connect_s=3e-9):
+    """SMP falling at 1.5 us into each conversion and CON rising connect_s later. The top
+    plates ring for 1 ns after each fall, settle to a level, and leave it 1 ns after CON."""
     time = np.arange(0, conversion_s * len(levels), step_s)
     smp = np.full(time.shape, vdd)
+    con = np.zeros(time.shape)
     difference = np.zeros(time.shape)
     valid = []
     for index, level in enumerate(levels):
         edge = index * conversion_s + 1.5e-6
         smp[(time >= edge) & (time < edge + 1e-6)] = 0.0
-        difference[time >= edge + 0.2e-9] = level
-        difference[time >= edge + 2e-9] = 10 * level
+        con[(time >= edge + connect_s) & (time < edge + 1e-6)] = vdd
+        difference[time >= edge] = 5 * level
+        difference[time >= edge + 1e-9] = level
+        difference[time >= edge + connect_s + 1e-9] = 0.9 * level
         valid.append(edge + valid_delay_s)
-    waves = {"time": time, "smp": smp, "topp": 0.62 + difference / 2, "topn": 0.62 - difference / 2}
+    waves = {"time": time, "smp": smp, "con": con, "topp": 0.62 + difference / 2, "topn": 0.62 - difference / 2}
     return waves, valid
 
 
-def test_sampled_levels_read_after_the_falling_edge():
-    print("reading three sampled levels 0.5 ns after SMP falls")
-    waves, valid = sampling_waves([0.1, -0.2, 0.05])
-    assert fit.sampled_levels(waves, 1.2, valid) == pytest.approx([0.1, -0.2, 0.05], abs=1e-9)
+def test_sampled_levels_read_before_the_comparator_joins():
+    print("reading three sampled levels as CON rises, 3 ns and 12 ns after SMP falls")
+    for connect_s in (3e-9, 12e-9):
+        waves, valid = sampling_waves([0.1, -0.2, 0.05], connect_s=connect_s)
+        assert fit.sampled_levels(waves, 1.2, valid) == pytest.approx([0.1, -0.2, 0.05], abs=1e-9)
 
 
 def test_sampled_levels_ignore_rising_edges():
-    print("inverting SMP, so that only rising edges lie ten clocks before VALID")
+    print("inverting SMP, and then CON, so that the edges run the wrong way")
     waves, valid = sampling_waves([0.1, -0.2])
-    waves["smp"] = 1.2 - waves["smp"]
     with pytest.raises(ValueError):
-        fit.sampled_levels(waves, 1.2, valid)
+        fit.sampled_levels(dict(waves, smp=1.2 - waves["smp"]), 1.2, valid)
+    with pytest.raises(ValueError):
+        fit.sampled_levels(dict(waves, con=1.2 - waves["con"]), 1.2, valid)
 
 
 def test_sampled_levels_need_their_waveforms():
-    print("reading without the top plates, and without a falling edge")
+    print("reading without the top plates, without a falling edge and without CON rising")
     waves, valid = sampling_waves([0.1])
     with pytest.raises(ValueError):
-        fit.sampled_levels({name: waves[name] for name in ("time", "smp", "topp")}, 1.2, valid)
+        fit.sampled_levels({name: waves[name] for name in ("time", "smp", "con", "topp")}, 1.2, valid)
     with pytest.raises(ValueError):
         fit.sampled_levels(dict(waves, smp=np.full(waves["time"].shape, 1.2)), 1.2, valid)
+    with pytest.raises(ValueError):
+        fit.sampled_levels(dict(waves, con=np.zeros(waves["time"].shape)), 1.2, valid)
 
 
 def test_sampled_differences_in_each_segment():

@@ -11,10 +11,14 @@ CHARGE_VOLTS = 1.8
 SEED = 1
 
 # A conversion samples at the rising edge of its clock 6 and reports its word ten
-# clocks later. The top plates are read 0.5 ns after SMP falls, once the sampling
-# switches are off and before the comparator joins its gates to them (about 1 ns).
+# clocks later. The top plates are read when the comparator's connecting signal
+# CON has risen to a tenth of the supply, after the sampling switches have opened
+# and settled and before the comparator joins its gates to the top plates. A fixed
+# delay did not serve: the plates still ring 0.5 ns after SMP falls, and CON rises
+# about 1 ns after it in the schematic but some 10 ns after it once drawn.
 SAMPLING_BEFORE_VALID_S = 10 * 250e-9
-SAMPLED_READ_S = 0.5e-9
+CONNECT_SHARE = 0.1
+CONNECT_WITHIN_S = 100e-9
 
 
 def _finite(name, *values):
@@ -202,33 +206,37 @@ def parameters(values):
     return ordered
 
 
-def sampled_levels(waves, vdd, valid_edges, read_s=SAMPLED_READ_S):
-    """Top-plate difference just after the sampling edge of each reported conversion."""
-    missing = [name for name in ("time", "smp", "topp", "topn") if name not in waves]
+def crossings(time, values, level, rising):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    above = values > level
+    found = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]) + 1
+    share = (level - values[found - 1]) / (values[found] - values[found - 1])
+    return time[found - 1] + share * (time[found] - time[found - 1])
+
+
+def sampled_levels(waves, vdd, valid_edges):
+    """Top-plate difference between the sampling edge and the comparator's connection, each reported conversion."""
+    missing = [name for name in ("time", "smp", "con", "topp", "topn") if name not in waves]
     if missing:
         raise ValueError(f"waveforms lack {', '.join(missing)}")
     time = waves["time"]
-    high = waves["smp"] > vdd / 2
-    falling = np.flatnonzero(high[:-1] & ~high[1:]) + 1
-    if not falling.size:
+    sampling = crossings(time, waves["smp"], vdd / 2, rising=False)
+    connecting = crossings(time, waves["con"], CONNECT_SHARE * vdd, rising=True)
+    if not sampling.size:
         raise ValueError("SMP never falls in the waveforms")
 
-    # interpolate each falling crossing of half the supply
-    edges = []
-    for index in falling:
-        before, after = waves["smp"][index - 1], waves["smp"][index]
-        share = (before - vdd / 2) / (before - after)
-        edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    edges = np.array(edges)
-
-    # take the edge ten clocks before each VALID
+    # take the sampling edge ten clocks before each VALID, then the next rise of CON
     levels = []
     for valid in valid_edges:
         expected = valid - SAMPLING_BEFORE_VALID_S
-        nearest = edges[np.argmin(np.abs(edges - expected))]
-        if abs(nearest - expected) > 50e-9:
+        edge = sampling[np.argmin(np.abs(sampling - expected))]
+        if abs(edge - expected) > 50e-9:
             raise ValueError(f"no sampling edge near {expected * 1e6:.3f} us")
-        levels.append(sample(waves, "topp", nearest + read_s) - sample(waves, "topn", nearest + read_s))
+        later = connecting[(connecting > edge) & (connecting < edge + CONNECT_WITHIN_S)]
+        if not later.size:
+            raise ValueError(f"CON does not rise within {CONNECT_WITHIN_S * 1e9:.0f} ns of the sampling edge "
+                             f"at {edge * 1e6:.3f} us")
+        levels.append(sample(waves, "topp", later[0]) - sample(waves, "topn", later[0]))
     return levels
 
 

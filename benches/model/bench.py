@@ -190,6 +190,7 @@ def converter(context):
         raise BenchFailure(f"the converter gave {len(found)} words, expected {CONVERSIONS}")
     for name in ("smp", "topp", "topn"):
         waves[name] = waves.pop(f"xabbacap.{name}")
+    waves["con"] = waves.pop("xabbacap.xcomparator.con")
     levels = fit.sampled_levels(waves, context["vdd"], [item.time_s for item in found])
     return found, levels
 

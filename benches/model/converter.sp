@@ -19,7 +19,7 @@ Vdcap dcap 0 PWL(0 -0.9
 + {tfirst+32u+50n} 0.25 {tfirst+32u+150n} -0.25
 + {tfirst+36u+50n} -0.25 {tfirst+36u+150n} 0)
 
-.save v(xabbacap.smp) v(xabbacap.topp) v(xabbacap.topn)
+.save v(xabbacap.smp) v(xabbacap.xcomparator.con) v(xabbacap.topp) v(xabbacap.topn)
 .save v(dcap) v(VALID) v(CODE10) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5)
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 * Loosen the Newton tolerances as the sweep benches do, which keeps their words.
@@ -34,6 +34,6 @@ rusage time
 * write the words
 set wr_singlescale
 set wr_vecnames
-wrdata converter_words.txt v(xabbacap.smp) v(xabbacap.topp) v(xabbacap.topn) v(dcap) v(VALID) v(CODE10) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+wrdata converter_words.txt v(xabbacap.smp) v(xabbacap.xcomparator.con) v(xabbacap.topp) v(xabbacap.topn) v(dcap) v(VALID) v(CODE10) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 .endc
 .end
