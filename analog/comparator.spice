@@ -14,8 +14,9 @@ XHNN GN SMP VCM VSS sg13_lv_nmos w=1u l=0.13u
 XHNP GN SMP_B VCM VDD sg13_lv_pmos w=2u l=0.13u
 
 * Delay the connection after the sampling edge
-* Four slow inverters hold it off for about 1 ns after SMP falls, well after the
-* sampling switches open, and the NOR opens it as soon as SMP rises.
+* Four slow inverters hold it off after SMP falls, well after the sampling
+* switches open (about 1 ns in this schematic, 12 ns in the drawn cell at tt,
+* whose wiring loads the chain), and the NOR opens it as soon as SMP rises.
 XD1N D1 SMP VSS VSS sg13_lv_nmos w=0.3u l=1u
 XD1P D1 SMP VDD VDD sg13_lv_pmos w=0.6u l=1u
 XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=1u
