@@ -318,8 +318,10 @@ fault would give a wrong answer, and a note otherwise.
      - serious
      - The row takes the pairs against T8 - T0 on the ladder side of the
        switch, the switch and that port are drawn into ref_ladder from the
-       start, and the segments grow to about 200 µm² each.
-     - The ladder-ratio row of the drawn SAR core, which is not built yet.
+       start, and the segments grow to about 200 µm² each (420 µm² once
+       measured, see L1).
+     - The row ladder_ratio in ``signoff/sar_core.toml`` on the extracted
+       ladder, 3 sigma of 30 samples at tt.
    * - U4
      - The wake energy stopped at the first VALID. VALID rises on the edge
        that starts the next conversion, so a host that drops EN on VALID
@@ -384,7 +386,11 @@ fault would give a wrong answer, and a note otherwise.
      - note
      - Print the difference of the sampled voltages, model against
        transistors, in steps beside disagreement_steps.
-     - Not done yet. It belongs to the next step of the model bench.
+     - The model bench prints sampled_difference_steps, the largest
+       difference of the sampled voltage, model against the transistors'
+       top plates as the comparator's connecting signal rises after the
+       sampling edge, in pair steps of each point's segment. ``tests/test_model_bench.py`` reads known top-plate
+       steps and compares known levels.
    * - E5
      - The noise-floor picture's caption and two paragraphs of the
        datasheet named a folder of the machine that made them, and the
@@ -395,3 +401,53 @@ fault would give a wrong answer, and a note otherwise.
        ``make model`` with the model bench's fitted tt parameters.
      - ``tests/test_records.py`` on the captions, and the table in the
        design notes, section Datasheet and long records.
+   * - L1
+     - The ladder's segments at the plan's estimate of about 200 µm². In
+       mismatch runs of the ratio row (30 samples at tt, schematic) 151 µm²
+       gave -0.243% and 269 µm² 0.178% at 3 sigma against 0.2%, and a sigma
+       from 30 samples carries about 13% of its own error.
+     - serious
+     - Segments of 10 x 42.08 µm (421 µm²), 0.141% on the schematic, with
+       the same 1.1 kΩ each.
+     - The row ladder_ratio on the extracted ladder.
+   * - L2
+     - The comparator's first drawing put each pair's nets side by side and
+       every trunk on one side. The latch nodes were loaded unequally
+       (12.7 fF against 1.8 fF) and the extracted comparator had -27 mV of
+       offset without mismatch. A sigma row cannot see a systematic offset.
+     - serious
+     - Both halves of every row mirrored, one side's nets running up and
+       the other's down between VSS tracks, the halves flipped every other
+       channel. 0.85 mV remains.
+     - offset_fine at the top level, whose 3 sigma includes the mean, and
+       comparator_offset, whose mean the sign-off table prints beside the
+       sigma.
+   * - L3
+     - The boot capacitor of 216 fF was sized without the drawn gate and BT
+       wiring, about 17 fF. With it the held linearity read 0.305 mV at
+       fast_cold against 0.29 mV.
+     - serious
+     - A 384 fF boot capacitor, about 1.0 V of boost on the extracted cell
+       at tt.
+     - The row sampling_linearity at the four corners.
+   * - L4
+     - The extracted DAC carries 1,833 coupling capacitors. They fill in
+       Sparse 1.3's factors, which took three times as long, and a fine
+       conversion at tt took about a third more CPU.
+     - moderate
+     - The converter and sleep fixtures solve with KLU, which gave the same
+       words at tt, slow_cold and fast_cold. On the schematic netlist KLU
+       took 2.7 times the iterations at tt, so ``make crossings`` and
+       ``make leakage``, which run schematics outside CI, take longer.
+     - conversion_cpu_s of the sweeps in every run, and the side-by-side
+       runs in the design notes, section Layout of the SAR core.
+   * - L5
+     - One decoder serves both sides of the DAC, so the plan's banks of
+       switches and decoders below each array would draw every decoder
+       twice or run its outputs across the axis.
+     - note
+     - The switches sit in bit order below each array, the seven decoders
+       and the three selectors in one row below both, in bit order with
+       the selectors on the axis.
+     - LVS of cdac, and the row dac_dnl.
+

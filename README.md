@@ -28,12 +28,18 @@ spec/values.csv of one whole `signoff run signoff/abbacap.toml`, the run that
 `make test` makes, at the four corners of the specification: tt (typical,
 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
-signoff gives them. In that run the charge amplifier's two drawn cells, ota_fc
-and ca_network, are simulated from their extracted layouts (Magic, with
-capacitance), and the other blocks (bias, ref_ladder, exc_driver, boot_switch,
-cdac, comparator and the kit's buffers) from their schematics. signoff's
-netlist column says "schematic" for every row while any block is still
-simulated from its schematic. The limits are the specification's. A figure in
+signoff gives them. In that run every drawn cell is simulated from its
+extracted layout (Magic, with capacitance), and the blocks not yet drawn from
+their schematics, as the table below lists. signoff's netlist column says
+"schematic" for every row while any block is still simulated from its
+schematic.
+
+| Block | Simulated from |
+|---|---|
+| ota_fc, ca_network (charge amplifier) | extracted layout |
+| cdac, boot_switch, comparator, ref_ladder (SAR core) | extracted layout |
+| bias, exc_driver | schematic |
+| sg13g2_buf_2, sg13g2_inv_2 (the kit's buffers) | the kit's SPICE | The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
@@ -91,9 +97,13 @@ the design notes, section "Sleep circuits"):
 | wake_error, word after a wake against the free-running word | 0 steps | at most 1 step at every corner and at fast_hot_low |
 | power_1ks, one word a millisecond | 6.84 µW | at most 10 µW at tt |
 
-`signoff run signoff/ca_core.toml` judges the two drawn cells alone: DRC, LVS,
-the OTA's DC gain and the ratio of the two sides' feedback capacitance, at the
-same four corners.
+`signoff run signoff/ca_core.toml` judges the charge amplifier's two drawn
+cells alone: DRC, LVS, the OTA's DC gain and the ratio of the two sides'
+feedback capacitance, at the same four corners. `signoff run
+signoff/sar_core.toml` judges the SAR core's four cells alone in the same way:
+DRC, LVS, the DAC's bit-weight nonlinearity and the sampling switch's held
+linearity at the four corners, and the comparator's offset and the ladder's
+pair ratios over 30 mismatch samples at tt.
 `signoff run signoff/crossings.toml` holds the start-up error within 10 mV at
 the three crossings of the specification's ranges that the locked corners
 leave out (ff at 1.08 V and 85 C, and each process with the opposite
@@ -115,9 +125,9 @@ then `signoff run` on every configuration in `signoff/`) with
 `make corners RANGE=fine` (or `RANGE=coarse`) runs one sweep at every corner,
 and `make crossings` runs each block's shortest bench once at the crossings of
 the specification's ranges, from the schematic, outside CI.
-`make layout` draws the charge amplifier's two leaf cells, ota_fc and
-ca_network, into `build/layout/`, and `make extract` matches them against their
-schematics, writes Magic's netlists to `build/extracted/` and merges each set of
+`make layout` draws the six leaf cells (ota_fc and ca_network of the charge
+amplifier, cdac, boot_switch, comparator and ref_ladder of the SAR core) into
+`build/layout/`, and `make extract` matches them against their schematics, writes Magic's netlists to `build/extracted/` and merges each set of
 parallel fingers into one instance in `build/merged/` (layout/merge_fingers.py).
 The benches simulate the merged netlists in place of the schematics, so run
 `make extract` before `signoff sim` after every change to the layout. `make model` runs
@@ -139,7 +149,7 @@ The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog
 (`ivlng.so`, `ivlng.vpi`), Icarus Verilog 13, Python 3.11 with numpy,
 matplotlib and pytest (each make target installs the ones it imports where they
 are missing), the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout and Magic for the drawn core, OpenROAD-flow-scripts under
+`$PDK_ROOT`, KLayout and Magic for the drawn cells, flock (util-linux) to run one extraction at a time, OpenROAD-flow-scripts under
 `$FLOW_HOME` with OpenROAD and Yosys for the control's flow, and `signoff`, the
 project's sign-off tool. The last line of `signoff run` decides, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -153,7 +163,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | rtl/ | the conversion control and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the model bench, the logic benches and their measurements |
 | flow/ | OpenROAD flow configuration, constraints and the flow script of the conversion control |
-| layout/ | the script that draws the charge amplifier core, and its picture's generator |
+| layout/ | one script a drawn block, their shared drawing helpers, the finger merge and the pictures' generator |
 | abbacap/ | Python decoder and trim, installed with its command by `pip install .` |
 | model/ | real-number SystemVerilog model and its long records |
 | signoff/ | sign-off configuration, the copied limits and the pending list |

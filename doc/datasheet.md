@@ -193,9 +193,10 @@ sign-off run, at the four corners that the specification names: tt (typical,
 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
 go with them (wcs at the slow corners, bcs at fast_cold). The Source column says
-which netlist produced each figure. "Extracted core" means that the charge
-amplifier's two drawn cells, ota_fc and ca_network, are simulated from their
-extracted layouts and every other block from its schematic. Every limit of the
+which netlist produced each figure. "Extracted core" means that the six drawn
+cells (ota_fc and ca_network of the charge amplifier, cdac, boot_switch,
+comparator and ref_ladder of the SAR core) are simulated from their extracted
+layouts, and bias, exc_driver and the kit's buffers from their schematics. Every limit of the
 specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
@@ -233,8 +234,8 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
 periodic noise analysis. Rows that show "not run" have no bench in the run yet.
-The project's own rows on the drawn cells alone (`signoff/ca_core.toml`) and on
-start-up and the fine transfer at the crossings of the supply and temperature
+The project's own rows on the drawn cells alone (`signoff/ca_core.toml` and
+`signoff/sar_core.toml`) and on start-up and the fine transfer at the crossings of the supply and temperature
 ranges (`signoff/crossings.toml`) are judged in separate runs, listed in the
 README.
 
@@ -354,8 +355,10 @@ tt. Without one, it runs the model bench at tt, and it fails when there is no
 model bench. `PARAMETERS=FILE` gives a parameter file in their place. The
 records are kept in `build/model` and rerun only when the parameters change.
 `make model` runs them alone, which takes about 15 minutes of CPU for 16 points
-of 10^5 conversions, two at a time. The target also redraws the picture of the drawn core from
-`build/layout`.
+of 10^5 conversions, two at a time. The target also redraws the pictures of the
+drawn cores from `build/layout`, and the drawn-core section takes each cell's
+area from the sign-off runs of `signoff/ca_core.toml` and
+`signoff/sar_core.toml` beside the run.
 
 The sleep section takes the wake bench's wake_energy_nj and timing at tt from
 the run, or from a `signoff sim` of the wake bench at tt where the run lacks it,

@@ -1202,8 +1202,11 @@ fingers, and its ad, as, pd and ps are the means over the fingers, so that m
 times each equals the sum. A finger whose drain and source are the other way
 round brings its areas with it, swapped. Fingers whose as is zero, for which the
 kit computes all four values itself, are never merged with fingers that give
-them. Dummies with all four terminals on one net are dropped. Capacitors, MIM
-units and every other line pass through unchanged.
+them. Dummies with all four terminals on one net are dropped, and so are MIM
+units and resistors with every terminal on one net (the dummy rings of the
+arrays and the ladder's end segments), because each kit MIM adds a node of its
+own through a 55 mOhm series resistor. Capacitors, live MIM units and every
+other line pass through unchanged.
 
 The merge is exact in the typical models because the kit hands m to the PSP
 model as mult, which scales the junctions as well as the channel. With
@@ -1215,12 +1218,19 @@ merged, although several are parallel, because the kit scales each unit's
 capacitance mismatch by its own area and one instance with m would share a
 single draw.
 
-| Cell | Transistors before | Shorted dummies | Transistors after | Capacitors kept | MIM units kept |
-|---|---|---|---|---|---|
-| ota_fc | 278 | 22 | 11 | 56 | 0 |
-| ca_network | 108 | 0 | 62 | 529 | 60 |
+| Cell | Transistors before | Shorted transistor dummies | Transistors after | Other shorted dummies | Capacitors kept | Other elements kept |
+|---|---|---|---|---|---|---|
+| ota_fc | 342 | 22 | 11 | 0 | 56 | 0 |
+| ca_network | 180 | 0 | 62 | 26 | 529 | 34 |
+| cdac | 180 | 0 | 153 | 104 | 1914 | 256 |
+| boot_switch | 12 | 0 | 11 | 0 | 52 | 1 |
+| comparator | 82 | 2 | 53 | 2 | 378 | 23 |
+| ref_ladder | 34 | 0 | 4 | 2 | 94 | 19 |
 
-Both counts after the merge equal the schematics' own (11 and 62).
+The table is `make extract` of the SAR core's drawing. Every transistor count
+after the merge equals the schematic's own. The comparator's and the ladder's
+resistors are drawn in series segments, which LVS merges and the simulation
+keeps apart.
 
 ### Sign-off
 
@@ -1562,3 +1572,259 @@ rows 928 s, faults 579 s (six, sleep_tie_missing among them), crossings 294 s.
 The wake bench takes 2.3 minutes of CPU a corner and the sleep bench 15 s; the
 model_fit bench took the tail fault's four corners from the whole model bench
 to the amplifier run alone.
+
+## Layout of the SAR core
+
+The DAC, the two sampling switches, the comparator and the reference ladder are
+drawn by layout/cdac.py, layout/boot_switch.py, layout/comparator.py and
+layout/ref_ladder.py with the kit's PCells, one at a time, and share only the
+helpers of layout/drawing.py (a PCell placed, a straight wire, a via stack, a
+label) with layout/ca_core.py. `make layout` draws all six leaf cells, and
+`make extract` extracts them one configuration at a time under a lock and
+merges their fingers. signoff/sar_core.toml judges DRC, LVS and one row on each
+cell alone.
+
+### Capacitor DAC
+
+| Item | Choice |
+|---|---|
+| Size | 321.0 x 164.3 um, 52,750 um2 |
+| Arrays | Per side 16 columns by 8 rows of 3.6 um cap_cmim units on a 7.6 um pitch inside a ring of dummy units, the N array the mirror image of the P array about the cell's axis |
+| Common centroid | Bit 6 on the checkerboard, every other bit in pairs point-symmetric about the array's centre, nearest the centre first; bit 0 and the terminating unit the two diagonal neighbours at the centre |
+| Top plates | One TopMetal1 strip down each column over its own units, joined by a TopMetal1 bar between the last live row and the top dummy row |
+| Bottom plates | A short Metal5 stub from each unit's plate into the gap beside its column, then a Metal4 lane a bit in that gap. The lanes never run under TopMetal1 and start at each bit's topmost unit, so none reaches under the bar |
+| Dummies | Both plates on VSS, joined in a Metal5 ring |
+| Switches | Under each array a PMOS row and an NMOS row of switches in bit order, 6 at the outer edge, the N side mirrored |
+| Decoders | One row below both banks in bit order (6, 5, 4, 3, selectors, 2, 1, 0), because each decoder serves both sides. The selectors sit in the middle of that row on the axis, not between the banks |
+
+The layout script reads the device names, nets, widths and finger counts from
+analog/cdac.spice and stops when the drawn transistors differ from it, so the
+two cannot drift apart. The estimated top-plate wire loads (30 fF a side) left
+the schematic, because the extraction now gives them.
+
+Extracted top plate, `signoff extract signoff/sar_core.toml -D merged= cdac`,
+the same on both sides:
+
+| To | Capacitance |
+|---|---|
+| VSS | 41.0 fF |
+| VCM | 0.64 fF |
+| Its own bottom plates (wiring) | 71.9 fF, 0.56 fF a unit (bit 6 35.85, bit 5 17.58, bit 4 9.53, bit 3 4.59, bit 2 2.35, bit 1 1.33, bit 0 0.69 fF) |
+
+The wiring to the bottom plates adds almost the same share to every unit, so it
+scales the weights and costs little linearity. The dac_dnl bench
+(`signoff sim signoff/sar_core.toml dac_dnl --corner C`, extracted) gave:
+
+| Corner | dnl_lsb | P side | N side |
+|---|---|---|---|
+| tt | 0.0770 | 0.0768 | 0.0770 |
+| slow_hot | 0.0703 | 0.0703 | 0.0702 |
+| slow_cold | 0.0904 | 0.0904 | 0.0778 |
+| fast_cold | 0.0852 | 0.0852 | 0.0846 |
+
+The worst bit at tt is bit 5, 0.36 mV light against the sum of the lower bits
+and the terminating unit (weights 295.30, 147.57, 73.951, 36.937, 18.481,
+9.2742 and 4.6422 mV). With `--schematic` the weights are binary and the figure
+is 0.0008 LSB. Worked by hand from the extracted wiring capacitances, bit 5
+comes to 0.075 LSB against 0.077 simulated. The bench reads each side's step
+with reltol 1e-5, because the figure is a difference of steps some 60 times
+larger than its limit.
+
+Failures while drawing:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The script's own device check stopped | The schematic still held the two cparasitic wire loads | Removed from analog/cdac_gen.py |
+| DRC M4.b and M5.b, 68 each | Every lane changed from Metal4 to Metal5 at one height, so via pads of lanes 0.5 um apart came 0.19 um apart (rule 0.21 um) | Every other lane changes layer 0.7 um lower |
+| DRC M4.d, 5 places | Port tracks with one stub (REFP, REFN, T6, T5, T2) were a via pad alone, 0.096 um2 against 0.144 um2 | Every track at least 1 um long |
+| LVS short between T5 and Z | The first fix lengthened tracks after they were packed, so T5 ran into the Z track on its row | The minimum length is applied before packing |
+
+### Reference ladder
+
+| Item | Choice |
+|---|---|
+| Size | 189.1 x 57.9 um, 10,942 um2 |
+| Segments | Ten rppd of 10 x 42.08 um at an 11 um pitch, dummy, R8 to R1, dummy, joined alternately at their heads on Metal1 |
+| Symmetry | VCM at the row's exact centre, so (T6, T2) and (T5, T3) are mirror pairs about it and a linear gradient leaves the ratios unchanged |
+| Taps | Each on its own Metal3 track, T8, T6, VCM, T2 and T0 by the top edge, T5 and T3 by the bottom edge; no metal crosses a live segment |
+| Dummies | Both heads on VSS; LVS drops them |
+| Sleep switches | The PMOS (REFP to T8) at the left end, the NMOS (T0 to REFN) at the right end, the PD inverter under the NMOS |
+| VCM capacitor | The 50 x 50 um cap_cmim beside the row |
+
+The segments were chosen from mismatch runs of the ladder_ratio bench on the
+schematic (`signoff sim signoff/sar_core.toml ladder_ratio --schematic
+--samples 30`, tt), not from the plan's estimate of about 200 um2:
+
+| Segment | Area | 3 sigma of 30 samples |
+|---|---|---|
+| 2 x 8.24 um (before) | 16.5 um2 | -0.82% |
+| 6 x 25.2 um | 151 um2 | -0.243% |
+| 8 x 33.6 um | 269 um2 | 0.178% |
+| 10 x 42.08 um (kept) | 421 um2 | 0.141% |
+| 12 x 50.3 um | 604 um2 | 0.117% |
+
+8 um passes by 11%, while a sigma from 30 samples carries about 13% of its own
+error, so 10 um was kept. As a second method, the kit's sheet-resistance
+mismatch of 1.5% over the square root of the area gives 0.073% a segment at
+421 um2, and the quarter pair's spread of 0.0426% implies 0.070%. Each segment
+is 1099.8 ohm by an operating point on the kit's model, as before, so the
+ladder's 8.8 kOhm and its power are unchanged. On the extracted ladder the row
+reads -0.1335% at tt (3 sigma of 30 samples), with the quarter pair dominating
+(sigma 0.0426% against 0.0226% for the half pair).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC M2.d, 12 places | The inner pads of a via stack from layout/drawing.py are 0.31 um squares, 0.096 um2 against 0.144 um2 | ref_ladder.py draws its stacks with longer inner pads |
+
+### Comparator
+
+| Item | Choice |
+|---|---|
+| Size | 72.9 x 200.3 um, 14,605 um2 |
+| Rows, bottom up | NMOS switches, PMOS switches (the connecting and gate-hold switches mirrored at the row ends, the SMP delay chain and its NOR in the middle), the preamplifier pair, the cascodes with the tail and its bias, the latch NMOS and PMOS, the resistors, the band-limiting capacitor |
+| Preamplifier pair | Dummy, XIN1, XIN2, XIN2, XIN1, dummy (ABBA), each device two pieces of ng=2 |
+| Loads | Each 88 um load as four 22 um segments, interleaved A B B A A B B A between dummies; the cascode bias resistor split in two halves at the row's ends |
+| Latch | Each half the mirror image of the other about the axis, the clocked tail device on the axis |
+| Wiring | The right half of every row is a mirrored instance. One side's nets run up and the other's back down between two VSS tracks, every other channel flips the halves, and the pairs' Metal5 trunks sit nearest the rows |
+
+The four series load segments read 0.9% above one 88 um resistor in
+simulation, and the two halves of the cascode bias resistor 0.7% above one
+40 um resistor. LVS merges series segments, so the schematic keeps one device
+each.
+
+| Run (`signoff sim signoff/sar_core.toml comparator_offset --corner tt`) | Netlist | Figure |
+|---|---|---|
+| `--samples 30` | extracted | sigma 1.796 mV, mean 0.881 mV, -2.54 to +3.49 mV |
+| `--samples 30 --schematic` | schematic | sigma 1.875 mV, mean -0.159 mV |
+| `--samples 0` | extracted | 0.85 mV |
+| `--samples 0 --schematic` | schematic | 0.005 mV |
+
+The sigma is the same with the schematic and the same seeds, so the layout does
+not widen it, and the margin against 2 mV (about 10%) belongs to the circuit.
+The 0.85 mV left without mismatch comes from the latch nodes' wiring (XA carries
+about 3 fF more than XB) and does not count in the sigma. The bench bisects
+over +/-30 mV in 15 trials of 72 ns, with the strobe half a clock after SMP
+falls as in a conversion's first decision. It first ran with a 50 ps print
+step at 33 s a sample. With a 1 ns print step it takes 13 s. The nominal flip point
+read 0.8597, 0.8487, 0.8432 and 0.8414 mV with steps of 20 ps, 50 ps, 200 ps
+and 1 ns (`ngspice -b` on copies of the run deck). That is 18 uV at most, about
+1% of the limit, and the same for every sample, so the 1 ns step is kept.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Offset of -27 mV on the first extracted comparator (schematic 0.005 mV) | Each pair's nets ran side by side and every trunk sat on the left, which loaded the latch nodes unequally (XB to OA 12.7 fF against XA to OB 1.8 fF, OB to SET 14 fF against OA to SET 3.6 fF) | Mirrored trunks and VSS shields gave 0.43 mV at 24,500 um2. The kept layout runs one side up and the other back down between VSS tracks with the halves flipped every other channel, 0.85 mV at 14,605 um2 |
+| DRC M2.d on each rppd head | The head's Metal2 pad was 0.096 um2 against 0.144 um2 | 0.31 x 0.5 um pads |
+| Offset deck stopped | `meas ... find v(a) - v(b)` is refused by ngspice | Two measures and a difference |
+
+### Sampling switch
+
+| Item | Choice |
+|---|---|
+| Size | 53.0 x 64.0 um, 3,392 um2, used twice by the top netlist |
+| Rows | One NMOS row with the boot capacitor beside the sampling device at its end, one PMOS row in a VDD well |
+| Boosted PMOS | XTUP and XTG in a well of their own, tied to BT by their own ntaps |
+| Sampling device | Drain and source swapped in the layout so that the strap beside the gate is IN, which cut G to OUT from 2.0 to 0.3 fF |
+
+The sampling_linearity bench (`signoff sim signoff/sar_core.toml
+sampling_linearity`) tracks for 500 ns after a full-scale step from
+2.8 kOhm a side into 2.71 pF a side, holds, and reads 300 ns after SMP falls.
+
+| Corner | Extracted (mV) | Limit |
+|---|---|---|
+| tt | 0.182 | 0.29 mV |
+| slow_hot | 0.158 | 0.29 mV |
+| slow_cold | 0.145 | 0.29 mV |
+| fast_cold | 0.265 | 0.29 mV |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 0.305 mV at fast_cold with the 216 fF boot capacitor (schematic 0.171 mV) | The drawn wiring on BT and G, about 17 fF to fixed nodes, shares the boot charge, so the gate drive depends on the step taken while tracking and leaves a memory of the previous level. A run with reltol 1e-6 gave the same figure, an input of zero gave 0, and a run without the full-scale step gave 0.11 mV | Boot capacitor 16 x 16 um (384 fF), which gives about 1.0 V of boost on the extracted cell at tt and 0.265 mV |
+
+### Sign-off of the four cells
+
+`signoff run signoff/sar_core.toml -j 3` gave SIGNOFF PASS: DRC and LVS of the
+four cells, the four rows and the dac_unit_missing fault (one unit of bit 6
+left out of the P array), which LVS of cdac caught. It took about 3.5 minutes.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| dac_dnl | 0.0904 LSB | slow_cold | 0.25 LSB |
+| comparator_offset | sigma 1.7965 mV | tt, 30 samples | 2 mV |
+| sampling_linearity | 0.2645 mV | fast_cold | 0.29 mV |
+| ladder_ratio | -0.1335% | tt, 3 sigma of 30 samples | +/-0.2% |
+
+| Cell | Area (um2) |
+|---|---|
+| cdac | 52,750 |
+| comparator | 14,605 |
+| ref_ladder | 10,942 |
+| boot_switch | 3,392 |
+
+### The converter with the SAR core extracted
+
+signoff/abbacap.toml and signoff/crossings.toml give the four cells their
+layout keys, so every row runs with the six drawn cells extracted and only
+bias, exc_driver and the kit's buffers from schematics. Single benches at tt
+with the drawn SAR core (`signoff sim signoff/abbacap.toml BENCH --corner tt`)
+gave:
+
+| Bench | Figure |
+|---|---|
+| sweep_fine | transfer_error_steps 0.4329, function_errors 0 (0.499 with the SAR core schematic, in the run beside it) |
+| power | total_mw 0.78455 (0.782 before) |
+| sleep | sleep_power_uw 0.0907 |
+| wake | wake_error_steps 0, power_1ks_uw 6.86 |
+| offset, 3 samples | input_ff -6.01 fF at 3 sigma of 3 samples |
+| model | disagreement_steps 0, sampled_difference_steps 0.2171 |
+
+The pair steps that the model bench measures at the comparator input are
+4504.25, 2252.85 and 1126.39 uV, the model's comparator offset -0.800 mV (the
+drawn comparator's own 0.85 mV).
+
+**Sampled voltage beside the model's count.** The model bench now prints
+sampled_difference_steps: the largest difference between the model's sampled
+voltage and the transistors' top-plate difference after the sampling edge, in
+pair steps of each point's segment. Read 0.5 ns after SMP falls, it gave 0.079
+steps with the SAR core schematic but 1.018 steps with it drawn, at the same
+words. The top plates ring for about 2 ns after the edge (+0.6 mV at 0 pF
+0.5 ns after it, 0.01 mV from 3 ns on), and the drawn comparator joins its
+gates 12.1 ns after SMP falls where the schematic's joins after about 1 ns.
+The bench now reads the plates as the comparator's connecting signal CON rises
+through a tenth of the supply, which gave 0.2171 steps at tt.
+
+### Simulation time with the SAR core extracted
+
+The first fine sweep with the drawn SAR core took about a third more CPU a
+conversion than the schematic beside it. Short copies of the run deck (three
+conversions, `rusage all`, run side by side) showed where:
+
+| Copy | Newton iterations | Load (s) | Factor (s) | Analysis (s) |
+|---|---|---|---|---|
+| SAR core schematic, Sparse 1.3 | 21,644 | 67.6 | 5.2 | 77.5 |
+| SAR core extracted, Sparse 1.3 | 23,433 | 90.8 | 19.5 | 118.5 |
+| extracted, KLU, shorted dummies dropped | 23,432 | 73.4 | 7.2 | 87.3 |
+| extracted, KLU, every parasitic capacitor of the SAR core removed (diagnosis only) | 21,784 | 70.0 | 3.6 | 78.4 |
+
+The 1,833 coupling capacitors of the extracted DAC fill in Sparse 1.3's factors,
+which took three to four times as long, and they add 8% Newton iterations. KLU
+factors the same matrix in a third of the time and gave the same words at tt,
+slow_cold and fast_cold. The 104 dummy MIM units of the DAC (and 26 of
+ca_network) each added a node through the kit's 55 mOhm series resistor, and
+layout/merge_fingers.py now drops them. On the schematic netlist KLU took
+58,805 iterations against 21,644, so it pays only on the extracted netlists.
+Grounding the coupling capacitors under 1 fF (both halves to VSS, top plates
+excepted) left the iterations at 23,468 and was not kept.
+
+Whole fine sweeps at tt, run side by side (`signoff sim signoff/abbacap.toml
+sweep_fine --corner tt -j 1` in three work trees, with one model bench running
+for part of the time):
+
+| Netlist | conversion_cpu_s | transfer_error_steps |
+|---|---|---|
+| SAR core schematic (6d38b15) | 21.15 | 0.499 |
+| SAR core extracted, Sparse 1.3, dummies kept | 27.73 | 0.4329 |
+| SAR core extracted, KLU, dummies dropped (as kept) | 23.06 | 0.4329 |
+
+Extraction added 6.6 s a conversion, and KLU with the dummies dropped won back
+4.7 s of it. The 1.9 s left (9%) are the 8% more iterations that the coupling
+capacitors bring, which the settings tried here did not remove.
