@@ -43,26 +43,26 @@ schematic.
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | schematic |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | schematic |
-| Fine-range transfer error after trim | 0.499 | 0.53 | 0.53 | 0.469 | at most 1 steps | schematic |
-| Coarse-range transfer error after trim | 0.492 | 0.594 | 0.658 | 0.598 | at most 1 steps | schematic |
-| Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | schematic |
-| Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -12.5 / 12.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
-| Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | schematic |
-| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | schematic |
-| Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | schematic |
-| Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | schematic |
-| Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | schematic |
-| Settling error 250 ns after a full-scale step, coarse | 0.00561 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | schematic |
+| Fine-range transfer error after trim | 0.433 | 0.46 | 0.656 | 0.318 | at most 1 steps | schematic |
+| Coarse-range transfer error after trim | 0.488 | 0.523 | 0.441 | 0.535 | at most 1 steps | schematic |
+| Fine-range input noise, rms | 0.392 | 0.439 |  |  | at most 0.5 fF | schematic |
+| Fine-range input noise, rms (stretch) | 0.392 | 0.439 |  |  | at most 0.3 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -15 / 12.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Charge-amplifier phase margin, reset | 74.3 | 76.5 | 87.1 | 75.7 | at least 55 deg | schematic |
+| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 100 | 91.4 | at least 55 deg | schematic |
+| Charge-amplifier phase margin, coarse range | 90.1 | 91.3 | 90.8 | 89.3 | at least 55 deg | schematic |
+| Common-mode feedback loop phase margin | 95.1 | 95.4 | 83.1 | 94.6 | at least 45 deg | schematic |
+| Settling error 250 ns after a full-scale step, fine | 0.0065 | 0.0926 | 0.0794 | 0.00972 | at most 0.5 mV | schematic |
+| Settling error 250 ns after a full-scale step, coarse | 0.00533 | 0.0439 | 0.0215 | 0.019 | at most 0.5 mV | schematic |
 | Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | schematic |
-| Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | schematic |
-| Model against transistors at the fine sweep points | 1 | 1 | 1 | 0 | at most 1 steps | schematic |
+| Power at 250 kS/s, supply and reference pins | 0.785 |  |  |  | at most 0.8 mW | schematic |
+| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | schematic |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | configured |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | configured |
@@ -73,20 +73,35 @@ CPU seconds of one conversion, from the same run with the sweeps sharing the cor
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 14.8 | 13.9 | 14.6 | 15.8 |
-| sweep_coarse | 14.4 | 14.1 | 14.6 | 15.3 |
+| sweep_fine | 23.1 | 22.0 | 22.0 | 22.8 |
+| sweep_coarse | 23.0 | 22.3 | 22.5 | 23.0 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the
 whole run, with eight simulations sharing the cores. The drawn cells are
 simulated from their extracted netlists with each set of parallel fingers
-merged into one instance (design notes, section "Merged extracted netlists"),
-which took a fine conversion at tt alone from 32.0 to 19.4 s of CPU with the
-same words. The plan's 8 s is not met, and the design notes (section
-"Simulation time") give the attempts. The whole CI run of 04486e5 took 30.5
-minutes on 8 cores and 150 CPU-minutes (the user and system time of every
-process it ran, which .ci/run prints at its end): 15.5 minutes of specification
-rows, 9.7 of faults and 4.9 of crossings.
+merged into one instance and every shorted dummy dropped (design notes,
+section "Merged extracted netlists"), and the converter benches solve with KLU,
+which won back most of what the SAR core's extraction added (section "Layout of
+the SAR core"). The plan's 8 s is not met, and the design notes (section
+"Simulation time") give the attempts. The whole CI run of e9f5e44 took 43.3
+minutes on 8 cores and 216.5 CPU-minutes (the user and system time of every
+process it ran, which .ci/run prints at its end): 21.6 minutes of
+specification rows, 12.2 of faults, about 7 of crossings and about 2 of the SAR core's
+own configuration. That misses the plan's 30 minutes and 200 CPU-minutes. The
+machine was slower than the one of the run before: a fine conversion with the
+SAR core schematic took 21.15 s here, with three sweeps sharing the cores,
+where the CI run of 04486e5 gave 14.8 s with eight. The item stands in
+`signoff/pending`.
+
+The model bench prints, beside the count of codes that the row judges, the
+largest difference of the sampled voltage, model against the transistors' top
+plates, in steps of each point's segment (same run):
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| disagreement_steps (row model_agreement) | 0 | 1 | 1 | 0 |
+| sampled_difference_steps | 0.217 | 0.229 | 0.260 | 0.384 |
 
 The project's own rows for sleep, from the same run at tt (all four corners in
 the design notes, section "Sleep circuits"):
@@ -104,6 +119,13 @@ signoff/sar_core.toml` judges the SAR core's four cells alone in the same way:
 DRC, LVS, the DAC's bit-weight nonlinearity and the sampling switch's held
 linearity at the four corners, and the comparator's offset and the ladder's
 pair ratios over 30 mismatch samples at tt.
+
+| Row of `signoff/sar_core.toml` (same CI run, extracted cells) | Worst | Where | Limit |
+|---|---|---|---|
+| dac_dnl, bit weight against the lower bits and the terminating unit | 0.0904 LSB | slow_cold | 0.25 LSB |
+| comparator_offset, sigma of 30 samples | 1.624 mV | tt | 2 mV |
+| sampling_linearity, held voltage against its straight line | 0.265 mV | fast_cold | 0.29 mV |
+| ladder_ratio, 3 sigma of 30 samples | -0.134% | tt | ±0.2% |
 `signoff run signoff/crossings.toml` holds the start-up error within 10 mV at
 the three crossings of the specification's ranges that the locked corners
 leave out (ff at 1.08 V and 85 C, and each process with the opposite

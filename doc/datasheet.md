@@ -157,25 +157,25 @@ P(f) = E_wake x f + P_sleep. Where that reaches the free-running power at
 250 kS/s, it costs less to keep EN high and use the words you need.
 
 <!-- sleep: begin -->
-Written by doc/datasheet.py from the wake bench and the rows sleep_power and power, all at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations).
+Written by doc/datasheet.py from the wake bench and the rows sleep_power and power, all at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
 
 | Event | Clocks |
 |---|---|
 | PD falls | 2 |
 | First VALID | 38 |
-| PD rises after the edge that delivers the last word | 0 (by 0.39 ns) |
+| PD rises after the edge that delivers the last word | 0 (by 0.36 ns) |
 
 ![Power against output rate](power_rate.png)
 
 | Output rate | Power (µW) |
 |---|---|
 | 10 Hz | 0.158 |
-| 100 Hz | 0.766 |
-| 1 kHz | 6.84 |
-| 10 kHz | 67.6 |
-| 116 kHz to 250 kHz, free running | 782 |
+| 100 Hz | 0.768 |
+| 1 kHz | 6.86 |
+| 10 kHz | 67.8 |
+| 116 kHz to 250 kHz, free running | 785 |
 
-One word after a wake costs 6.75 nJ, and the macro draws 0.0907 µW asleep at tt. Above 116 kHz it costs less to keep EN high and take the words you need from the free-running stream.
+One word after a wake costs 6.77 nJ, and the macro draws 0.0907 µW asleep at tt. Above 116 kHz it costs less to keep EN high and take the words you need from the free-running stream.
 
 The worst-case sleep power is 1.46 µW at ff, 85 C, 1.32 V, from signoff sim benches/crossings.toml sleep --corner fast_hot_high (every block schematic), a run outside CI.
 <!-- sleep: end -->
@@ -201,35 +201,35 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Fine sweep converts: invalid, sign or order errors, typical | 0 |  |  |  | at most 0 points | extracted core |
 | Fine sweep converts: invalid, sign or order errors, every corner | 0 | 0 | 0 | 0 | at most 0 points | extracted core |
-| Fine-range transfer error after trim | 0.499 | 0.53 | 0.53 | 0.469 | at most 1 steps | extracted core |
-| Coarse-range transfer error after trim | 0.492 | 0.594 | 0.658 | 0.598 | at most 1 steps | extracted core |
-| Fine-range input noise, rms | 0.395 | 0.443 |  |  | at most 0.5 fF | extracted core |
-| Fine-range input noise, rms (stretch) | 0.395 | 0.443 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -12.5 / 12.5 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
-| Charge-amplifier phase margin, reset | 74.4 | 76.6 | 87.7 | 75.8 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 101 | 91.3 | at least 55 deg | extracted core |
-| Charge-amplifier phase margin, coarse range | 90 | 91.3 | 91.3 | 89.2 | at least 55 deg | extracted core |
-| Common-mode feedback loop phase margin | 95.1 | 95.5 | 84.2 | 94.5 | at least 45 deg | extracted core |
-| Settling error 250 ns after a full-scale step, fine | 0.00393 | 0.0813 | 0.0634 | 0.00881 | at most 0.5 mV | extracted core |
-| Settling error 250 ns after a full-scale step, coarse | 0.00561 | 0.0428 | 0.0203 | 0.0183 | at most 0.5 mV | extracted core |
+| Fine-range transfer error after trim | 0.433 | 0.46 | 0.656 | 0.318 | at most 1 steps | extracted core |
+| Coarse-range transfer error after trim | 0.488 | 0.523 | 0.441 | 0.535 | at most 1 steps | extracted core |
+| Fine-range input noise, rms | 0.392 | 0.439 |  |  | at most 0.5 fF | extracted core |
+| Fine-range input noise, rms (stretch) | 0.392 | 0.439 |  |  | at most 0.3 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -15 / 12.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Charge-amplifier phase margin, reset | 74.3 | 76.5 | 87.1 | 75.7 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 100 | 91.4 | at least 55 deg | extracted core |
+| Charge-amplifier phase margin, coarse range | 90.1 | 91.3 | 90.8 | 89.3 | at least 55 deg | extracted core |
+| Common-mode feedback loop phase margin | 95.1 | 95.4 | 83.1 | 94.6 | at least 45 deg | extracted core |
+| Settling error 250 ns after a full-scale step, fine | 0.0065 | 0.0926 | 0.0794 | 0.00972 | at most 0.5 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00533 | 0.0439 | 0.0215 | 0.019 | at most 0.5 mV | extracted core |
 | Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | extracted core |
-| Power at 250 kS/s, supply and reference pins | 0.782 |  |  |  | at most 0.8 mW | extracted core |
-| Model against transistors at the fine sweep points | 1 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
+| Power at 250 kS/s, supply and reference pins | 0.785 |  |  |  | at most 0.8 mW | extracted core |
+| Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
 | Outputs unknown after reset in Icarus | 0 |  |  |  | at most 0 outputs | RTL and model in Icarus |
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
 | Setup slack at slow and fast corners, 5% derate | 24.4 |  |  |  | at least 0 ns | routed control logic |
 | Hold slack at slow and fast corners, 5% derate | 0.124 |  |  |  | at least 0 ns | routed control logic |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 20.7 | 27.9 | 27.7 | 14.6 | at most 29 ns | extracted core |
-| Power of every pin asleep, the larger of IBIAS off and 10 uA into IBIAS | 0.0907 | 0.174 | 0.00344 | 0.044 | at most 2 uW | extracted core |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 21 | 28.4 | 28.7 | 14.8 | at most 29 ns | extracted core |
+| Power of every pin asleep, the larger of IBIAS off and 10 uA into IBIAS | 0.0907 | 0.174 | 0.00399 | 0.0436 | at most 2 uW | extracted core |
 | Word after a wake against the free-running word of the same point, in steps of its segment | 0 | 0 | 0 | 0 | at most 1 steps | extracted core |
-| Power at one word a millisecond, wake energy times 1 kHz plus sleep power | 6.84 |  |  |  | at most 10 uW | extracted core |
+| Power at one word a millisecond, wake energy times 1 kHz plus sleep power | 6.86 |  |  |  | at most 10 uW | extracted core |
 <!-- results table: end -->
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no
@@ -248,7 +248,8 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| conversion_cpu_time | | a fine conversion takes 13.9 s of CPU alone at tt on the merged extracted core (15.0 s in the whole CI of b65401b, sweeps sharing the cores) against the plan's 8 s; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step |
+| conversion_cpu_time | | a fine conversion takes 21.2 s of CPU alone at tt with the charge amplifier and the SAR core extracted and merged, against the plan's 8 s (13.9 s alone in an earlier session with the SAR core schematic); in a side-by-side run of three sweeps it took 23.06 s against 21.15 s for the SAR core schematic, after KLU and the dropped dummy units won back 4.7 of the 6.6 s that extraction added; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step |
+| ci_time | | the whole CI of e9f5e44 took 43.3 minutes and 216.5 CPU-minutes on 8 cores against the plan's 30 minutes and about 200 CPU-minutes, on a machine whose fine conversion with the SAR core schematic took 21.15 s against 14.8 s in the CI of 04486e5; KLU and the dropped dummy units won back 4.7 of the 6.6 s a conversion that extraction added, and grounding the small coupling capacitors did not help (design notes, Layout of the SAR core) |
 <!-- open items: end -->
 
 ## Curves
@@ -257,19 +258,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations), decoded and trimmed with the abbacap package (extracted core (ca_network, ota_fc), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations), decoded and trimmed with the abbacap package (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). Error 250 ns after the edge: 0.00393 mV fine, 0.00561 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). Error 250 ns after the edge: 0.0065 mV fine, 0.00533 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations) (extracted core (ca_network, ota_fc), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -283,6 +284,24 @@ doc/datasheet.py from the sign-off runs of `signoff/ca_core.toml` and
 `signoff/sar_core.toml`.
 
 <!-- drawn core: begin -->
+Written by doc/datasheet.py from the cell areas that LVS reports in `signoff run signoff/ca_core.toml` (PASS) and `signoff run signoff/sar_core.toml` (PASS).
+
+| Core | Cell | Contents | Area (µm²) |
+|---|---|---|---|
+| Charge amplifier | ota_fc | folded-cascode OTA with its NMOS input pair | 36,476 |
+| Charge amplifier | ca_network | feedback and range capacitors, reset and range switches, CMFB, dummy sensor | 181,480 |
+| SAR | cdac | both capacitor arrays, their bottom-plate switches and the reference selectors | 52,750 |
+| SAR | boot_switch | bootstrapped sampling switch, placed once a side | 3,392 |
+| SAR | comparator | preamplifier with rppd loads, StrongARM latch and output latch | 14,605 |
+| SAR | ref_ladder | eight rppd segments, the sleep switches and the VCM capacitor | 10,942 |
+
+**Charge amplifier core.** The OTA (left) and its feedback network with the dummy sensor (right). Drawn by layout/core_picture.py.
+
+![Charge amplifier core](ca_core_layout.png)
+
+**SAR core.** A quarter turn clockwise, the reference ladder (left), the DAC with its switch banks on the ladder's side, and the comparator between the two boot switches (right). Drawn by layout/core_picture.py.
+
+![SAR core](sar_core_layout.png)
 <!-- drawn core: end -->
 
 ## Noise floor against amplitude
@@ -301,16 +320,16 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 04486e5 on 2026-12-23 (30.5 minutes and 150 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all three configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.384 fF rms.
+Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.73 | 0.73 | 4.12 | 5.68 |
-| 0.01 | 0.82 | 0.82 | 3.29 | 4.02 |
-| 0.1 | 0.77 | 0.77 | 2.59 | 3.38 |
-| 0.25 | 0.77 | 0.77 | 2.64 | 3.42 |
-| 0.5 | 1.17 | 0.79 | 2.75 | 2.35 |
-| 1 | 2.17 | 0.78 | 2.69 | 1.24 |
+| 0.001 | 0.81 | 0.81 | 1.23 | 1.52 |
+| 0.01 | 0.76 | 0.76 | 2.70 | 3.54 |
+| 0.1 | 0.76 | 0.76 | 2.67 | 3.49 |
+| 0.25 | 0.77 | 0.77 | 2.72 | 3.52 |
+| 0.5 | 1.18 | 0.78 | 2.72 | 2.30 |
+| 1 | 2.22 | 0.78 | 2.71 | 1.22 |
 <!-- noise floor: end -->
 
 The floating-point word matches a uniform 10-bit quantiser of the same full

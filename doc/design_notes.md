@@ -1828,3 +1828,32 @@ for part of the time):
 Extraction added 6.6 s a conversion, and KLU with the dummies dropped won back
 4.7 s of it. The 1.9 s left (9%) are the 8% more iterations that the coupling
 capacitors bring, which the settings tried here did not remove.
+
+Run alone afterwards on this machine (`signoff sim signoff/abbacap.toml
+sweep_fine --corner tt -j 1`, nothing else running), a fine conversion with the
+SAR core extracted took 21.22 s of CPU, with the same transfer error. The
+13.9 s alone of the section Simulation time was measured in an earlier session
+with the SAR core schematic, and the schematic was not run alone here, so the
+two do not compare.
+
+### Whole CI with the SAR core extracted
+
+.ci/run on a clean clone of e9f5e44, with an empty HOME on 8 cores, passed with
+SIGNOFF PASS on all four configurations in 43.3 minutes and 216.5 CPU-minutes:
+1296 s of specification rows and 729 s of faults in signoff/abbacap.toml, 417 s
+of rows in signoff/crossings.toml and about 2 minutes for signoff/sar_core.toml.
+The sweeps took 22.0 to 23.1 s of CPU a conversion. That misses the plan's
+30 minutes and about 200 CPU-minutes. This machine ran slower than the one of
+the CI run of 04486e5 (30.5 minutes, 150 CPU-minutes, 14.4 to 15.8 s a
+conversion): the fine sweep with the SAR core schematic took 21.15 s here with
+three sweeps sharing the cores. The same run was not repeated on the earlier
+machine, so how much of the difference is the machine is not known, and no run
+was made on 2 cores. At 216.5 CPU-minutes a 2-core machine of this speed would
+need over 108 minutes, close to the 120 that a submission is allowed. The item
+stands in signoff/pending as ci_time.
+
+In that run comparator_offset read a sigma of 1.6242 mV, where the run of
+`signoff run signoff/sar_core.toml` above read 1.7965 mV with the same seeds.
+Between the two, the finger merge began to drop the comparator's two shorted
+resistor dummies, which moves the kit's mismatch draws to other devices, so
+the two are different sets of 30 samples.
