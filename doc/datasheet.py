@@ -489,7 +489,7 @@ def drawn_areas(signoff_folder):
     return found
 
 
-def drawn_core_text(found):
+def drawn_core_text(found, run_name=None):
     """The table of drawn cells and the pictures of both cores, as the datasheet prints them."""
     runs = []
     for core, (path, verdict, _) in found.items():
@@ -498,8 +498,9 @@ def drawn_core_text(found):
         except ValueError:
             where = verdict
         runs.append(f"`signoff run signoff/{core}.toml` ({where})")
+    beside = f", beside {run_name}" if run_name else ""
     lines = [
-        f"Written by doc/datasheet.py from the cell areas that LVS reports in {' and '.join(runs)}.",
+        f"Written by doc/datasheet.py from the cell areas that LVS reports in {' and '.join(runs)}{beside}.",
         "",
         "| Core | Cell | Contents | Area (µm²) |",
         "|---|---|---|---|",
@@ -513,7 +514,7 @@ def drawn_core_text(found):
     return "\n".join(lines)
 
 
-def drawn_core_section(run_folder):
+def drawn_core_section(run_folder, run_name=None):
     """The drawn-core section from the core reports beside the run folder, once both pictures exist."""
     for _, image, _ in DRAWN_CORES.values():
         if not (ROOT / "doc" / image).exists():
@@ -521,7 +522,7 @@ def drawn_core_section(run_folder):
     found = drawn_areas(Path(run_folder).resolve().parent)
     for core, (path, verdict, areas) in found.items():
         print(f"  {core} ({verdict}): " + ", ".join(f"{cell} {area:,.0f} um2" for cell, area in areas.items()))
-    return drawn_core_text(found)
+    return drawn_core_text(found, run_name)
 
 
 def folder_words(run_folder):
@@ -573,7 +574,7 @@ def main(argv=None):
 
     # drawn core
     print(f"reading the drawn cells' areas beside {run_folder}")
-    results_table.write_between_markers(document, drawn_core_section(run_folder), DRAWN_BEGIN, DRAWN_END)
+    results_table.write_between_markers(document, drawn_core_section(run_folder, run_name), DRAWN_BEGIN, DRAWN_END)
     print(f"wrote the drawn core into {DOCUMENT}")
 
     # curves

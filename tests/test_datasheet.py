@@ -398,3 +398,5 @@ def test_drawn_core_section_reads_beside_the_run(tmp_path, monkeypatch):
     text = datasheet.drawn_core_section(DRAWN_RUN / "abbacap")
     assert "| Charge amplifier | ota_fc | folded-cascode OTA with its NMOS input pair | 36,476 |" in text
     assert "(PASS) and `signoff run signoff/sar_core.toml` (FAIL)" in text
+    named = datasheet.drawn_core_section(DRAWN_RUN / "abbacap", "signoff run signoff/abbacap.toml of a case")
+    assert "(FAIL), beside signoff run signoff/abbacap.toml of a case." in named

@@ -284,7 +284,7 @@ doc/datasheet.py from the sign-off runs of `signoff/ca_core.toml` and
 `signoff/sar_core.toml`.
 
 <!-- drawn core: begin -->
-Written by doc/datasheet.py from the cell areas that LVS reports in `signoff run signoff/ca_core.toml` (PASS) and `signoff run signoff/sar_core.toml` (PASS).
+Written by doc/datasheet.py from the cell areas that LVS reports in `signoff run signoff/ca_core.toml` (PASS) and `signoff run signoff/sar_core.toml` (PASS), beside signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
 
 | Core | Cell | Contents | Area (µm²) |
 |---|---|---|---|
