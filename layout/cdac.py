@@ -98,43 +98,14 @@ class Mos:
         self.width = microns(params["w"])
         self.fingers = int(params.get("ng", 1))
         self.finger = self.width / self.fingers
-        self.cell = kit.cell(self.kind, w=um(self.width), l=um(microns(params["l"])), ng=self.fingers)
-        self.strips = kit.columns(self.cell, "Metal1")
-        self.gates = kit.columns(self.cell, "GatPoly")
-        self.slot = max(self.strips[-1][1] + 0.07, SLOT)
+        self.length = microns(params["l"])
+        self.kit = kit
+        strips = kit.columns(kit.cell(self.kind, w=um(self.width), l=um(self.length), ng=self.fingers), "Metal1")
+        self.slot = max(strips[-1][1] + 0.07, SLOT)
         self.height = self.finger + 1.4
 
     def draw(self, drawing, x0, y0):
-        drawing.place(self.cell, x0, y0)
-        top = y0 + self.finger
-
-        # strap sources below and drains above
-        for n, (left, right) in enumerate(self.strips):
-            centre = x0 + (left + right) / 2
-            if n % 2 == 0:
-                drawing.box("Metal1", x0 + left, y0, x0 + right, y0 - 0.75)
-                drawing.box("Metal1", centre - 0.145, y0 - 0.75, centre + 0.145, y0 - 0.44)
-                drawing.square("Via1", centre, y0 - 0.595, VIA)
-            else:
-                drawing.box("Metal1", x0 + left, top, x0 + right, top + 0.75)
-                drawing.box("Metal1", centre - 0.145, top + 0.44, centre + 0.145, top + 0.75)
-                drawing.square("Via1", centre, top + 0.595, VIA)
-        drawing.box("Metal2", x0, y0 - 0.75, x0 + self.slot, y0 - 0.44)
-        drawing.box("Metal2", x0, top + 0.44, x0 + self.slot, top + 0.75)
-
-        # join the gates above the drain strap
-        poly_left, poly_right = x0 + self.gates[0][0] - 0.1, x0 + self.gates[-1][1] + 0.1
-        for left, right in self.gates:
-            drawing.box("GatPoly", x0 + left, top, x0 + right, top + 1.4)
-            drawing.square("Cont", x0 + (left + right) / 2, top + 1.2, 0.16)
-        drawing.box("GatPoly", poly_left, top + 1.0, poly_right, top + 1.4)
-        drawing.box("Metal1", poly_left - 0.05, top + 1.05, max(poly_right, poly_left + 0.4) + 0.05, top + 1.35)
-        x = poly_left + 0.15
-        while x <= max(poly_right, poly_left + 0.4) - 0.1:
-            drawing.square("Via1", x, top + 1.2, VIA)
-            x += 0.6
-        drawing.box("Metal2", x0, top + 1.045, x0 + self.slot, top + 1.355)
-
+        _, top = drawing.place_mos(self.kit, self.kind, self.width, self.length, self.fingers, x0, y0, self.slot)
         return [(self.source, x0 + 0.2, y0 - 0.595), (self.drain, x0 + 0.2 + STUB_PITCH, top + 0.595),
                 (self.gate, x0 + 0.2 + 2 * STUB_PITCH, top + 1.2)]
 

@@ -132,41 +132,8 @@ class Mos:
         return {self.drain, self.gate, self.source}
 
     def draw(self, drawing, kit, x0, y0):
-        cell = kit.cell(self.kind, w=um(self.finger * self.fingers), l=um(self.length), ng=self.fingers)
-        strips = kit.columns(cell, "Metal1")
-        gates = kit.columns(cell, "GatPoly")
-        slot = max(strips[-1][1] + 0.07, 3 * STUB_PITCH + 0.2)
-        drawing.place(cell, x0, y0)
-        top = y0 + self.finger
-
-        # bring sources down and drains up to their straps
-        for n, (left, right) in enumerate(strips):
-            centre = x0 + (left + right) / 2
-            if n % 2 == 0:
-                drawing.box("Metal1", x0 + left, y0, x0 + right, y0 - 0.75)
-                drawing.box("Metal1", centre - 0.145, y0 - 0.75, centre + 0.145, y0 - 0.44)
-                drawing.square("Via1", centre, y0 - 0.595, VIA)
-            else:
-                drawing.box("Metal1", x0 + left, top, x0 + right, top + 0.75)
-                drawing.box("Metal1", centre - 0.145, top + 0.44, centre + 0.145, top + 0.75)
-                drawing.square("Via1", centre, top + 0.595, VIA)
-        drawing.box("Metal2", x0, y0 - 0.75, x0 + slot, y0 - 0.44)
-        drawing.box("Metal2", x0, top + 0.44, x0 + slot, top + 0.75)
-
-        # join the gates above the drains
-        poly_left, poly_right = x0 + gates[0][0] - 0.1, x0 + gates[-1][1] + 0.1
-        for left, right in gates:
-            drawing.box("GatPoly", x0 + left, top, x0 + right, top + 1.4)
-            drawing.square("Cont", x0 + (left + right) / 2, top + 1.2, 0.16)
-        drawing.box("GatPoly", poly_left, top + 1.0, poly_right, top + 1.4)
-        bar_right = max(poly_right, poly_left + 0.4) + 0.05
-        drawing.box("Metal1", poly_left - 0.05, top + 1.05, bar_right, top + 1.35)
-        x = poly_left + 0.15
-        while x <= bar_right - 0.15:
-            drawing.square("Via1", x, top + 1.2, VIA)
-            x += 0.6
-        drawing.box("Metal2", x0, top + 1.045, x0 + slot, top + 1.355)
-
+        slot, top = drawing.place_mos(kit, self.kind, self.finger * self.fingers, self.length, self.fingers,
+                                      x0, y0, 3 * STUB_PITCH + 0.2)
         stubs = [(self.source, x0 + 0.2, y0 - 0.595), (self.drain, x0 + 0.2 + STUB_PITCH, top + 0.595),
                  (self.gate, x0 + 0.2 + 2 * STUB_PITCH, top + 1.2)]
         return slot, top + 1.4 - y0, [(net, x, y, "m3") for net, x, y in stubs]

@@ -1,7 +1,8 @@
 # Shared drawing helpers
 #
-# The drawn cells share these and nothing more: a PCell placed from the kit, a
-# straight wire, a via stack and a label. Each cell's script does its own wiring.
+# The drawn cells share these and nothing more: a PCell placed from the kit (a
+# transistor with its own straps), a straight wire, a via stack and a label.
+# Each cell's script does its own wiring.
 
 import os
 
@@ -43,6 +44,48 @@ class Drawing:
 
     def place(self, child, x, y, rotation=0, mirror=False):
         self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+    def place_mos(self, kit, kind, width, length, fingers, x0, y0, slot=0.0):
+        """Place a MOS PCell with Metal2 straps, sources below and drains and joined gates above.
+
+        The straps run from x0 for the device's width or slot, whichever is longer.
+        Returns that length and the top of the diffusion.
+        """
+        cell = kit.cell(kind, w=um(width), l=um(length), ng=fingers)
+        strips = kit.columns(cell, "Metal1")
+        gates = kit.columns(cell, "GatPoly")
+        slot = max(strips[-1][1] + 0.07, slot)
+        top = y0 + width / fingers
+        self.place(cell, x0, y0)
+
+        # extend the diffusion strips to their straps
+        for n, (left, right) in enumerate(strips):
+            centre = x0 + (left + right) / 2
+            if n % 2 == 0:
+                self.box("Metal1", x0 + left, y0, x0 + right, y0 - 0.75)
+                self.box("Metal1", centre - 0.145, y0 - 0.75, centre + 0.145, y0 - 0.44)
+                self.square("Via1", centre, y0 - 0.595, VIA)
+            else:
+                self.box("Metal1", x0 + left, top, x0 + right, top + 0.75)
+                self.box("Metal1", centre - 0.145, top + 0.44, centre + 0.145, top + 0.75)
+                self.square("Via1", centre, top + 0.595, VIA)
+        self.box("Metal2", x0, y0 - 0.75, x0 + slot, y0 - 0.44)
+        self.box("Metal2", x0, top + 0.44, x0 + slot, top + 0.75)
+
+        # join the gates above the drains
+        poly_left, poly_right = x0 + gates[0][0] - 0.1, x0 + gates[-1][1] + 0.1
+        for left, right in gates:
+            self.box("GatPoly", x0 + left, top, x0 + right, top + 1.4)
+            self.square("Cont", x0 + (left + right) / 2, top + 1.2, 0.16)
+        self.box("GatPoly", poly_left, top + 1.0, poly_right, top + 1.4)
+        bar_right = max(poly_right, poly_left + 0.4)
+        self.box("Metal1", poly_left - 0.05, top + 1.05, bar_right + 0.05, top + 1.35)
+        x = poly_left + 0.15
+        while x <= bar_right - 0.1:
+            self.square("Via1", x, top + 1.2, VIA)
+            x += 0.6
+        self.box("Metal2", x0, top + 1.045, x0 + slot, top + 1.355)
+        return slot, top
 
     def wire(self, layer, x1, y1, x2, y2, width):
         """A straight wire of one width between two points on one axis."""

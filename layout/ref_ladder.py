@@ -46,43 +46,9 @@ class Mos:
     """A multi-finger device with Metal2 straps: source below, drain and gate above."""
 
     def __init__(self, drawing, kit, kind, width, length, fingers, x0, y0, slot=0.0):
-        cell = kit.cell(kind, w=um(width), l=um(length), ng=fingers)
-        strips = kit.columns(cell, "Metal1")
-        gates = kit.columns(cell, "GatPoly")
-        finger = width / fingers
+        strap, top = drawing.place_mos(kit, kind, width, length, fingers, x0, y0, slot)
         self.left = x0
-        self.right = x0 + max(strips[-1][1] + 0.07, slot)
-        top = y0 + finger
-        drawing.place(cell, x0, y0)
-
-        # extend the diffusion strips to their straps
-        for n, (left, right) in enumerate(strips):
-            centre = x0 + (left + right) / 2
-            if n % 2 == 0:
-                drawing.box("Metal1", x0 + left, y0, x0 + right, y0 - 0.75)
-                drawing.box("Metal1", centre - 0.145, y0 - 0.75, centre + 0.145, y0 - 0.44)
-                drawing.square("Via1", centre, y0 - 0.595, VIA)
-            else:
-                drawing.box("Metal1", x0 + left, top, x0 + right, top + 0.75)
-                drawing.box("Metal1", centre - 0.145, top + 0.44, centre + 0.145, top + 0.75)
-                drawing.square("Via1", centre, top + 0.595, VIA)
-        drawing.box("Metal2", self.left, y0 - 0.75, self.right, y0 - 0.44)
-        drawing.box("Metal2", self.left, top + 0.44, self.right, top + 0.75)
-
-        # join the gates above the drains
-        poly_left, poly_right = x0 + gates[0][0] - 0.1, x0 + gates[-1][1] + 0.1
-        for left, right in gates:
-            drawing.box("GatPoly", x0 + left, top, x0 + right, top + 1.4)
-            drawing.square("Cont", x0 + (left + right) / 2, top + 1.2, 0.16)
-        drawing.box("GatPoly", poly_left, top + 1.0, poly_right, top + 1.4)
-        bar_right = max(poly_right, poly_left + 0.4)
-        drawing.box("Metal1", poly_left - 0.05, top + 1.05, bar_right + 0.05, top + 1.35)
-        x = poly_left + 0.15
-        while x <= bar_right - 0.1:
-            drawing.square("Via1", x, top + 1.2, VIA)
-            x += 0.6
-        drawing.box("Metal2", self.left, top + 1.045, self.right, top + 1.355)
-
+        self.right = x0 + strap
         self.source = y0 - 0.595
         self.drain = top + 0.595
         self.gate = top + 1.2
