@@ -7,6 +7,8 @@ import numpy as np
 from abbacap.decoder import decode
 from model.records import PARAMETERS
 
+from .sweep import crossings
+
 CHARGE_VOLTS = 1.8
 SEED = 1
 
@@ -204,14 +206,6 @@ def parameters(values):
         _finite(name, values[name])
         ordered[name] = int(values[name]) if name == "SEED" else float(values[name])
     return ordered
-
-
-def crossings(time, values, level, rising):
-    """Interpolated times at which a waveform crosses a level in one direction."""
-    above = values > level
-    found = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]) + 1
-    share = (level - values[found - 1]) / (values[found] - values[found - 1])
-    return time[found - 1] + share * (time[found] - time[found - 1])
 
 
 def sampled_levels(waves, vdd, valid_edges):

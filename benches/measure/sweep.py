@@ -55,6 +55,14 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def crossings(time, wave, level, rising):
+    """Times at which a waveform crosses a level, interpolated between samples."""
+    above = wave > level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def conversions(waves, vdd):
     """Take each word at its VALID pulse and the sensor's dC from the middle of its conversion."""
     missing = [name for name in ["time", "dcap", "valid"] + BITS if name not in waves]

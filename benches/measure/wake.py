@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from abbacap.decoder import decode
-from .sweep import conversions, read_wrdata
+from .sweep import conversions, crossings, read_wrdata
 
 CLOCK_S = 250e-9
 SAME_POINT_PF = 0.01
@@ -29,14 +29,6 @@ class WakeResult:
     pd_clocks: float
     valid_clocks: float
     pd_lag_ns: float
-
-
-def crossings(time, wave, level, rising):
-    """Times at which a waveform crosses a level, interpolated between samples."""
-    above = wave > level
-    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def error_steps(wake_word, free_word):
