@@ -93,10 +93,12 @@ layout:
 # Every simulation of a drawn cell reads build/merged, so this always runs after the drawing.
 # Extractions run one at a time under a lock, because two at once on one machine failed.
 EXTRACT_LOCK := /tmp/abbacap-extract.lock
+CA_CELLS := ota_fc ca_network
+SAR_CELLS := cdac boot_switch comparator ref_ladder
 extract: layout
-	flock $(EXTRACT_LOCK) signoff extract signoff/ca_core.toml -D merged= ota_fc ca_network
-	flock $(EXTRACT_LOCK) signoff extract signoff/sar_core.toml -D merged= cdac boot_switch comparator ref_ladder
-	$(PYTHON) layout/merge_fingers.py --to build/merged $(foreach cell,ota_fc ca_network cdac boot_switch comparator ref_ladder,build/extracted/$(cell).spice)
+	flock $(EXTRACT_LOCK) signoff extract signoff/ca_core.toml -D merged= $(CA_CELLS)
+	flock $(EXTRACT_LOCK) signoff extract signoff/sar_core.toml -D merged= $(SAR_CELLS)
+	$(PYTHON) layout/merge_fingers.py --to build/merged $(foreach cell,$(CA_CELLS) $(SAR_CELLS),build/extracted/$(cell).spice)
 
 # long records of the model at tt and their noise floor
 # The parameters come from PARAMETERS, else from a RUN given on the command line,
