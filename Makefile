@@ -93,7 +93,7 @@ layout:
 # Every simulation of a drawn cell reads build/merged, so this always runs after the drawing.
 # Extractions run one at a time under a lock, because two at once on one machine failed.
 EXTRACT_LOCK := /tmp/abbacap-extract.lock
-CA_CELLS := ota_fc ca_network
+CA_CELLS := ota_fc ca_network ca_core
 SAR_CELLS := cdac boot_switch comparator ref_ladder
 extract: layout
 	flock $(EXTRACT_LOCK) signoff extract signoff/ca_core.toml -D merged= $(CA_CELLS)

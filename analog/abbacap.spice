@@ -1,7 +1,6 @@
 * abbacap top level
-* The leaf blocks and the control subcircuit are supplied beside this file: each
+* The blocks and the control subcircuit are supplied beside this file: each
 * bench includes rtl/abbacap_ctrl.spice, and the sign-off tool adds the blocks.
-.include ca_core.spice
 
 .subckt abbacap VDD VSS CLK RST_N EN RANGE
 + CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID

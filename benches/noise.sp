@@ -1,6 +1,5 @@
 * Fine-range noise estimate
 
-.include $ROOT/analog/ca_core.spice
 
 * supply, references and bias current
 Vsupply supply_source 0 {vdd}

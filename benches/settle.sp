@@ -1,6 +1,5 @@
 Charge amplifier settling after a full-scale stator step
 
-.include $ROOT/analog/ca_core.spice
 .include $ROOT/benches/amplifier_fixture.inc
 
 * supply
@@ -42,14 +41,13 @@ Cbot exb pm 9p
 * boosted gates of the tracking switches, which hold no DC level of their own
 .nodeset v(xsample_p.bt)=1.8 v(xsample_p.g)=1.8 v(xsample_n.bt)=1.8 v(xsample_n.g)=1.8
 
-.save v(outp) v(outn) v(xamp.xota.tail)
+.save v(outp) v(outn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set range_names = ( fine coarse )
 let errors = vector(4)
-let tails = vector(4)
 let index = 0
 foreach range 0 1
   alter erngs gain = $range
@@ -64,7 +62,7 @@ foreach range 0 1
     alter cbot = 10p - dc
     echo running range $range sign $sign
     tran 1n 6.4u
-    linearize v(outp) v(outn) v(xamp.xota.tail)
+    linearize v(outp) v(outn)
     let vdiff = v(outp) - v(outn)
 
     * keep the differential output for the datasheet's settling plot
@@ -79,18 +77,13 @@ foreach range 0 1
     let early = vdiff[floor(4.875u / 1n + 0.5)]
     let late = vdiff[floor(6.375u / 1n + 0.5)]
     let errors[index] = abs(early - late)
-    let tails[index] = v(xamp.xota.tail)[floor(4.875u / 1n + 0.5)]
     echo vdiff early $&early late $&late
     let index = index + 1
   end
 end
 let error_fine = 1000 * max(errors[0], errors[1])
 let error_coarse = 1000 * max(errors[2], errors[3])
-let tail_fine = 1000 * tails[1]
-let tail_coarse = 1000 * tails[3]
 echo "error_fine_mv = $&error_fine"
 echo "error_coarse_mv = $&error_coarse"
-echo "tail_vds_fine_mv = $&tail_fine"
-echo "tail_vds_coarse_mv = $&tail_coarse"
 .endc
 .end

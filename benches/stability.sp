@@ -1,6 +1,5 @@
 Charge amplifier loop stability
 
-.include $ROOT/analog/ca_core.spice
 .include $ROOT/benches/amplifier_fixture.inc
 
 * supply

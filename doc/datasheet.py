@@ -45,6 +45,7 @@ DRAWN_CORES = {
     "ca_core": ("Charge amplifier", "ca_core_layout.png", [
         ("ota_fc", "folded-cascode OTA with its NMOS input pair"),
         ("ca_network", "feedback and range capacitors, reset and range switches, CMFB, dummy sensor"),
+        ("ca_core", "both cells, joined by a channel of tracks below them, with the core's ports"),
     ]),
     "sar_core": ("SAR", "sar_core_layout.png", [
         ("cdac", "both capacitor arrays, their bottom-plate switches and the reference selectors"),
@@ -54,7 +55,8 @@ DRAWN_CORES = {
     ]),
 }
 PICTURE_CAPTIONS = {
-    "ca_core": "The OTA (left) and its feedback network with the dummy sensor (right).",
+    "ca_core": "The OTA (left, mirrored so that its trunks face the network's) and its feedback network "
+               "with the dummy sensor (right), joined by the tracks below both.",
     "sar_core": "A quarter turn clockwise, the reference ladder (left), the DAC with its switch banks on the "
                 "ladder's side, and the comparator between the two boot switches (right).",
 }

@@ -301,6 +301,18 @@ def spacing(left, right):
     return max(getattr(left, "margin", SLOT_GAP), getattr(right, "margin", SLOT_GAP))
 
 
+def stack_tracks(nets, y):
+    """Metal4 tracks (net, centre, height) in order from y up, and the y above the last."""
+    tracks = []
+    for net in nets:
+        height = wire_width(net)
+        guard = guard_space(net)
+        y += guard
+        tracks.append((net, y + height / 2, height))
+        y += height + TRACK_PITCH - PAD + guard
+    return tracks, y
+
+
 class Builder:
     """Rows of items, each over a channel of Metal4 tracks, joined by Metal5 trunks at the left."""
 
@@ -343,13 +355,7 @@ class Builder:
         for row, width in zip(self.rows, widths):
             supply = {"nmos": {"VSS"}, "pmos": {"VDD"}}.get(row.kind, set())
             nets = ordered({net for item in row.items for net in self.item_nets(item)} | supply | {SHIELD}, shields=True)
-            channel = []
-            for net in nets:
-                height = wire_width(net)
-                guard = guard_space(net)
-                y += guard
-                channel.append((net, y + height / 2, height))
-                y += height + TRACK_PITCH - PAD + guard
+            channel, y = stack_tracks(nets, y)
             y += 3.0 if row.kind else 4.0
             if row.kind:
                 y += 2.5
@@ -399,9 +405,11 @@ class Builder:
                         drawing.via(4, 5, tx + dx, centre)
                     spans.setdefault(net, []).append(centre)
                 drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
+        self.trunks = {}
         for net, (tx, tw) in trunk_x.items():
             ys = spans[net]
             drawing.box("Metal5", tx - tw / 2, min(ys) - PAD, tx + tw / 2, max(ys) + PAD)
+            self.trunks[net] = (tx, tw, min(ys) - PAD)
             if net in self.ports:
                 drawing.label("Metal5", net, tx, min(ys))
         return drawing.cell
@@ -504,30 +512,88 @@ def network_rows():
     ]
 
 
+# ---------------------------------------------------------------------------
+# assembly
+
+CORE_PORTS = "PM DT DB OUTP OUTN VCM RST RSTW RNG PRE RFSH VBN VBNC VBP VBPC VCTL VDD VSS".split()
+# the OTA's nets by the core's names
+OTA_NETS = {"INP": "PM", "INN": "INX"}
+CELL_GAP = 6.0
+CHANNEL_GAP = 3.0
+PIN_HEIGHT = 1.0
+
+
+def assemble(layout, ota, network):
+    """The OTA mirrored beside the network, trunks facing, joined by a channel of tracks below both."""
+    drawing = Drawing(layout, "ca_core")
+    ota_box, network_box = ota.drawing.cell.dbbox(), network.drawing.cell.dbbox()
+
+    # place the OTA mirrored, its trunks on its right
+    ota_shift = ota_box.left
+    network_shift = CELL_GAP - network_box.left
+    drawing.place(ota.drawing.cell, ota_shift, 0.0, rotation=2, mirror=True)
+    drawing.place(network.drawing.cell, network_shift, 0.0)
+
+    # list each net's trunks in the core's frame: (x, width, bottom)
+    trunks = {}
+    for net, (x, width, bottom) in ota.trunks.items():
+        trunks.setdefault(OTA_NETS.get(net, net), []).append((ota_shift - x, width, bottom))
+    for net, (x, width, bottom) in network.trunks.items():
+        trunks.setdefault(net, []).append((x + network_shift, width, bottom))
+    shared = {net for net, columns in trunks.items() if len(columns) == 2}
+
+    # stack the channel's tracks below both cells
+    tracks, top = stack_tracks(ordered(shared | {SHIELD}, shields=True), 0.0)
+    shift = min(ota_box.bottom, network_box.bottom) - CHANNEL_GAP - top
+    tracks = [(net, centre + shift, height) for net, centre, height in tracks]
+    ends = {net: (min(x for x, _, _ in trunks[net]), max(x for x, _, _ in trunks[net])) for net in shared}
+    widest = (min(lo for lo, _ in ends.values()), max(hi for _, hi in ends.values()))
+
+    # draw each track between its two trunks, partners over the same span
+    lowest = {}
+    for net, centre, height in tracks:
+        lo, hi = widest if net == SHIELD else ends[net]
+        if PARTNER.get(net) in ends:
+            lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
+        drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
+        for x, width, _ in trunks[net]:
+            for dx in ((-0.25, 0.25) if width >= WIDE else (0,)):
+                drawing.via(4, 5, x + dx, centre)
+        lowest[net] = min(lowest.get(net, centre), centre)
+
+    # run each shared trunk down to its lowest track
+    for net in sorted(shared):
+        for x, width, bottom in trunks[net]:
+            drawing.box("Metal5", x - width / 2, lowest[net] - PAD, x + width / 2, bottom + PIN_HEIGHT)
+
+    # label the ports on the top cell, on the network's trunk where both cells have one
+    for net in CORE_PORTS:
+        x, width, bottom = trunks[net][-1]
+        if net not in shared:
+            drawing.box("Metal5", x - width / 2, bottom, x + width / 2, bottom + PIN_HEIGHT)
+        drawing.label("Metal5", net, x, bottom + PIN_HEIGHT / 2)
+    return drawing.cell
+
+
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
     layout = pya.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    cells = {}
+    builders = {}
     for name, rows, ports in (("ota_fc", ota_rows(), OTA_PORTS), ("ca_network", network_rows(), NETWORK_PORTS)):
         print(f"drawing {name}")
-        cells[name] = Builder(layout, kit, name, rows, ports).build()
+        builders[name] = Builder(layout, kit, name, rows, ports)
+        builders[name].build()
 
     # write each cell with its PCells, then the assembly
-    for name, cell in cells.items():
-        path = os.path.join(OUTPUT, f"{name}.gds")
+    print("joining ota_fc and ca_network into ca_core")
+    top = assemble(layout, builders["ota_fc"], builders["ca_network"])
+    for cell in [builder.drawing.cell for builder in builders.values()] + [top]:
+        path = os.path.join(OUTPUT, f"{cell.name}.gds")
         cell.write(path)
         box = cell.dbbox()
         print(f"wrote {path}: {box.width():.1f} x {box.height():.1f} um")
-    top = layout.create_cell("ca_core")
-    ota_box = cells["ota_fc"].dbbox()
-    network_box = cells["ca_network"].dbbox()
-    top.insert(pya.DCellInstArray(cells["ota_fc"].cell_index(), pya.DTrans(-ota_box.right, -ota_box.bottom)))
-    top.insert(pya.DCellInstArray(cells["ca_network"].cell_index(), pya.DTrans(20 - network_box.left, -network_box.bottom)))
-    path = os.path.join(OUTPUT, "ca_core.gds")
-    top.write(path)
-    print(f"wrote {path}")
 
 
 main()

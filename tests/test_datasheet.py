@@ -350,11 +350,12 @@ def test_drawn_core_table_of_the_case_reports():
                            "`signoff run signoff/sar_core.toml` (tests/cases/drawn_run/sar_core, FAIL).")
     rows = [line for line in text.splitlines() if line.startswith("| ")][1:]
     assert [row.split(" | ")[1] for row in rows] == \
-        ["ota_fc", "ca_network", "cdac", "boot_switch", "comparator", "ref_ladder"]
+        ["ota_fc", "ca_network", "ca_core", "cdac", "boot_switch", "comparator", "ref_ladder"]
     assert rows[1].endswith("| 181,480 |")
-    assert rows[3].endswith("| 2,940 |")
-    assert rows[5].startswith("| SAR | ref_ladder | eight rppd segments")
-    assert rows[5].endswith("| 10,942 |")
+    assert rows[2].endswith("| 240,788 |")
+    assert rows[4].endswith("| 2,940 |")
+    assert rows[6].startswith("| SAR | ref_ladder | eight rppd segments")
+    assert rows[6].endswith("| 10,942 |")
     assert "![Charge amplifier core](ca_core_layout.png)" in text
     assert "![SAR core](sar_core_layout.png)" in text
 
@@ -367,6 +368,9 @@ def test_drawn_core_table_of_the_case_reports():
      ValueError, "no figure ref_ladder.area_um2"),
     ("ca_core", lambda report: {key: value for key, value in report.items() if key != "figures"},
      ValueError, "no figure ota_fc.area_um2"),
+    ("ca_core", lambda report: {**report, "figures": {key: value for key, value in report["figures"].items()
+                                                      if key != "ca_core.area_um2"}},
+     ValueError, "no figure ca_core.area_um2"),
     ("sar_core", lambda report: {**report, "figures": {**report["figures"], "cdac.area_um2": "52749.93"}},
      ValueError, "not an area"),
     ("sar_core", lambda report: {**report, "figures": {**report["figures"], "cdac.area_um2": -1.0}},

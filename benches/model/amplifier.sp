@@ -1,6 +1,5 @@
 * Charge amplifier gain and settling for the model
 
-.include $ROOT/analog/ca_core.spice
 .include $ROOT/benches/amplifier_fixture.inc
 
 * supply with the converter's board decoupling

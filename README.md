@@ -36,10 +36,15 @@ schematic.
 
 | Block | Simulated from |
 |---|---|
-| ota_fc, ca_network (charge amplifier) | extracted layout |
+| ca_core (charge amplifier: ota_fc and ca_network with the tracks between them) | extracted layout, as one cell |
 | cdac, boot_switch, comparator, ref_ladder (SAR core) | extracted layout |
 | bias, exc_driver | schematic |
-| sg13g2_buf_2, sg13g2_inv_2 (the kit's buffers) | the kit's SPICE | The limits are the specification's. A figure in
+| sg13g2_buf_2, sg13g2_inv_2 (the kit's buffers) | the kit's SPICE |
+
+The stability bench opens the loop between the OTA and its network for its
+loop-gain probes, so that part of it joins the extractions of ota_fc and
+ca_network and leaves out the tracks between them; its common-mode step runs
+the whole extracted ca_core. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
@@ -113,8 +118,9 @@ the design notes, section "Sleep circuits"):
 | power_1ks, one word a millisecond | 6.84 µW | at most 10 µW at tt |
 
 `signoff run signoff/ca_core.toml` judges the charge amplifier's two drawn
-cells alone: DRC, LVS, the OTA's DC gain and the ratio of the two sides'
-feedback capacitance, at the same four corners. `signoff run
+cells and the assembly ca_core that joins them: DRC and LVS of all three, the
+OTA's DC gain and the ratio of the two sides' feedback capacitance, at the
+same four corners. `signoff run
 signoff/sar_core.toml` judges the SAR core's four cells alone in the same way:
 DRC, LVS, the DAC's bit-weight nonlinearity and the sampling switch's held
 linearity at the four corners, and the comparator's offset and the ladder's
@@ -148,7 +154,8 @@ then `signoff run` on every configuration in `signoff/`) with
 and `make crossings` runs each block's shortest bench once at the crossings of
 the specification's ranges, from the schematic, outside CI.
 `make layout` draws the six leaf cells (ota_fc and ca_network of the charge
-amplifier, cdac, boot_switch, comparator and ref_ladder of the SAR core) into
+amplifier, cdac, boot_switch, comparator and ref_ladder of the SAR core) and
+the charge amplifier's assembly ca_core, which wires ota_fc to ca_network, into
 `build/layout/`, and `make extract` matches them against their schematics, writes Magic's netlists to `build/extracted/` and merges each set of
 parallel fingers into one instance in `build/merged/` (layout/merge_fingers.py).
 The benches simulate the merged netlists in place of the schematics, so run

@@ -193,10 +193,13 @@ sign-off run, at the four corners that the specification names: tt (typical,
 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_cold (ff, 1.32 V, -40 C), with the resistor and capacitor corners that
 go with them (wcs at the slow corners, bcs at fast_cold). The Source column says
-which netlist produced each figure. "Extracted core" means that the six drawn
-cells (ota_fc and ca_network of the charge amplifier, cdac, boot_switch,
-comparator and ref_ladder of the SAR core) are simulated from their extracted
-layouts, and bias, exc_driver and the kit's buffers from their schematics. Every limit of the
+which netlist produced each figure. "Extracted core" means that the charge
+amplifier's drawn assembly ca_core (ota_fc and ca_network with the tracks
+between them) and the SAR core's four drawn cells (cdac, boot_switch,
+comparator and ref_ladder) are simulated from their extracted layouts, and
+bias, exc_driver and the kit's buffers from their schematics. The loop-gain
+probes of the stability bench open the loop between the OTA and its network,
+so they join the extractions of ota_fc and ca_network without those tracks. Every limit of the
 specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
@@ -277,9 +280,12 @@ names another run.
 
 ## Drawn core
 
-The charge amplifier and the SAR core are drawn with the kit's PCells, one
-short script a cell in layout/, and every row of the table above simulates
-them from their extracted layouts. The table and pictures below are written by
+The charge amplifier and the SAR core are drawn with the kit's PCells. The
+charge amplifier's script, layout/ca_core.py, draws ota_fc and ca_network and
+wires them together in the top cell ca_core, which carries the core's ports;
+the SAR core has one script a cell in layout/. Every row of the table above
+simulates them from their extracted layouts, the charge amplifier as the one
+extracted ca_core. The table and pictures below are written by
 doc/datasheet.py from the sign-off runs of `signoff/ca_core.toml` and
 `signoff/sar_core.toml`.
 
