@@ -29,6 +29,7 @@ Xbrstt rstt rstts vdd 0 sg13g2_buf_2
 Xbpret pret pretts vdd 0 sg13g2_buf_2
 
 * ca_core opened at the OTA outputs for the loop probes
+* The opened copy joins the two leaf cells, so it leaves out the tracks that join them in ca_core.
 Xbias ibias vbn vbnc vbp vbpc vctlbias vbcmp vcm 0 vdd 0 bias
 Xexc exc exh exl ext exb dt db vdd 0 exc_driver
 Xota pm inx ap an cmfb vbn vbnc vbp vbpc vdd 0 ota_fc
