@@ -451,3 +451,9 @@ fault would give a wrong answer, and a note otherwise.
        the selectors on the axis.
      - LVS of cdac, and the row dac_dnl.
 
+   * - L6
+     - The drawn ca_core held ota_fc and ca_network unwired, with no port
+       labels, and no check judged it.
+     - moderate
+     - Tracks below both cells join the shared nets; ports are labelled.
+     - DRC and LVS of ca_core in signoff/ca_core.toml.

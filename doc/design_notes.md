@@ -1857,3 +1857,37 @@ In that run comparator_offset read a sigma of 1.6242 mV, where the run of
 Between the two, the finger merge began to drop the comparator's two shorted
 resistor dummies, which moves the kit's mismatch draws to other devices, so
 the two are different sets of 30 samples.
+
+## Wiring of the charge amplifier core
+
+`make layout` drew ca_core as one instance each of ota_fc and ca_network, with
+no wire between them and no port label on its top cell. Sign-off listed only
+the two leaves, and the benches joined their extractions through the schematic
+analog/ca_core.spice, so the summing nodes and outputs between the cells were
+ideal wires. Listed as a cell in signoff/ca_core.toml, ca_core failed LVS: no
+port was labelled on a drawn shape of the top cell.
+
+Fix: layout/ca_core.py places the OTA mirrored, its trunks facing the network's
+6 µm away, and joins the seven shared nets (PM, INX, OUTP, OUTN, CMFB, VDD,
+VSS) through Metal4 tracks 3 µm below both cells, stacked as inside the cells.
+The ports are labelled on Metal5 at the foot of their trunks. The first drawing
+passed DRC and LVS. From `signoff run signoff/ca_core.toml` (this machine,
+extracted): ca_core 240,788 µm² and 4,809.5 fF of wiring, against 217,956 µm²
+and 4,713.6 fF for the two cells alone.
+
+Every bench of the core now simulates the one extraction of ca_core. The
+stability bench's opened copy still joins the two leaves, because its probes
+open the loop between them. The settle bench no longer prints the tail's Vds,
+which no row read: the flat extraction names the node xamp.xota_tail and the
+schematic, which `make crossings` simulates, xamp.xota.tail.
+
+The clean-clone CI of 7da8cfe failed: the model bench runs benches/ota_gain.sp
+on ota_fc, which its cell list no longer named (fixed in b4b1ca9). Its other
+rows matched the CI of e9f5e44 within the figures' last digits (transfer_fine
+0.4329 steps at tt, model_settling_tau 28.735 ns at slow_cold against 28.697),
+but the sweeps took 29.4 to 32.2 s of CPU a conversion against 22.0 to 23.1 s,
+and the specification rows 1643 s against 1296 s. Whether the extra time comes
+from the one flat ca_core or from the machine is not yet known: a side-by-side
+fine sweep of a785f66 and of this change at tt was started but had not ended
+when this note was written. Until it ends, the conversion time stands as a
+possible loss of more than a tenth, and the change may have to be left out.
