@@ -313,6 +313,23 @@ def stack_tracks(nets, y):
     return tracks, y
 
 
+def draw_tracks(drawing, tracks, ends, trunks):
+    """Each Metal4 track over its net's ends, with a via to each of the net's trunks.
+
+    A pair's two tracks both take the span of the pair, and the shield the span of all.
+    ends maps a net to (left, right), trunks a net to the (x, width) of the trunks it meets.
+    """
+    widest = (min(lo for lo, _ in ends.values()), max(hi for _, hi in ends.values()))
+    for net, centre, height in tracks:
+        lo, hi = widest if net == SHIELD else ends[net]
+        if PARTNER.get(net) in ends:
+            lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
+        for x, width in trunks.get(net, []):
+            for dx in ((-0.25, 0.25) if width >= WIDE else (0,)):
+                drawing.via(4, 5, x + dx, centre)
+        drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
+
+
 class Builder:
     """Rows of items, each over a channel of Metal4 tracks, joined by Metal5 trunks at the left."""
 
@@ -394,17 +411,10 @@ class Builder:
                 if net in trunk_x:
                     xs.append(trunk_x[net][0])
                 ends[net] = (min(xs), max(xs))
-            widest = (min(lo for lo, _ in ends.values()), max(hi for _, hi in ends.values()))
-            for net, centre, height in channel:
-                lo, hi = widest if net == SHIELD else ends[net]
-                if PARTNER.get(net) in ends:
-                    lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
+            draw_tracks(drawing, channel, ends, {net: [column] for net, column in trunk_x.items()})
+            for net, centre, _ in channel:
                 if net in trunk_x:
-                    tx, tw = trunk_x[net]
-                    for dx in ((-0.25, 0.25) if tw >= WIDE else (0,)):
-                        drawing.via(4, 5, tx + dx, centre)
                     spans.setdefault(net, []).append(centre)
-                drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
         self.trunks = {}
         for net, (tx, tw) in trunk_x.items():
             ys = spans[net]
@@ -547,19 +557,10 @@ def assemble(layout, ota, network):
     shift = min(ota_box.bottom, network_box.bottom) - CHANNEL_GAP - top
     tracks = [(net, centre + shift, height) for net, centre, height in tracks]
     ends = {net: (min(x for x, _, _ in trunks[net]), max(x for x, _, _ in trunks[net])) for net in shared}
-    widest = (min(lo for lo, _ in ends.values()), max(hi for _, hi in ends.values()))
 
-    # draw each track between its two trunks, partners over the same span
-    lowest = {}
-    for net, centre, height in tracks:
-        lo, hi = widest if net == SHIELD else ends[net]
-        if PARTNER.get(net) in ends:
-            lo, hi = min(lo, ends[PARTNER[net]][0]), max(hi, ends[PARTNER[net]][1])
-        drawing.box("Metal4", lo - PAD / 2, centre - height / 2, hi + PAD / 2, centre + height / 2)
-        for x, width, _ in trunks[net]:
-            for dx in ((-0.25, 0.25) if width >= WIDE else (0,)):
-                drawing.via(4, 5, x + dx, centre)
-        lowest[net] = min(lowest.get(net, centre), centre)
+    # draw each track between its two trunks
+    draw_tracks(drawing, tracks, ends, {net: [(x, width) for x, width, _ in trunks[net]] for net in shared})
+    lowest = {net: min(centre for name, centre, _ in tracks if name == net) for net in shared}
 
     # run each shared trunk down to its lowest track
     for net in sorted(shared):
