@@ -34,8 +34,7 @@ fault would give a wrong answer, and a note otherwise.
      - serious
      - VCM raised to 0.62 V, the input pair in weak inversion, the tail held in
        saturation down to 0.52 V of input common mode.
-     - settling_coarse at slow_cold with the -FS step; the settle bench prints
-       the tail Vds beside it.
+     - settling_coarse at slow_cold with the -FS step.
    * - R3
      - The noise frozen on the input node at the end of reset was missing. At
        slow_hot it reaches the output multiplied by C_in/Cf.
@@ -457,3 +456,9 @@ fault would give a wrong answer, and a note otherwise.
      - moderate
      - Tracks below both cells join the shared nets; ports are labelled.
      - DRC and LVS of ca_core in signoff/ca_core.toml.
+   * - L7
+     - Read as written, the datasheet let a user keep the first word after
+       power-up and trim at one corner only; either can miss transfer error.
+     - serious
+     - Drop the first word; Results trims at the sweep's corner.
+     - Datasheet text only.

@@ -48,7 +48,9 @@ input, so the sensor must have about 10 pF per side at rest.
 RANGE is taken at the rising edge that starts a conversion. CODE and VALID update
 at the rising edge that starts the next conversion, and VALID stays high for that
 one clock. The first word after RST_N is released appears 16 clocks after the
-first rising edge of CLK. CODE[10] holds the range that the reported conversion
+first rising edge of CLK. Drop the first word after RST_N is released. After a
+power-up it is sampled while the bias and the common-mode feedback still settle,
+and it can then miss the transfer-error limit. CODE[10] holds the range that the reported conversion
 used, so a word always decodes with the right gain, even when RANGE changed just
 before.
 
@@ -98,12 +100,13 @@ reads them from standard input.
 The command exits with status 1 when a word is garbled.
 
 Each range gets a gain and offset trim from two trim points in its finest
-segment, ±0.2 pF (fine) or ±0.8 pF (coarse). At each point you convert four
-times with the input offset by -3/8, -1/8, +1/8 and +3/8 of the finest step
-(0.88 and 0.29 fF on the fine range), because a single word would carry half a
-step of its own quantisation into every trimmed point. `abbacap fit` takes the
-eight words and prints the trim. The words below are the fine trim conversions
-of a sweep at tt.
+segment, ±0.2 pF (fine) or ±0.8 pF (coarse). The transfer-error figures in
+Results use a trim taken at the same corner as the sweep. At each point you
+convert four times with the input offset by -3/8, -1/8, +1/8 and +3/8 of the
+finest step (0.88 and 0.29 fF on the fine range), because a single word would
+carry half a step of its own quantisation into every trimmed point. `abbacap
+fit` takes the eight words and prints the trim. The words below are the fine
+trim conversions of a sweep at tt.
 
     $ abbacap fit --range fine --words-at-minus 0x255 0x255 0x254 0x254 \
           --words-at-plus 0x054 0x054 0x055 0x055
@@ -147,6 +150,7 @@ You must follow these rules:
 - Hold EN at least two clocks at each level.
 - Run CLK and IBIAS before EN rises.
 - Keep CLK running for two clocks after the last VALID, so that VALID falls.
+- Drop the first word after RST_N is released.
 
 RST_N sets the sleep state from EN. A reset with EN low leaves the macro asleep
 without a clock, and a reset with EN high starts conversions at once.

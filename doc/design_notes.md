@@ -1891,3 +1891,20 @@ from the one flat ca_core or from the machine is not yet known: a side-by-side
 fine sweep of a785f66 and of this change at tt was started but had not ended
 when this note was written. Until it ends, the conversion time stands as a
 possible loss of more than a tenth, and the change may have to be left out.
+
+## First word after power-up and the corner of the trim
+
+The datasheet said when the first word after RST_N appears but not whether it
+is good, and it gave the trim points without the conditions of the Results
+figures. The first word after a power-up is sampled while the bias and the
+common-mode feedback still settle, so it can miss the transfer-error limit. No
+bench here judges it: the converter benches drop their first conversion as a
+warm-up and the start-up row judges the second. The Results figures use a trim
+taken at the corner of each sweep, and a trim held from one corner over supply
+and temperature was not run here.
+
+Fix, in the datasheet alone: "Conversion and timing" and the rules of "Sleep and
+wake" tell you to drop the first word after RST_N is released, and "Decoding and
+trimming" says that the Results figures use a trim taken at the sweep's corner.
+No delay from the supply to RST_N is given, because no run here measured one
+after which the first word is right at every corner.
