@@ -111,6 +111,11 @@ Eheld_n4 held_n held_n3 DB 0 0
 
 .options sparse gmin=1e-15
 
+* Start the outputs at VCM, where the servo holds them. Without this start the
+* operating point of the extracted core failed at fast_cold, through gmin and
+* source stepping, and ngspice's transient op then ran for over 30 minutes.
+.nodeset v(outp)=0.62 v(outn)=0.62
+
 .control
 let target_cm = 0.62
 

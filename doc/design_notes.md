@@ -1885,12 +1885,36 @@ The clean-clone CI of 7da8cfe failed: the model bench runs benches/ota_gain.sp
 on ota_fc, which its cell list no longer named (fixed in b4b1ca9). Its other
 rows matched the CI of e9f5e44 within the figures' last digits (transfer_fine
 0.4329 steps at tt, model_settling_tau 28.735 ns at slow_cold against 28.697),
-but the sweeps took 29.4 to 32.2 s of CPU a conversion against 22.0 to 23.1 s,
-and the specification rows 1643 s against 1296 s. Whether the extra time comes
-from the one flat ca_core or from the machine is not yet known: a side-by-side
-fine sweep of a785f66 and of this change at tt was started but had not ended
-when this note was written. Until it ends, the conversion time stands as a
-possible loss of more than a tenth, and the change may have to be left out.
+but the sweeps took 29.4 to 32.2 s of CPU a conversion against 22.0 to 23.1 s.
+
+**The extra time is the machine's.** A fine sweep at tt of a785f66 (the two
+leaves joined by the schematic) and one of this change ran side by side on
+this machine, each `signoff sim signoff/abbacap.toml sweep_fine --corner tt`:
+
+| Run at tt, side by side | ngspice analysis (s) | conversion_cpu_s | transfer_error_steps |
+|---|---|---|---|
+| a785f66, leaves joined by the schematic | 747.9 | 40.74 | 0.4329 |
+| this change, ca_core extracted whole | 751.7 | 40.95 | 0.4329 |
+
+The one flat core costs 0.5 % and gives the same nine words. Both took nearly
+twice the 22 s a conversion of the CI of e9f5e44, so the machine itself ran
+slower that day, and the change stays.
+
+**The model bench's noise run hung at fast_cold.** The next CI (f11f897) failed
+on model_agreement: the model bench had not finished at fast_cold after 30
+minutes. Its noise run (benches/noise.sp) found no operating point on the flat
+extraction: Newton failed, then dynamic and true gmin stepping and source
+stepping, and ngspice's transient op, which does not settle through the deck's
+1 Gohm paths, ran on. With the two leaves joined by the schematic, the same deck
+and corner converged through dynamic gmin stepping. The devices and their
+connections are the same (LVS matches), so the difference is the order of the
+flat netlist's nodes in Newton's start. Fix: a nodeset starts OUTP and OUTN at
+VCM, where the deck's servo holds them. The operating point then converges by
+dynamic gmin stepping at all four corners. From `signoff sim
+signoff/abbacap.toml noise --corner tt,slow_cold,slow_hot,fast_cold` (extracted
+core): input_rms_ff 0.3916, 0.3537, 0.4392 and 0.3560 fF, the first and third
+as in the CI of 7da8cfe. A larger DC iteration limit (itl1=1000) in place of the
+nodeset also converged at fast_cold, with the same figures.
 
 ## First word after power-up and the corner of the trim
 
