@@ -48,7 +48,7 @@ the whole extracted ca_core. The limits are the specification's. A figure in
 bold misses its limit, and its row stands in `signoff/pending` with the reason.
 
 <!-- results table: begin -->
-Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
+Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
@@ -58,14 +58,14 @@ Written by doc/results_table.py from `signoff run signoff/abbacap.toml, made by 
 | Coarse-range transfer error after trim | 0.488 | 0.523 | 0.441 | 0.535 | at most 1 steps | schematic |
 | Fine-range input noise, rms | 0.392 | 0.439 |  |  | at most 0.5 fF | schematic |
 | Fine-range input noise, rms (stretch) | 0.392 | 0.439 |  |  | at most 0.3 fF | schematic |
-| Fine-range offset before trim, 3 sigma | -15 / 12.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
+| Fine-range offset before trim, 3 sigma | -16.4 / 12.7 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | schematic |
 | Charge-amplifier phase margin, reset | 74.3 | 76.5 | 87.1 | 75.7 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 100 | 91.4 | at least 55 deg | schematic |
 | Charge-amplifier phase margin, coarse range | 90.1 | 91.3 | 90.8 | 89.3 | at least 55 deg | schematic |
 | Common-mode feedback loop phase margin | 95.1 | 95.4 | 83.1 | 94.6 | at least 45 deg | schematic |
-| Settling error 250 ns after a full-scale step, fine | 0.0065 | 0.0926 | 0.0794 | 0.00972 | at most 0.5 mV | schematic |
-| Settling error 250 ns after a full-scale step, coarse | 0.00533 | 0.0439 | 0.0215 | 0.019 | at most 0.5 mV | schematic |
-| Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | schematic |
+| Settling error 250 ns after a full-scale step, fine | 0.0067 | 0.0948 | 0.0807 | 0.00978 | at most 0.5 mV | schematic |
+| Settling error 250 ns after a full-scale step, coarse | 0.00527 | 0.0449 | 0.0219 | 0.0194 | at most 0.5 mV | schematic |
+| Output common-mode error at the second conversion after power-up | 3.6 | 4.59 | 4.96 | 3.74 | at most 10 mV | schematic |
 | Power at 250 kS/s, supply and reference pins | 0.785 |  |  |  | at most 0.8 mW | schematic |
 | Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | schematic |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | configured |
@@ -78,8 +78,8 @@ CPU seconds of one conversion, from the same run with the sweeps sharing the cor
 
 | Sweep | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sweep_fine | 23.1 | 22.0 | 22.0 | 22.8 |
-| sweep_coarse | 23.0 | 22.3 | 22.5 | 23.0 |
+| sweep_fine | 19.7 | 20.0 | 20.5 | 20.0 |
+| sweep_coarse | 19.1 | 19.0 | 19.8 | 19.7 |
 <!-- results table: end -->
 
 The CPU time is the sweep's ngspice analysis time over its conversions in the
@@ -89,15 +89,12 @@ merged into one instance and every shorted dummy dropped (design notes,
 section "Merged extracted netlists"), and the converter benches solve with KLU,
 which won back most of what the SAR core's extraction added (section "Layout of
 the SAR core"). The plan's 8 s is not met, and the design notes (section
-"Simulation time") give the attempts. The whole CI run of e9f5e44 took 43.3
-minutes on 8 cores and 216.5 CPU-minutes (the user and system time of every
-process it ran, which .ci/run prints at its end): 21.6 minutes of
-specification rows, 12.2 of faults, about 7 of crossings and about 2 of the SAR core's
-own configuration. That misses the plan's 30 minutes and 200 CPU-minutes. The
-machine was slower than the one of the run before: a fine conversion with the
-SAR core schematic took 21.15 s here, with three sweeps sharing the cores,
-where the CI run of 04486e5 gave 14.8 s with eight. The item stands in
-`signoff/pending`.
+"Simulation time") give the attempts. The whole CI run of 8124ad2 took 35.4
+minutes on 8 cores and 185.2 CPU-minutes (the user and system time of every
+process it ran, which .ci/run prints at its end): 18.7 minutes of
+specification rows, 9.7 of faults, 5.3 of crossings and about 2 of the
+two cores' own configurations. That misses the plan's 30 minutes and meets
+its 200 CPU-minutes. The item stands in `signoff/pending`.
 
 The model bench prints, beside the count of codes that the row judges, the
 largest difference of the sampled voltage, model against the transistors' top

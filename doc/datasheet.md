@@ -161,7 +161,7 @@ P(f) = E_wake x f + P_sleep. Where that reaches the free-running power at
 250 kS/s, it costs less to keep EN high and use the words you need.
 
 <!-- sleep: begin -->
-Written by doc/datasheet.py from the wake bench and the rows sleep_power and power, all at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
+Written by doc/datasheet.py from the wake bench and the rows sleep_power and power, all at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
 
 | Event | Clocks |
 |---|---|
@@ -208,7 +208,7 @@ specification has a row here, met or not, and a figure in bold misses its limit.
 The stretch row is printed and gates nothing.
 
 <!-- results table: begin -->
-Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
+Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations)`. A figure in bold misses its limit.
 
 | Row | tt | slow_hot | slow_cold | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -218,14 +218,14 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 | Coarse-range transfer error after trim | 0.488 | 0.523 | 0.441 | 0.535 | at most 1 steps | extracted core |
 | Fine-range input noise, rms | 0.392 | 0.439 |  |  | at most 0.5 fF | extracted core |
 | Fine-range input noise, rms (stretch) | 0.392 | 0.439 |  |  | at most 0.3 fF | extracted core |
-| Fine-range offset before trim, 3 sigma | -15 / 12.8 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
+| Fine-range offset before trim, 3 sigma | -16.4 / 12.7 (3sigma of 30 samples) |  |  |  | -40 to 40 fF | extracted core |
 | Charge-amplifier phase margin, reset | 74.3 | 76.5 | 87.1 | 75.7 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, fine range | 92.7 | 94.7 | 100 | 91.4 | at least 55 deg | extracted core |
 | Charge-amplifier phase margin, coarse range | 90.1 | 91.3 | 90.8 | 89.3 | at least 55 deg | extracted core |
 | Common-mode feedback loop phase margin | 95.1 | 95.4 | 83.1 | 94.6 | at least 45 deg | extracted core |
-| Settling error 250 ns after a full-scale step, fine | 0.0065 | 0.0926 | 0.0794 | 0.00972 | at most 0.5 mV | extracted core |
-| Settling error 250 ns after a full-scale step, coarse | 0.00533 | 0.0439 | 0.0215 | 0.019 | at most 0.5 mV | extracted core |
-| Output common-mode error at the second conversion after power-up | 3.54 | 4.53 | 4.92 | 3.7 | at most 10 mV | extracted core |
+| Settling error 250 ns after a full-scale step, fine | 0.0067 | 0.0948 | 0.0807 | 0.00978 | at most 0.5 mV | extracted core |
+| Settling error 250 ns after a full-scale step, coarse | 0.00527 | 0.0449 | 0.0219 | 0.0194 | at most 0.5 mV | extracted core |
+| Output common-mode error at the second conversion after power-up | 3.6 | 4.59 | 4.96 | 3.74 | at most 10 mV | extracted core |
 | Power at 250 kS/s, supply and reference pins | 0.785 |  |  |  | at most 0.8 mW | extracted core |
 | Model against transistors at the fine sweep points | 0 | 1 | 1 | 0 | at most 1 steps | model against transistors, extracted core |
 | Self-checking bench of the conversion control | 0 |  |  |  | at most 0 checks | RTL and model in Icarus |
@@ -233,7 +233,7 @@ Written by doc/datasheet.py from `signoff run signoff/abbacap.toml, made by .ci/
 | Routed control logic, detailed-route violations | 0 |  |  |  | at most 0 violations | routed control logic |
 | Setup slack at slow and fast corners, 5% derate | 24.4 |  |  |  | at least 0 ns | routed control logic |
 | Hold slack at slow and fast corners, 5% derate | 0.124 |  |  |  | at least 0 ns | routed control logic |
-| Model settling time constant fitted to the fine-range step, sampling DAC as load | 21 | 28.4 | 28.7 | 14.8 | at most 29 ns | extracted core |
+| Model settling time constant fitted to the fine-range step, sampling DAC as load | 21.1 | 28.5 | 28.7 | 14.8 | at most 29 ns | extracted core |
 | Power of every pin asleep, the larger of IBIAS off and 10 uA into IBIAS | 0.0907 | 0.174 | 0.00399 | 0.0436 | at most 2 uW | extracted core |
 | Word after a wake against the free-running word of the same point, in steps of its segment | 0 | 0 | 0 | 0 | at most 1 steps | extracted core |
 | Power at one word a millisecond, wake energy times 1 kHz plus sleep power | 6.86 |  |  |  | at most 10 uW | extracted core |
@@ -255,8 +255,8 @@ worst corner of the run.
 <!-- open items: begin -->
 | Item | Best figure | Reason |
 |---|---|---|
-| conversion_cpu_time | | a fine conversion takes 21.2 s of CPU alone at tt with the charge amplifier and the SAR core extracted and merged, against the plan's 8 s (13.9 s alone in an earlier session with the SAR core schematic); in a side-by-side run of three sweeps it took 23.06 s against 21.15 s for the SAR core schematic, after KLU and the dropped dummy units won back 4.7 of the 6.6 s that extraction added; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step |
-| ci_time | | the whole CI of e9f5e44 took 43.3 minutes and 216.5 CPU-minutes on 8 cores against the plan's 30 minutes and about 200 CPU-minutes, on a machine whose fine conversion with the SAR core schematic took 21.15 s against 14.8 s in the CI of 04486e5; KLU and the dropped dummy units won back 4.7 of the 6.6 s a conversion that extraction added, and grounding the small coupling capacitors did not help (design notes, Layout of the SAR core) |
+| conversion_cpu_time | | a fine conversion takes 21.2 s of CPU alone at tt with the charge amplifier and the SAR core extracted and merged, against the plan's 8 s (13.9 s alone in an earlier session with the SAR core schematic); in a side-by-side run of three sweeps it took 23.06 s against 21.15 s for the SAR core schematic, after KLU and the dropped dummy units won back 4.7 of the 6.6 s that extraction added; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step; in the CI of 7da8cfe the sweeps took 29.4 to 32.2 s a conversion, but a side-by-side fine sweep at tt gave 40.95 s with ca_core extracted whole against 40.74 s with the two leaves joined by the schematic, so the machine, not the core's wiring, made the difference, and in the CI of 8124ad2 the sweeps took 19.0 to 20.5 s (design notes, Wiring of the charge amplifier core) |
+| ci_time | | the whole CI of e9f5e44 took 43.3 minutes and 216.5 CPU-minutes on 8 cores against the plan's 30 minutes and about 200 CPU-minutes, on a machine whose fine conversion with the SAR core schematic took 21.15 s against 14.8 s in the CI of 04486e5; KLU and the dropped dummy units won back 4.7 of the 6.6 s a conversion that extraction added, and grounding the small coupling capacitors did not help (design notes, Layout of the SAR core); the CI of 7da8cfe failed on the model bench after 42.2 minutes and 229.6 CPU-minutes, with its specification rows at 1643 s against 1296 s, and the CI of f11f897 after 62.0 minutes and 231.2 CPU-minutes, 30 of them a model bench whose noise run found no operating point at fast_cold; the CI of 8124ad2 passed in 35.4 minutes and 185.2 CPU-minutes, still over the 30 minutes |
 <!-- open items: end -->
 
 ## Curves
@@ -265,19 +265,19 @@ The curves below are drawn from the same run's data, except where a caption
 names another run.
 
 <!-- curves: begin -->
-**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations), decoded and trimmed with the abbacap package (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
+**Transfer error after trim.** Written by doc/datasheet.py from the words of sweep_fine and sweep_coarse at tt, slow_hot, slow_cold, fast_cold in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations), decoded and trimmed with the abbacap package (extracted core (boot_switch, ca_core, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red lines mark the limit. It shows the judged points of the sweeps only (fine 0, ±0.1, ±0.25, ±0.5, ±0.9 pF; coarse 0, ±0.4, ±1, ±2, ±3.6 pF), which sit at 42.67, 106.67, 106.67, 96.00 nominal steps of their own segments, so each samples one place within a step.
 
 ![Transfer error after trim](transfer_error.png)
 
-**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). Error 250 ns after the edge: 0.0065 mV fine, 0.00533 mV coarse. The red line marks the limit.
+**Settling after a full-scale step.** Written by doc/datasheet.py from settle at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_core, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). Error 250 ns after the edge: 0.0067 mV fine, 0.00527 mV coarse. The red line marks the limit.
 
 ![Settling after a full-scale step](settling.png)
 
-**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red line marks the phase at the limit of the margin.
+**Loop gain of the charge amplifier.** Written by doc/datasheet.py from stability at tt in signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations) (extracted core (boot_switch, ca_core, ca_network, cdac, comparator, ota_fc, ref_ladder), other blocks schematic). The red line marks the phase at the limit of the margin.
 
 ![Loop gain of the charge amplifier](loop_gain.png)
 
-**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
+**Noise floor against amplitude.** Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
 
 ![Noise floor against amplitude](noise_floor.png)
 <!-- curves: end -->
@@ -294,18 +294,19 @@ doc/datasheet.py from the sign-off runs of `signoff/ca_core.toml` and
 `signoff/sar_core.toml`.
 
 <!-- drawn core: begin -->
-Written by doc/datasheet.py from the cell areas that LVS reports in `signoff run signoff/ca_core.toml` (PASS) and `signoff run signoff/sar_core.toml` (PASS), beside signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
+Written by doc/datasheet.py from the cell areas that LVS reports in `signoff run signoff/ca_core.toml` (PASS) and `signoff run signoff/sar_core.toml` (PASS), beside signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations).
 
 | Core | Cell | Contents | Area (µm²) |
 |---|---|---|---|
 | Charge amplifier | ota_fc | folded-cascode OTA with its NMOS input pair | 36,476 |
 | Charge amplifier | ca_network | feedback and range capacitors, reset and range switches, CMFB, dummy sensor | 181,480 |
+| Charge amplifier | ca_core | both cells, joined by a channel of tracks below them, with the core's ports | 240,788 |
 | SAR | cdac | both capacitor arrays, their bottom-plate switches and the reference selectors | 52,750 |
 | SAR | boot_switch | bootstrapped sampling switch, placed once a side | 3,392 |
 | SAR | comparator | preamplifier with rppd loads, StrongARM latch and output latch | 14,605 |
 | SAR | ref_ladder | eight rppd segments, the sleep switches and the VCM capacitor | 10,942 |
 
-**Charge amplifier core.** The OTA (left) and its feedback network with the dummy sensor (right). Drawn by layout/core_picture.py.
+**Charge amplifier core.** The OTA (left, mirrored so that its trunks face the network's) and its feedback network with the dummy sensor (right), joined by the tracks below both. Drawn by layout/core_picture.py.
 
 ![Charge amplifier core](ca_core_layout.png)
 
@@ -330,11 +331,11 @@ Below about one step the error cannot exceed the signal itself, so the curves
 fall there.
 
 <!-- noise floor: begin -->
-Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit e9f5e44 on 2026-12-23 (43.3 minutes and 216.5 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
+Written by model/records.py from the model bench at tt of signoff run signoff/abbacap.toml, made by .ci/run on a clean clone of commit 8124ad2 on 2026-12-24 (35.4 minutes and 185.2 CPU-minutes for the whole CI on 8 cores; SIGNOFF PASS on all four configurations): the model, fine range, 100000 conversions a point of a sine at 0.618034 cycles a conversion, noise 0.381 fF rms.
 
 | Amplitude (pF) | Floating point (fF) | Uniform 10 bits (fF) | Uniform 8 bits (fF) | Uniform 8 bits over floating point |
 |---|---|---|---|---|
-| 0.001 | 0.81 | 0.81 | 1.23 | 1.52 |
+| 0.001 | 0.81 | 0.81 | 1.22 | 1.52 |
 | 0.01 | 0.76 | 0.76 | 2.70 | 3.54 |
 | 0.1 | 0.76 | 0.76 | 2.67 | 3.49 |
 | 0.25 | 0.77 | 0.77 | 2.72 | 3.52 |
