@@ -50,9 +50,9 @@ at the rising edge that starts the next conversion, and VALID stays high for tha
 one clock. The first word after RST_N is released appears 16 clocks after the
 first rising edge of CLK. Drop the first word after RST_N is released. After a
 power-up it is sampled while the bias and the common-mode feedback still settle,
-and it can then miss the transfer-error limit. CODE[10] holds the range that the reported conversion
-used, so a word always decodes with the right gain, even when RANGE changed just
-before.
+and it can then miss the transfer-error limit. CODE[10] holds the range that
+the reported conversion used, so a word always decodes with the right gain,
+even when RANGE changed just before.
 
 ## Reading a word
 
