@@ -93,7 +93,7 @@ the SAR core"). The plan's 8 s is not met, and the design notes (section
 minutes on 8 cores and 185.2 CPU-minutes (the user and system time of every
 process it ran, which .ci/run prints at its end): 18.7 minutes of
 specification rows, 9.7 of faults, 5.3 of crossings and about 2 of the
-two cores' own configurations. That misses the plan's 30 minutes and meets
+signoff/ca_core.toml and signoff/sar_core.toml runs. That misses the plan's 30 minutes and meets
 its 200 CPU-minutes. The item stands in `signoff/pending`.
 
 The model bench prints, beside the count of codes that the row judges, the
