@@ -257,6 +257,14 @@ worst corner of the run.
 |---|---|---|
 | conversion_cpu_time | | a fine conversion takes 21.2 s of CPU alone at tt with the charge amplifier and the SAR core extracted and merged, against the plan's 8 s (13.9 s alone in an earlier session with the SAR core schematic); in a side-by-side run of three sweeps it took 23.06 s against 21.15 s for the SAR core schematic, after KLU and the dropped dummy units won back 4.7 of the 6.6 s that extraction added; seventeen recorded attempts in the design notes, Simulation time and Merged extracted netlists, the last three showing that only reltol 1e-2 reaches 8 s and it moves the fine sweep by 0.63 step; in the CI of 7da8cfe the sweeps took 29.4 to 32.2 s a conversion, but a side-by-side fine sweep at tt gave 40.95 s with ca_core extracted whole against 40.74 s with the two leaves joined by the schematic, so the machine, not the core's wiring, made the difference, and in the CI of 8124ad2 the sweeps took 19.0 to 20.5 s (design notes, Wiring of the charge amplifier core) |
 | ci_time | | the whole CI of e9f5e44 took 43.3 minutes and 216.5 CPU-minutes on 8 cores against the plan's 30 minutes and about 200 CPU-minutes, on a machine whose fine conversion with the SAR core schematic took 21.15 s against 14.8 s in the CI of 04486e5; KLU and the dropped dummy units won back 4.7 of the 6.6 s a conversion that extraction added, and grounding the small coupling capacitors did not help (design notes, Layout of the SAR core); the CI of 7da8cfe failed on the model bench after 42.2 minutes and 229.6 CPU-minutes, with its specification rows at 1643 s against 1296 s, and the CI of f11f897 after 62.0 minutes and 231.2 CPU-minutes, 30 of them a model bench whose noise run found no operating point at fast_cold; the CI of 8124ad2 passed in 35.4 minutes and 185.2 CPU-minutes, still over the 30 minutes |
+| noise_fine_stretch | | 0.392 fF at tt and 0.439 fF at slow_hot on the extracted core in the CI of 8124ad2, against the stretch 0.3 fF; a stretch row gates nothing, and the plan puts the power that idling the OTA within a conversion frees into it (ota_idle) |
+| bias | | not drawn: simulated from analog/bias.spice in every run; the plan draws it with the whole macro, the step after the SAR core |
+| exc_driver | | not drawn: simulated from analog/exc_driver.spice in every run; the plan draws it with the whole macro |
+| abbacap_top_cell | | not started: no top cell places ca_core, the SAR core, bias, exc_driver and the routed control's GDS with the macro's pins |
+| abbacap_lef | | not started: the LEF abstract needs the top cell |
+| abbacap_lvs | | not started: LVS of the whole macro needs the top cell |
+| abbacap_extracted_sweeps | | not started: the sweeps run the extracted ca_core and SAR core beside bias and exc_driver from their schematics and the control in Icarus, not an extraction of the whole macro |
+| ota_idle | | not started: the OTA draws its current through the whole conversion; idling it within a conversion is the plan's last step |
 <!-- open items: end -->
 
 ## Curves
